@@ -1,0 +1,42 @@
+# rowramp: build from source and run the project's benches.
+#   make netlist   xschem leaves -> build/xschem/*.spice (fails on any xschem error)
+#   make ramp      the main job: netlist, then the whole macro at the typical corner, printing its figures
+#   make test      the measurement and bench-script tests
+#   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
+SHELL   := /bin/bash
+PDK     ?= ihp-sg13g2
+export PDK
+PYTHON  ?= python3
+LEAVES  := ladder ramp_core cmp_vl cmp_vh ramp_latch
+NETDIR  := build/xschem
+NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist ramp test signoff clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# One xschem run a leaf, one at a time (several started together can fail); a leaf's netlist also carries the
+# subcircuits it instantiates. A run that prints an error, or leaves no .subckt of that name, fails.
+$(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(NETDIR) -N $*.spice $*.sch > $(CURDIR)/$(NETDIR)/$*.log 2>&1 \
+	  || { cat $(CURDIR)/$(NETDIR)/$*.log; rm -f $(CURDIR)/$@; exit 1; }
+	@if grep -qi 'error' $(NETDIR)/$*.log; then cat $(NETDIR)/$*.log; rm -f $@; exit 1; fi
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+ramp: netlist
+	signoff sim signoff/rowramp.toml ramp --corner typ
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build

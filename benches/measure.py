@@ -1,0 +1,417 @@
+"""rowramp waveform and DAC measurements (the sign-off benches' post step).
+
+    python3 benches/measure.py ramp [DIR]
+    python3 benches/measure.py dac [DIR]
+
+DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When a
+figure cannot be measured (missing file or name, garbled or short data, no oscillation, no settled period, ...)
+nothing is printed on stdout, a one-line reason goes to stderr and the exit status is 1 (2 for a bad command line).
+
+Inputs
+------
+DIR/params.txt  lines "name = value"; the ramp figures need vdd and vref (other names are ignored).
+DIR/ramp.dat    ngspice wrdata (wr_singlescale, wr_vecnames): a header of names, then rows of numbers. Columns by
+                name: time, vdd_v (supply), ramp (V(RAMP)), dchg (V(DCHG), 0..vdd), idd (supply current, A,
+                positive drawn), vltap and vhtap (the ladder's VL and VH taps). Time steps need not be uniform.
+DIR/dac.dat     32 lines "<code> <charge current in A>", codes 0..31 in any order, each exactly once.
+
+Ramp definitions
+----------------
+Edges         DCHG crossings of vdd/2 (vdd from params.txt), linearly interpolated between time points. A rising
+              edge starts a discharge, a falling edge ends it (starts the charge). Period P_k = r_(k+1) - r_k
+              between successive rising edges r_k.
+Settling      (DR7) period k is settled when |P_k - P_(k-1)| <= 0.05% of P_(k-1). The measured periods are all
+              complete periods after the first settled one; there must be at least one. Each measured period k
+              spans [r_k, r_(k+1)] and its falling edge f_k is the first one inside it.
+freq_mhz      1 / mean(P_k) over the measured periods, in MHz.
+dis_pct       mean over the measured periods of (f_k - r_k) / P_k * 100 (the discharge-on share).
+inl_pct       for each measured period: RAMP on the window f_k + 5% P_k .. f_k + 85% P_k, resampled at 400
+              uniform points by linear interpolation, fitted by a least-squares straight line; the largest
+              |residual| divided by the period's RAMP amplitude (max - min over [r_k, r_(k+1)]) * 100. The worst
+              (largest) over the measured periods.
+undershoot_peak_mv   (VL - min RAMP) * 1000, VL = vref * 4/8, min over the measured periods (signed).
+undershoot_mv        max(0, undershoot_peak_mv).
+overshoot_peak_mv    (max RAMP - VH) * 1000, VH = vref * 7/8, max over the measured periods (signed).
+overshoot_mv         max(0, overshoot_peak_mv).
+idd_ua        mean supply current over the measured periods: the trapezoid integral of idd from their first
+              rising edge to their last, divided by that time, in uA.
+start_us      t90 = first time vdd_v reaches 90% of vdd (interpolated); the first discharge starts at the first
+              rising edge after t90 at which RAMP stands above the middle of its window, (VL + VH) / 2 =
+              vref * 11/16 (a DCHG pulse while the ramp is still low is a power-up glitch of the latch, not a
+              discharge); the next falling edge ends it; start_us = (that falling edge - t90) in us.
+period_change_ppm    |P_last - P_before_last| / P_before_last * 1e6, the last two complete periods of the record.
+n_periods     the number of measured periods.
+settle_us     the end of the first settled period (the start of the measured ones), in us.
+vl_tap_dev_mv (DR8) the largest |vltap - median(vltap)| over the measured periods, in mV; the median is taken
+              over time (each time point weighted by the time it stands for), so that the dense time points
+              around a crossing do not pull it.
+vh_tap_dev_mv the same for vhtap.
+Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
+
+DAC definitions (I(c) = charge current at code c)
+-------------------------------------------------
+step_pct         max over c = 0..30 of |I(c+1) - I(c)| / I(16) * 100.
+worst_step_code  the lower code c of that largest step (the first one on a tie).
+dnl_carry_lsb    (I(16) - I(15)) / ((I(31) - I(0)) / 31) - 1, the 15 -> 16 carry DNL (DR3).
+monotonic        1 if every step I(c+1) - I(c) is positive, else 0.
+ichg16_ua        I(16) in uA.
+"""
+
+import os
+import sys
+import warnings
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")  # one small fit at a time; benches run in parallel workers
+import numpy as np  # noqa: E402
+
+SETTLE_REL = 5e-4          # DR7: successive periods within 0.05%
+INL_WINDOW = (0.05, 0.85)  # share of the period after the falling edge
+INL_POINTS = 400
+RAMP_COLUMNS = ("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap")
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_params(path, names):
+    """The values of `names` from a "name = value" file; a missing or repeated needed name is an error."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    found = {}
+    for n, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        if "=" not in line:
+            raise MeasureError(f"{path}:{n}: not 'name = value'")
+        name, value = (s.strip() for s in line.split("=", 1))
+        if name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{path}:{n}: {name} given twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: {name} = {value!r} is not a number")
+        if not np.isfinite(found[name]):
+            raise MeasureError(f"{path}:{n}: {name} is not finite")
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns):
+    """The named columns of an ngspice wrdata file (header of names, then rows), as float arrays."""
+    try:
+        with open(path) as f:
+            header = f.readline().split()
+            if not header:
+                raise MeasureError(f"{path}: empty or no header")
+            try:
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore", UserWarning)  # no rows: counted below
+                    data = np.loadtxt(f, ndmin=2)
+            except ValueError as e:
+                raise MeasureError(f"{path}: garbled data ({str(e).split(';')[0].strip()})")
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    names = [h.lower() for h in header]
+    missing = [c for c in columns if c not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name")
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: {data.shape[0]} rows")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} values a row for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    out = {c: data[:, names.index(c)] for c in columns}
+    t = out[columns[0]]
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasureError(f"{path}: time does not increase")
+    return out
+
+
+def read_dac(path):
+    """I(code) for codes 0..31 from "<code> <current>" lines, as an array indexed by code."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    i = np.full(32, np.nan)
+    for n, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            code, cur = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not '<code> <current>'")
+        if not (np.isfinite(code) and code == int(code) and 0 <= code <= 31):
+            raise MeasureError(f"{path}:{n}: code {fields[0]} is not one of 0..31")
+        if not np.isfinite(cur):
+            raise MeasureError(f"{path}:{n}: current is not finite")
+        if not np.isnan(i[int(code)]):
+            raise MeasureError(f"{path}:{n}: code {int(code)} repeated")
+        i[int(code)] = cur
+    missing = np.flatnonzero(np.isnan(i))
+    if missing.size:
+        raise MeasureError(f"{path}: {missing.size} codes missing (first {missing[0]})")
+    return i
+
+
+# ---------------------------------------------------------------- edges and settling
+
+def crossings(t, v, level):
+    """Rising and falling crossings of `level`, linearly interpolated: (rising, falling) arrays of times."""
+    above = v >= level
+    i = np.flatnonzero(above[1:] != above[:-1])
+    tc = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+    up = above[i + 1]
+    return tc[up], tc[~up]
+
+
+def first_measured(rising):
+    """Index into `rising` of the first measured period's rising edge: the end of the first settled period."""
+    p = np.diff(rising)
+    for k in range(1, len(p)):
+        if abs(p[k] - p[k - 1]) <= SETTLE_REL * p[k - 1]:
+            if k + 1 < len(p):
+                return k + 1
+            raise MeasureError("no complete period after the first settled one")
+    raise MeasureError(f"no settled period in {len(p)} periods")
+
+
+def measured_edges(rising, falling):
+    """(rise, fall): the N+1 rising edges that bound the measured periods and the N falling edges inside them."""
+    rise = rising[first_measured(rising):]
+    j = np.searchsorted(falling, rise[:-1], side="right")
+    if np.any(j >= len(falling)) or np.any(falling[np.minimum(j, len(falling) - 1)] >= rise[1:]):
+        raise MeasureError("a measured period has no falling DCHG edge")
+    return rise, falling[j]
+
+
+def _span(t, y, t0, t1):
+    """Time points of y inside (t0, t1) with the values interpolated at t0 and t1 added."""
+    m = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[m], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return ts, ys
+
+
+# ---------------------------------------------------------------- ramp figures
+
+def settle_us(rising):
+    return rising[first_measured(rising)] * 1e6
+
+
+def n_periods(rise):
+    return len(rise) - 1
+
+
+def freq_mhz(rise):
+    return n_periods(rise) / (rise[-1] - rise[0]) / 1e6
+
+
+def dis_pct(rise, fall):
+    return float(np.mean((fall - rise[:-1]) / np.diff(rise))) * 100
+
+
+def inl_pct(t, ramp, rise, fall, points=INL_POINTS):
+    worst = 0.0
+    for r0, r1, tf in zip(rise[:-1], rise[1:], fall):
+        p = r1 - r0
+        w0, w1 = tf + INL_WINDOW[0] * p, tf + INL_WINDOW[1] * p
+        if w1 > t[-1]:
+            raise MeasureError("the nonlinearity window runs past the data")
+        tw = np.linspace(w0, w1, points)
+        yw = np.interp(tw, t, ramp)
+        x = (tw - w0) / (w1 - w0)
+        res = yw - np.polyval(np.polyfit(x, yw, 1), x)
+        _, yp = _span(t, ramp, r0, r1)
+        amp = yp.max() - yp.min()
+        if amp <= 0:
+            raise MeasureError("RAMP is flat over a measured period")
+        worst = max(worst, float(np.max(np.abs(res))) / amp * 100)
+    return worst
+
+
+def undershoot_peak_mv(t, ramp, rise, vref):
+    _, y = _span(t, ramp, rise[0], rise[-1])
+    return (vref * 4 / 8 - y.min()) * 1000
+
+
+def undershoot_mv(t, ramp, rise, vref):
+    return max(0.0, undershoot_peak_mv(t, ramp, rise, vref))
+
+
+def overshoot_peak_mv(t, ramp, rise, vref):
+    _, y = _span(t, ramp, rise[0], rise[-1])
+    return (y.max() - vref * 7 / 8) * 1000
+
+
+def overshoot_mv(t, ramp, rise, vref):
+    return max(0.0, overshoot_peak_mv(t, ramp, rise, vref))
+
+
+def idd_ua(t, idd, rise):
+    ts, ys = _span(t, idd, rise[0], rise[-1])
+    return float(np.sum((ys[1:] + ys[:-1]) / 2 * np.diff(ts))) / (rise[-1] - rise[0]) * 1e6
+
+
+def start_us(t, vdd_v, vdd, rising, falling, ramp, vref):
+    level = 0.9 * vdd
+    above = np.flatnonzero(vdd_v >= level)
+    if above.size == 0:
+        raise MeasureError("the supply never reaches 90%")
+    i = above[0]
+    t90 = t[0] if i == 0 else t[i - 1] + (level - vdd_v[i - 1]) / (vdd_v[i] - vdd_v[i - 1]) * (t[i] - t[i - 1])
+    mid = vref * 11 / 16
+    r = [x for x in rising[rising > t90] if np.interp(x, t, ramp) > mid]
+    if not r:
+        raise MeasureError("no discharge from the top of the ramp starts after the supply reaches 90%")
+    f = falling[falling > r[0]]
+    if f.size == 0:
+        raise MeasureError("the first discharge does not end")
+    return (f[0] - t90) * 1e6
+
+
+def period_change_ppm(rising):
+    p = np.diff(rising)
+    if len(p) < 2:
+        raise MeasureError("fewer than two periods")
+    return abs(p[-1] - p[-2]) / p[-2] * 1e6
+
+
+def _time_median(t, y):
+    """Median of y over time: each point weighted by half its two neighbouring intervals."""
+    w = np.zeros_like(t)
+    dt = np.diff(t) / 2
+    w[:-1] += dt
+    w[1:] += dt
+    order = np.argsort(y, kind="stable")
+    c = np.cumsum(w[order])
+    return float(y[order][np.searchsorted(c, c[-1] / 2)])
+
+
+def tap_dev_mv(t, v, rise):
+    ts, ys = _span(t, v, rise[0], rise[-1])
+    return float(np.max(np.abs(ys - _time_median(ts, ys)))) * 1000
+
+
+def ramp_figures(d, vdd, vref):
+    """Every ramp figure, in print order, from the columns of ramp.dat and the parameters vdd and vref."""
+    t = d["time"]
+    rising, falling = crossings(t, d["dchg"], vdd / 2)
+    if len(rising) < 2:
+        raise MeasureError(f"no oscillation: {len(rising)} rising DCHG edges")
+    rise, fall = measured_edges(rising, falling)
+    return {
+        "freq_mhz": freq_mhz(rise),
+        "dis_pct": dis_pct(rise, fall),
+        "inl_pct": inl_pct(t, d["ramp"], rise, fall),
+        "undershoot_mv": undershoot_mv(t, d["ramp"], rise, vref),
+        "undershoot_peak_mv": undershoot_peak_mv(t, d["ramp"], rise, vref),
+        "overshoot_mv": overshoot_mv(t, d["ramp"], rise, vref),
+        "overshoot_peak_mv": overshoot_peak_mv(t, d["ramp"], rise, vref),
+        "idd_ua": idd_ua(t, d["idd"], rise),
+        "start_us": start_us(t, d["vdd_v"], vdd, rising, falling, d["ramp"], vref),
+        "period_change_ppm": period_change_ppm(rising),
+        "n_periods": n_periods(rise),
+        "settle_us": settle_us(rising),
+        "vl_tap_dev_mv": tap_dev_mv(t, d["vltap"], rise),
+        "vh_tap_dev_mv": tap_dev_mv(t, d["vhtap"], rise),
+    }
+
+
+# ---------------------------------------------------------------- DAC figures
+
+def _i16(i):
+    if not i[16] > 0:
+        raise MeasureError(f"I(16) = {i[16]:g} A is not positive")
+    return i[16]
+
+
+def step_pct(i):
+    return float(np.max(np.abs(np.diff(i)))) / _i16(i) * 100
+
+
+def worst_step_code(i):
+    return int(np.argmax(np.abs(np.diff(i))))
+
+
+def dnl_carry_lsb(i):
+    lsb = (i[31] - i[0]) / 31
+    if lsb == 0:
+        raise MeasureError("I(31) = I(0): no LSB")
+    return (i[16] - i[15]) / lsb - 1
+
+
+def monotonic(i):
+    return int(np.all(np.diff(i) > 0))
+
+
+def ichg16_ua(i):
+    return _i16(i) * 1e6
+
+
+def dac_figures(i):
+    return {
+        "step_pct": step_pct(i),
+        "worst_step_code": worst_step_code(i),
+        "dnl_carry_lsb": dnl_carry_lsb(i),
+        "monotonic": monotonic(i),
+        "ichg16_ua": ichg16_ua(i),
+    }
+
+
+# ---------------------------------------------------------------- command line
+
+def measure(bench, folder):
+    if bench == "ramp":
+        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "vref"))
+        if p["vdd"] <= 0 or p["vref"] <= 0:
+            raise MeasureError("vdd and vref must be positive")
+        d = read_table(os.path.join(folder, "ramp.dat"), RAMP_COLUMNS)
+        figs = ramp_figures(d, p["vdd"], p["vref"])
+    else:
+        figs = dac_figures(read_dac(os.path.join(folder, "dac.dat")))
+    for name, v in figs.items():
+        if not np.isfinite(v):
+            raise MeasureError(f"{name} is not finite")
+    return figs
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac"):
+        print("usage: measure.py ramp|dac [DIR]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR") or "."
+    try:
+        with warnings.catch_warnings(), np.errstate(all="raise"):
+            warnings.simplefilter("error")
+            figs = measure(argv[1], folder)
+    except MeasureError as e:
+        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    except Exception as e:  # any other failure is a figure not measured, still one line
+        print(f"measure.py {argv[1]}: {type(e).__name__}: {e}".replace("\n", " "), file=sys.stderr)
+        return 1
+    for name, v in figs.items():
+        print(f"{name} = {v:d}" if isinstance(v, int) else f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,69 @@
+rowramp ramp bench: the whole macro from a supply ramp, settled periods measured by benches/measure.py
+* Sources are the bench's: the supply, the reference voltage, the reference current and the trim bits, each through
+* a real source impedance and with real edges, all rising with the supply. Loads are the next stages': RAMP drives a
+* PWM comparator gate (50 fF), DCHG the converter's clock input (0.5 pF) and the trim logic's input (5 fF).
+.param code=16
+* bench timing: supply ramp 0.2 us, then long enough for the bias to settle and several settled periods
+.param trise=200n tstop=8u
+.csparam vdd_p={vdd}
+.csparam vref_p={vref}
+.csparam code_p={code}
+.csparam tstop_p={tstop}
+.csparam trise_p={trise}
+* trim bits of the code (CMOS levels), MSB TRIM4
+.param b4={floor(code/16)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+* supply: 1 ohm source resistance and 100 pF of decoupling at the macro's pins, 0 -> vdd in trise (the start
+* time counts from 90% of it); idd is read at the source, averaged over whole periods
+vsup vsup 0 pwl(0 0 10n 0 {10n+trise} {vdd})
+rsup vsup vdd 1
+csup vdd 0 100p
+* reference voltage: 1 kOhm output resistance, follows the supply up
+vvref vrefs 0 pwl(0 0 10n 0 {10n+trise} {vref})
+rvref vrefs vref 1k
+* reference current: sourced into IREF, 100 MOhm output resistance, follows the supply up
+iiref 0 iref pwl(0 0 10n 0 {10n+trise} {iref})
+riref iref 0 100meg
+* trim bits from a CMOS driver: 1 kOhm, edges with the supply
+vt4 t4s 0 pwl(0 0 10n 0 {10n+trise} {b4*vdd})
+vt3 t3s 0 pwl(0 0 10n 0 {10n+trise} {b3*vdd})
+vt2 t2s 0 pwl(0 0 10n 0 {10n+trise} {b2*vdd})
+vt1 t1s 0 pwl(0 0 10n 0 {10n+trise} {b1*vdd})
+vt0 t0s 0 pwl(0 0 10n 0 {10n+trise} {b0*vdd})
+rt4 t4s t4 1k
+rt3 t3s t3 1k
+rt2 t2s t2 1k
+rt1 t1s t1 1k
+rt0 t0s t0 1k
+
+xdut vdd 0 vref iref t4 t3 t2 t1 t0 ramp dchg rowramp
+cramp ramp 0 50f
+cdchg dchg 0 505f
+
+.include $ROOT/spice/rowramp.spice
+.option method=gear reltol=1e-4 itl4=50
+
+.control
+save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh)
+tran 0.5n $&tstop_p 0 1n
+let vdd_v = v(vdd)
+let ramp = v(ramp)
+let dchg = v(dchg)
+let idd = -i(vsup)
+let vltap = v(xdut.vl)
+let vhtap = v(xdut.vh)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+shell rm -f ramp.dat params.txt
+wrdata ramp.dat vdd_v ramp dchg idd vltap vhtap
+echo "vdd = $&vdd_p" > params.txt
+echo "vref = $&vref_p" >> params.txt
+echo "code = $&code_p" >> params.txt
+echo "trise = $&trise_p" >> params.txt
+.endc
+.end

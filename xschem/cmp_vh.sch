@@ -1,0 +1,153 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cmp_vh: SET high while RAMP > VH (0.70 V). NMOS input pair (0.70 V inputs; a PMOS pair has no headroom at 1.08 V).
+Chain: two rhigh-loaded NMOS preamps, an NMOS pair with a PMOS mirror load, a class-A PMOS inverter with an NMOS
+current-source load, two inverters. MB (10 uA at IB) feeds MPB (about 0.5 uA) into the NMOS diode MNB; all tails mirror MNB.
+Rest state (RAMP below VH): o3 high, MP7 off, o4 low: the class-A stage draws no current at rest.
+About 17 uA at rest (budget 18). NMOS mirrors use L=2u: at L=1u in weak inversion their current followed Vds.} 0 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
+C {ipin.sym} -400 -150 0 0 {name=p4 lab=VH}
+C {iopin.sym} -400 -100 0 0 {name=p5 lab=IB}
+C {opin.sym} -400 -50 0 0 {name=p6 lab=SET}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {MB: diode at IB, carries the 10 uA the core sinks} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l5 lab=nb}
+C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
+T {MPB: 1u/2u against MB's 20u/1u: about 0.5 uA into MNB, the least bias current that sets all NMOS tails} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=nb}
+C {lab_pin.sym} 820 30 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=nb}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
+T {MNB: NMOS bias diode 1u/2u; L=2u so the tails copy it with little Vds dependence} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MT1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=s1}
+C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=nb}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
+T {MT1: stage-1 tail, 5x MNB (about 2.5 uA)} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=o1m}
+C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=s1}
+C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=RAMP}
+C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=s1}
+T {M1: input pair (RAMP), 12u/3u, W*L 36 um2: 3 sigma Vt offset of the pair 2.8 mV (budget 2 mV: see report); weak inversion} 1540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=o1p}
+C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=s1}
+C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VH}
+C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=s1}
+T {M2: input pair (VH tap), the same as M1, separate instance} 1940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=R1A w=0.5u l=24u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 2400 30 0 0 {name=l26 lab=o1m}
+T {R1A: stage-1 load rhigh 48 sq, about 78 kOhm: gain about 3 at 1.25 uA a side} 2340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 0 0 0 {name=R1B w=0.5u l=24u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 2800 30 0 0 {name=l28 lab=o1p}
+T {R1B: stage-1 load, the same as R1A} 2740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MT2 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l29 lab=s2}
+C {lab_pin.sym} 20 530 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} -20 500 0 0 {name=l31 lab=nb}
+C {lab_pin.sym} 20 500 0 0 {name=l32 lab=VSS}
+T {MT2: stage-2 tail, 3x MNB (about 1.5 uA)} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l33 lab=o2m}
+C {lab_pin.sym} 420 530 0 0 {name=l34 lab=s2}
+C {lab_pin.sym} 380 500 0 0 {name=l35 lab=o1m}
+C {lab_pin.sym} 420 500 0 0 {name=l36 lab=s2}
+T {M3: stage-2 pair 1u/0.5u, small gate load on stage 1, moderate inversion so o2 sits low enough for stage 3} 340 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l37 lab=o2p}
+C {lab_pin.sym} 820 530 0 0 {name=l38 lab=s2}
+C {lab_pin.sym} 780 500 0 0 {name=l39 lab=o1p}
+C {lab_pin.sym} 820 500 0 0 {name=l40 lab=s2}
+T {M4: stage-2 pair, the same as M3} 740 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 500 0 0 {name=R2A w=0.5u l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 470 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1200 530 0 0 {name=l42 lab=o2m}
+T {R2A: stage-2 load rhigh 120 sq, about 195 kOhm} 1140 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=R2B w=0.5u l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 470 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1600 530 0 0 {name=l44 lab=o2p}
+T {R2B: stage-2 load, the same as R2A} 1540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MT3 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l45 lab=s3}
+C {lab_pin.sym} 2020 530 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 1980 500 0 0 {name=l47 lab=nb}
+C {lab_pin.sym} 2020 500 0 0 {name=l48 lab=VSS}
+T {MT3: stage-3 tail, 5x MNB (about 2.5 uA)} 1940 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=M5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 0 {name=l49 lab=d5}
+C {lab_pin.sym} 2420 530 0 0 {name=l50 lab=s3}
+C {lab_pin.sym} 2380 500 0 0 {name=l51 lab=o2p}
+C {lab_pin.sym} 2420 500 0 0 {name=l52 lab=s3}
+T {M5: mirror-stage pair 1u/0.3u} 2340 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 500 0 0 {name=M6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 470 0 0 {name=l53 lab=o3}
+C {lab_pin.sym} 2820 530 0 0 {name=l54 lab=s3}
+C {lab_pin.sym} 2780 500 0 0 {name=l55 lab=o2m}
+C {lab_pin.sym} 2820 500 0 0 {name=l56 lab=s3}
+T {M6: mirror-stage pair, the same as M5; drain o3 drives the class-A gate} 2740 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MP5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=l57 lab=d5}
+C {lab_pin.sym} 20 970 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l59 lab=d5}
+C {lab_pin.sym} 20 1000 0 0 {name=l60 lab=VDD}
+T {MP5: PMOS mirror diode 1u/0.3u} -60 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MP6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l61 lab=o3}
+C {lab_pin.sym} 420 970 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 380 1000 0 0 {name=l63 lab=d5}
+C {lab_pin.sym} 420 1000 0 0 {name=l64 lab=VDD}
+T {MP6: PMOS mirror output; o3 high at rest} 340 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MP7 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1030 0 0 {name=l65 lab=o4}
+C {lab_pin.sym} 820 970 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 780 1000 0 0 {name=l67 lab=o3}
+C {lab_pin.sym} 820 1000 0 0 {name=l68 lab=VDD}
+T {MP7: class-A PMOS 2u/0.2u: beats MN7's small current soon after o3 leaves VDD} 740 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MN7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l69 lab=o4}
+C {lab_pin.sym} 1220 1030 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1180 1000 0 0 {name=l71 lab=nb}
+C {lab_pin.sym} 1220 1000 0 0 {name=l72 lab=VSS}
+T {MN7: class-A load, 0.5u/2u, about 0.25 uA from MNB; holds o4 low at rest} 1140 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l73 lab=o5}
+C {lab_pin.sym} 1620 1030 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 1580 1000 0 0 {name=l75 lab=o4}
+C {lab_pin.sym} 1620 1000 0 0 {name=l76 lab=VSS}
+T {MN8: inverter 1 (0.5u/1u)} 1540 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1030 0 0 {name=l77 lab=o5}
+C {lab_pin.sym} 2020 970 0 0 {name=l78 lab=VDD}
+C {lab_pin.sym} 1980 1000 0 0 {name=l79 lab=o4}
+C {lab_pin.sym} 2020 1000 0 0 {name=l80 lab=VDD}
+T {MP8: inverter 1 pull-up} 1940 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l81 lab=SET}
+C {lab_pin.sym} 2420 1030 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 2380 1000 0 0 {name=l83 lab=o5}
+C {lab_pin.sym} 2420 1000 0 0 {name=l84 lab=VSS}
+T {MN9: output inverter (1u/2u), drives the latch's NOR input} 2340 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1030 0 0 {name=l85 lab=SET}
+C {lab_pin.sym} 2820 970 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 2780 1000 0 0 {name=l87 lab=o5}
+C {lab_pin.sym} 2820 1000 0 0 {name=l88 lab=VDD}
+T {MP9: output inverter pull-up} 2740 1070 0 0 0.2 0.2 {}

@@ -1,0 +1,154 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cmp_vl: RST high while RAMP < VL (0.40 V). PMOS input pair (0.40 V inputs leave no headroom for NMOS at 1.08 V).
+Chain: two rppd-loaded PMOS preamps (gain about 2.5 each), a PMOS pair with an NMOS mirror load, a class-A NMOS
+inverter with a PMOS current-source load, three inverters. Every current is a PMOS mirror of the 10 uA diode MB at IB.
+Rest state (RAMP above VL): o3 low, MN7 off, o4 high, so the class-A stage draws no current at rest.
+Currents: IB 10, stage 1 20, stage 2 8, stage 3 14 uA: about 52 uA at rest (budget 55).
+Simulated (benches/blocks/cmp_vl_delay.sp, 6.4 V/us): see the block report for td at typ, slow, fast.} 0 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
+C {ipin.sym} -400 -150 0 0 {name=p4 lab=VL}
+C {iopin.sym} -400 -100 0 0 {name=p5 lab=IB}
+C {opin.sym} -400 -50 0 0 {name=p6 lab=RST}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {MB: diode at IB, carries the 10 uA the core sinks; 20u/1u (0.5 uA/um) keeps every mirror near weak inversion for a low Vdsat} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT1 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l5 lab=s1}
+C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
+T {MT1: stage-1 tail 20 uA (2x MB); wide so its Vdsat stays near 80 mV with 157 mV across it at ss -40 C 1.08 V} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.75u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 30 0 0 {name=l9 lab=o1m}
+C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=s1}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=RAMP}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=s1}
+T {M1: input pair (RAMP); W*L 18 um2: 3 sigma Vt offset of the pair 2.2 mV; W/L 32 keeps Vsg 0.52 V at slow (headroom); 8 fingers halve drain cap} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M2 l=0.75u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=o1p}
+C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=s1}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=VL}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=s1}
+T {M2: input pair (VL tap), the same as M1, a separate instance so it mismatches independently} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1A w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=o1m}
+C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
+T {R1A: stage-1 load, rppd 60 sq, about 15.6 kOhm: gain about 2.5 at 10 uA a side; low R keeps the o1 pole near 0.4 ns} 1540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1B w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=o1p}
+C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=VSS}
+T {R1B: stage-1 load, the same as R1A} 1940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l21 lab=s2}
+C {lab_pin.sym} 2420 -30 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l23 lab=IB}
+C {lab_pin.sym} 2420 0 0 0 {name=l24 lab=VDD}
+T {MT2: stage-2 tail 8 uA} 2340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 0 {name=l25 lab=o2m}
+C {lab_pin.sym} 2820 -30 0 0 {name=l26 lab=s2}
+C {lab_pin.sym} 2780 0 0 0 {name=l27 lab=o1m}
+C {lab_pin.sym} 2820 0 0 0 {name=l28 lab=s2}
+T {M3: stage-2 pair, small 2u/0.3u: its gate is stage 1's load capacitance; its offset is divided by stage-1 gain} 2740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l29 lab=o2p}
+C {lab_pin.sym} 20 470 0 0 {name=l30 lab=s2}
+C {lab_pin.sym} -20 500 0 0 {name=l31 lab=o1p}
+C {lab_pin.sym} 20 500 0 0 {name=l32 lab=s2}
+T {M4: stage-2 pair, the same as M3} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2A w=0.5u l=58u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l33 lab=o2m}
+C {lab_pin.sym} 400 530 0 0 {name=l34 lab=VSS}
+T {R2A: stage-2 load, rppd 116 sq, about 30 kOhm: gain about 2 at 4 uA a side, output CM about 0.12 V} 340 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R2B w=0.5u l=58u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 470 0 0 {name=l35 lab=o2p}
+C {lab_pin.sym} 800 530 0 0 {name=l36 lab=VSS}
+T {R2B: stage-2 load, the same as R2A} 740 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MT3 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 0 {name=l37 lab=s3}
+C {lab_pin.sym} 1220 470 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1180 500 0 0 {name=l39 lab=IB}
+C {lab_pin.sym} 1220 500 0 0 {name=l40 lab=VDD}
+T {MT3: stage-3 tail 14 uA: this stage's slewing sets most of the delay, so it gets the current} 1140 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 530 0 0 {name=l41 lab=d5}
+C {lab_pin.sym} 1620 470 0 0 {name=l42 lab=s3}
+C {lab_pin.sym} 1580 500 0 0 {name=l43 lab=o2p}
+C {lab_pin.sym} 1620 500 0 0 {name=l44 lab=s3}
+T {M5: mirror-stage pair, 2u/0.2u: small gate load on stage 2} 1540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=M6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 530 0 0 {name=l45 lab=o3}
+C {lab_pin.sym} 2020 470 0 0 {name=l46 lab=s3}
+C {lab_pin.sym} 1980 500 0 0 {name=l47 lab=o2m}
+C {lab_pin.sym} 2020 500 0 0 {name=l48 lab=s3}
+T {M6: mirror-stage pair, the same as M5; its drain o3 drives the class-A gate} 1940 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MN5 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 0 {name=l49 lab=d5}
+C {lab_pin.sym} 2420 530 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 2380 500 0 0 {name=l51 lab=d5}
+C {lab_pin.sym} 2420 500 0 0 {name=l52 lab=VSS}
+T {MN5: mirror diode 1u/0.2u: small, so the mirror pole is far out} 2340 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 500 0 0 {name=MN6 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 470 0 0 {name=l53 lab=o3}
+C {lab_pin.sym} 2820 530 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 2780 500 0 0 {name=l55 lab=d5}
+C {lab_pin.sym} 2820 500 0 0 {name=l56 lab=VSS}
+T {MN6: mirror output, the same as MN5; o3 low at rest} 2740 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN7 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l57 lab=o4}
+C {lab_pin.sym} 20 1030 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} -20 1000 0 0 {name=l59 lab=o3}
+C {lab_pin.sym} 20 1000 0 0 {name=l60 lab=VSS}
+T {MN7: class-A NMOS, 2u/0.2u: twice MN6, so it beats MP7's 2 uA close to the balance point of o3 and pulls o4 down fast} -60 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MP7 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l61 lab=o4}
+C {lab_pin.sym} 420 970 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 380 1000 0 0 {name=l63 lab=IB}
+C {lab_pin.sym} 420 1000 0 0 {name=l64 lab=VDD}
+T {MP7: class-A load 2 uA from MB; pulls o4 high at rest when MN7 is off, so there is no static current at rest} 340 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l65 lab=o5}
+C {lab_pin.sym} 820 1030 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 780 1000 0 0 {name=l67 lab=o4}
+C {lab_pin.sym} 820 1000 0 0 {name=l68 lab=VSS}
+T {MN8: inverter 1 (0.5u/1u), minimum-ish} 740 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 0 {name=l69 lab=o5}
+C {lab_pin.sym} 1220 970 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 1180 1000 0 0 {name=l71 lab=o4}
+C {lab_pin.sym} 1220 1000 0 0 {name=l72 lab=VDD}
+T {MP8: inverter 1 pull-up} 1140 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MN9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l73 lab=o6}
+C {lab_pin.sym} 1620 1030 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 1580 1000 0 0 {name=l75 lab=o5}
+C {lab_pin.sym} 1620 1000 0 0 {name=l76 lab=VSS}
+T {MN9: inverter 2 (0.5u/1u)} 1540 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1030 0 0 {name=l77 lab=o6}
+C {lab_pin.sym} 2020 970 0 0 {name=l78 lab=VDD}
+C {lab_pin.sym} 1980 1000 0 0 {name=l79 lab=o5}
+C {lab_pin.sym} 2020 1000 0 0 {name=l80 lab=VDD}
+T {MP9: inverter 2 pull-up} 1940 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MN10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l81 lab=RST}
+C {lab_pin.sym} 2420 1030 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 2380 1000 0 0 {name=l83 lab=o6}
+C {lab_pin.sym} 2420 1000 0 0 {name=l84 lab=VSS}
+T {MN10: output inverter (1u/2u), drives the latch's NOR input and wire} 2340 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MP10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1030 0 0 {name=l85 lab=RST}
+C {lab_pin.sym} 2820 970 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 2780 1000 0 0 {name=l87 lab=o6}
+C {lab_pin.sym} 2820 1000 0 0 {name=l88 lab=VDD}
+T {MP10: output inverter pull-up} 2740 1070 0 0 0.2 0.2 {}

@@ -1,0 +1,118 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ramp_latch: SR latch of two NOR2 gates (Q high = discharging), set by cmp_vh, reset by cmp_vl.
+At power-up RAMP is 0 V, cmp_vl holds RST high, Q = 0 and the ramp charges.
+PH (= Q) and PHB (= not Q) drive the steering switches from their own inverters; DCHG (= Q) has its own
+two-stage buffer for 0.5 pF, so the converter's clock load stays out of the VL comparator's tenfold path (DR9).
+All devices l=0.13u (minimum: speed). NOR2: series PMOS 2u (4x the NMOS 0.5u, so the series pair pulls up about
+as fast as one NMOS pulls down).} 0 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -250 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -200 0 0 {name=p3 lab=SET}
+C {ipin.sym} -300 -150 0 0 {name=p4 lab=RST}
+C {opin.sym} -300 -100 0 0 {name=p5 lab=PH}
+C {opin.sym} -300 -50 0 0 {name=p6 lab=PHB}
+C {opin.sym} -300 0 0 0 {name=p7 lab=DCHG}
+T {NOR2 Q = not(RST or QB)} 0 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=n1}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=RST}
+C {lab_pin.sym} 20 -130 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -70 0 0 {name=l5 lab=Q}
+C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=QB}
+C {lab_pin.sym} 120 -130 0 0 {name=l7 lab=n1}
+C {lab_pin.sym} 120 -100 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=Q}
+C {lab_pin.sym} -20 0 0 0 {name=l10 lab=RST}
+C {lab_pin.sym} 20 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MN1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l13 lab=Q}
+C {lab_pin.sym} 80 0 0 0 {name=l14 lab=QB}
+C {lab_pin.sym} 120 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 120 0 0 0 {name=l16 lab=VSS}
+T {NOR2 QB = not(SET or Q)} 300 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -70 0 0 {name=l17 lab=n2}
+C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=SET}
+C {lab_pin.sym} 320 -130 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 0 {name=l21 lab=QB}
+C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=Q}
+C {lab_pin.sym} 420 -130 0 0 {name=l23 lab=n2}
+C {lab_pin.sym} 420 -100 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l25 lab=QB}
+C {lab_pin.sym} 280 0 0 0 {name=l26 lab=SET}
+C {lab_pin.sym} 320 30 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 320 0 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l29 lab=QB}
+C {lab_pin.sym} 380 0 0 0 {name=l30 lab=Q}
+C {lab_pin.sym} 420 30 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l32 lab=VSS}
+T {PH = not QB: own inverter for the steering gates (two switches, a few fF); n 1u / p 2u} 600 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -70 0 0 {name=l33 lab=PH}
+C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=QB}
+C {lab_pin.sym} 620 -130 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 620 -100 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=PH}
+C {lab_pin.sym} 580 0 0 0 {name=l38 lab=QB}
+C {lab_pin.sym} 620 30 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l40 lab=VSS}
+T {PHB = not Q: own inverter, n 1u / p 2u} 800 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 0 {name=l41 lab=PHB}
+C {lab_pin.sym} 780 -100 0 0 {name=l42 lab=Q}
+C {lab_pin.sym} 820 -130 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 820 -100 0 0 {name=l44 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l45 lab=PHB}
+C {lab_pin.sym} 780 0 0 0 {name=l46 lab=Q}
+C {lab_pin.sym} 820 30 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 820 0 0 0 {name=l48 lab=VSS}
+T {DCHG buffer, first stage: small (n 0.5u / p 1u) so Q sees little load} 1000 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -70 0 0 {name=l49 lab=dn}
+C {lab_pin.sym} 980 -100 0 0 {name=l50 lab=Q}
+C {lab_pin.sym} 1020 -130 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 1020 -100 0 0 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l53 lab=dn}
+C {lab_pin.sym} 980 0 0 0 {name=l54 lab=Q}
+C {lab_pin.sym} 1020 30 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l56 lab=VSS}
+T {DCHG buffer, output stage: n 3u / p 6u (fan-out 6) drives 0.5 pF in about 1 ns} 1200 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MP6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -70 0 0 {name=l57 lab=DCHG}
+C {lab_pin.sym} 1180 -100 0 0 {name=l58 lab=dn}
+C {lab_pin.sym} 1220 -130 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1220 -100 0 0 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l61 lab=DCHG}
+C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=dn}
+C {lab_pin.sym} 1220 30 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l64 lab=VSS}
+T {estimated wire loads: latch nodes 2 fF, steering lines to the core 10 fF} 1400 -160 0 0 0.25 0.25 {}
+C {capa.sym} 1400 0 0 0 {name=CWQ value=2f m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l65 lab=Q}
+C {lab_pin.sym} 1400 30 0 0 {name=l66 lab=VSS}
+C {capa.sym} 1500 0 0 0 {name=CWQB value=2f m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l67 lab=QB}
+C {lab_pin.sym} 1500 30 0 0 {name=l68 lab=VSS}
+C {capa.sym} 1600 0 0 0 {name=CWPH value=10f m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l69 lab=PH}
+C {lab_pin.sym} 1600 30 0 0 {name=l70 lab=VSS}
+C {capa.sym} 1700 0 0 0 {name=CWPHB value=10f m=1}
+C {lab_pin.sym} 1700 -30 0 0 {name=l71 lab=PHB}
+C {lab_pin.sym} 1700 30 0 0 {name=l72 lab=VSS}
