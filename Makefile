@@ -7,7 +7,7 @@ SHELL   := /bin/bash
 PDK     ?= ihp-sg13g2
 export PDK
 PYTHON  ?= python3
-LEAVES  := ladder ramp_core cmp_vl cmp_vh ramp_latch
+LEAVES  := ladder trim_dac ramp_mirror ramp_core cmp_vl cmp_vh ramp_latch
 NETDIR  := build/xschem
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)

@@ -22,9 +22,9 @@ rowramp ramp bench: the whole macro from a supply ramp, settled periods measured
 vsup vsup 0 pwl(0 0 10n 0 {10n+trise} {vdd})
 rsup vsup vdd 1
 csup vdd 0 100p
-* reference voltage: 1 kOhm output resistance, follows the supply up
+* reference voltage: a buffered reference, 100 ohm output resistance, follows the supply up
 vvref vrefs 0 pwl(0 0 10n 0 {10n+trise} {vref})
-rvref vrefs vref 1k
+rvref vrefs vref 100
 * reference current: sourced into IREF, 100 MOhm output resistance, follows the supply up
 iiref 0 iref pwl(0 0 10n 0 {10n+trise} {iref})
 riref iref 0 100meg
@@ -45,7 +45,12 @@ cramp ramp 0 50f
 cdchg dchg 0 505f
 
 .include $ROOT/spice/rowramp.spice
-.option method=gear reltol=1e-4 itl4=50
+* integration: gear, tight relative tolerance for period accuracy; chgtol 1e-16 C makes the step control follow the
+* small charges of the comparators' internal nets, and rshunt = 10 GOhm from every node to ground regularises the
+* kit resistor models' internal nodes: without them 1 to 5 of the 69 runs of this bench stopped with "Timestep too
+* small" as a comparator switched (docs/design-notes.md). rshunt moves no current by more than 0.7 V / 10 GOhm =
+* 70 pA: 0.003% of Ichg, 0.05% of one DAC unit.
+.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
 
 .control
 save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh)

@@ -2,7 +2,8 @@ cmp_vh delay bench: RAMP rising through the VH tap; SET loaded by the SR latch's
 * Figures: td_ns (RAMP crossing the tap's own voltage -> SET rising through VDD/2),
 * td_vh_ns (RAMP crossing vref*7/8 -> SET at VDD/2), idd_ua (supply current at rest, RAMP below VH, IB's
 * 10 uA included), vds_tail_mv / vgs_pair_mv / vds_tail2_mv (first and second preamp tails' headroom,
-* at rest just before the crossing), dvh_mv (the tap's largest move during the rise), set_rest_v.
+* at rest just before the crossing), vsat_tail1_mv / vsat_tail3_mv (Vds - Vdsat of the stage-1 and mirror-stage
+* tails at rest, from the model's vdss), dvh_mv (the tap's largest move during the rise), set_rest_v.
 * slope is the ramp's rise rate in V/us (0.71 nominal; 0.95 at fast code 29).
 .param slope=0.71
 .param vhnom={vref*7/8}
@@ -35,6 +36,7 @@ cnl nl 0 2f
 * times are fixed here (t0 = 1 us; a .control block cannot read .params): the rise starts at 1.00 us
 * and crosses 0.70 V 70 ns later at 0.71 V/us; the run ends 120 ns after the start of the rise
 save v(ramp) v(vh) v(set) v(vdd) i(vdd) v(xdut.s1) v(xdut.s2) v(vtapsrc)
+save @n.xdut.xmt1.nsg13_lv_nmos[vds] @n.xdut.xmt1.nsg13_lv_nmos[vdss] @n.xdut.xmt3.nsg13_lv_nmos[vds] @n.xdut.xmt3.nsg13_lv_nmos[vdss]
 tran 50p 1.12u
 let vdiff = v(ramp)-v(vh)
 let vdiffn = v(ramp)-v(vtapsrc)
@@ -54,6 +56,12 @@ let set_rest_v = vset0
 let vds_tail_mv = vs1*1e3
 let vgs_pair_mv = (vtap-vs1)*1e3
 let vds_tail2_mv = vs2*1e3
+let m1 = @n.xdut.xmt1.nsg13_lv_nmos[vds] - @n.xdut.xmt1.nsg13_lv_nmos[vdss]
+let m3 = @n.xdut.xmt3.nsg13_lv_nmos[vds] - @n.xdut.xmt3.nsg13_lv_nmos[vdss]
+meas tran vsat1 find m1 at=0.99u
+meas tran vsat3 find m3 at=0.99u
+let vsat_tail1_mv = vsat1*1e3
+let vsat_tail3_mv = vsat3*1e3
 meas tran vhmin min v(vh) from=1u to=1.12u
 meas tran vhmax max v(vh) from=1u to=1.12u
 let dvh_mv = (vhmax-vhmin)*1e3
@@ -63,6 +71,8 @@ echo "idd_ua = $&idd_ua"
 echo "vds_tail_mv = $&vds_tail_mv"
 echo "vgs_pair_mv = $&vgs_pair_mv"
 echo "vds_tail2_mv = $&vds_tail2_mv"
+echo "vsat_tail1_mv = $&vsat_tail1_mv"
+echo "vsat_tail3_mv = $&vsat_tail3_mv"
 echo "dvh_mv = $&dvh_mv"
 echo "set_rest_v = $&set_rest_v"
 .endc

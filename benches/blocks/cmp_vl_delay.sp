@@ -2,7 +2,8 @@ cmp_vl delay bench: RAMP falling through the VL tap; RST loaded by the SR latch'
 * Figures: td_ns (RAMP crossing the tap's own voltage -> RST rising through VDD/2),
 * td_vl_ns (RAMP crossing vref*4/8 -> RST at VDD/2), idd_ua (supply current at rest, RAMP above VL, IB's
 * 10 uA included), vsd_tail_mv / vsg_pair_mv / vsd_tail2_mv (first and second preamp tails' headroom,
-* at rest just before the crossing), dvl_mv (the tap's largest move during the crossing).
+* at rest just before the crossing), vdsat_tail_mv (the stage-1 tail's saturation voltage from the model, vdss),
+* vmargin_tail_mv (vsd_tail_mv minus vdsat_tail_mv), dvl_mv (the tap's largest move during the crossing).
 * slope is the ramp's fall rate in V/us (6.4 nominal; 8.5 at fast code 29).
 .param slope=6.4
 .param vlnom={vref*4/8}
@@ -33,7 +34,7 @@ cnl nl 0 2f
 
 .control
 * times are fixed here (t0 = 1 us; a .control block cannot read .params): the fall starts at 1.00 us
-save v(ramp) v(vl) v(rst) v(vdd) i(vdd) v(xdut.s1) v(xdut.s2) v(vtapsrc)
+save v(ramp) v(vl) v(rst) v(vdd) i(vdd) v(xdut.s1) v(xdut.s2) v(vtapsrc) @n.xdut.xmt1.nsg13_lv_pmos[vdss]
 tran 20p 1.1u
 let vdiff = v(ramp)-v(vl)
 let vdiffn = v(ramp)-v(vtapsrc)
@@ -50,6 +51,8 @@ meas tran vs2 find v(xdut.s2) at=0.99u
 meas tran vtap find v(vl) at=0.99u
 meas tran vdmax find v(vdd) at=0.99u
 meas tran vrst0 find v(rst) at=0.99u
+meas tran vdss1 find @n.xdut.xmt1.nsg13_lv_pmos[vdss] at=0.99u
+let vdsat_tail_mv = abs(vdss1)*1e3
 let rst_rest_v = vrst0
 let vsd_tail_mv = (vdmax-vs1)*1e3
 let vsg_pair_mv = (vs1-vtap)*1e3
@@ -63,6 +66,9 @@ echo "idd_ua = $&idd_ua"
 echo "vsd_tail_mv = $&vsd_tail_mv"
 echo "vsg_pair_mv = $&vsg_pair_mv"
 echo "vsd_tail2_mv = $&vsd_tail2_mv"
+let vmargin_tail_mv = vsd_tail_mv - vdsat_tail_mv
+echo "vdsat_tail_mv = $&vdsat_tail_mv"
+echo "vmargin_tail_mv = $&vmargin_tail_mv"
 echo "dvl_mv = $&dvl_mv"
 echo "rst_rest_v = $&rst_rest_v"
 .endc
