@@ -30,7 +30,7 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xsc
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 ramp: netlist
-	signoff sim signoff/rowramp.toml ramp --corner typ
+	signoff sim signoff/rowramp.toml ramp --corner typ --samples 0 --at code=16
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,13 @@
 rowramp ramp_core: trim DAC transfer, charge current at every code (DC, charging phase)
 * RAMP is held at mid-ramp (0.55 V) by a bench source whose current is the charge current. PH = 0, PHB = vdd.
-* IREF comes from an ideal bench current source from VDD (a parallel resistor would change the current).
+* IREF comes from the bench reference current, sourced into the pin with a 100 MOhm output resistance (as in ramp.sp).
 * IBL and IBH are loaded by a PMOS diode from VDD each, as the comparators' bias diodes load them.
 * The bits follow the parameter code through 1 kOhm each. Writes "<code> <charge current in A>" to dac.dat for
-* codes 0..31; a separate measurement script reads it. Prints ichg16_ua for information.
+* codes 0..31; benches/measure.py reads it and prints the step, the 15->16 carry DNL and the code-16 current.
 .param code=16
 vdd VDD 0 {vdd}
-iref VDD IREF {iref}
+iiref 0 IREF {iref}
+riref IREF 0 100meg
 vramp RAMP 0 0.55
 vph PH 0 0
 vphb PHB 0 {vdd}
@@ -33,13 +34,5 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let ich = i(vramp)
   echo $c $&ich >> dac.dat
 end
-alterparam code = 16
-reset
-op
-let ichg16_ua = i(vramp)*1e6
-let idd16_ua = -i(vdd)*1e6
-let ibl_ua = -i(vdd)*0
-echo "ichg16_ua = $&ichg16_ua"
-echo "idd16_ua = $&idd16_ua"
 .endc
 .end

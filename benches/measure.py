@@ -3,9 +3,13 @@
     python3 benches/measure.py ramp [DIR]
     python3 benches/measure.py dac [DIR]
 
-DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When a
-figure cannot be measured (missing file or name, garbled or short data, no oscillation, no settled period, ...)
-nothing is printed on stdout, a one-line reason goes to stderr and the exit status is 1 (2 for a bad command line).
+DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When the
+input cannot be read (missing file or name, garbled or short data) nothing is printed on stdout, a one-line reason
+goes to stderr and the exit status is 1 (2 for a bad command line). The ramp figures are measured one by one: a
+figure that cannot be measured from a readable record (no oscillation, no settled period, no discharge from the top
+of the ramp, ...) is not printed, and its own line on stderr says why ("<name> not measured: <reason>"), so that the
+row that reads it fails as not measured while the others keep their figures; a record of which nothing can be
+measured prints nothing, one stderr line, and exits 1. No figure is ever printed in place of one not measured.
 
 Inputs
 ------
@@ -335,6 +339,47 @@ def ramp_figures(d, vdd, vref):
     }
 
 
+def ramp_figures_each(d, vdd, vref):
+    """Each ramp figure measured on its own: (figures in print order, {name: reason} of those not measured)."""
+    t, ramp = d["time"], d["ramp"]
+    rising, falling = crossings(t, d["dchg"], vdd / 2)
+    figs, missing = {}, {}
+
+    def edges_needed():
+        if len(rising) < 2:
+            raise MeasureError(f"no oscillation: {len(rising)} rising DCHG edges")
+        return measured_edges(rising, falling)
+
+    def per_period(fn):
+        return lambda: fn(*edges_needed())
+
+    makers = [
+        ("freq_mhz", per_period(lambda rise, fall: freq_mhz(rise))),
+        ("dis_pct", per_period(lambda rise, fall: dis_pct(rise, fall))),
+        ("inl_pct", per_period(lambda rise, fall: inl_pct(t, ramp, rise, fall))),
+        ("undershoot_mv", per_period(lambda rise, fall: undershoot_mv(t, ramp, rise, vref))),
+        ("undershoot_peak_mv", per_period(lambda rise, fall: undershoot_peak_mv(t, ramp, rise, vref))),
+        ("overshoot_mv", per_period(lambda rise, fall: overshoot_mv(t, ramp, rise, vref))),
+        ("overshoot_peak_mv", per_period(lambda rise, fall: overshoot_peak_mv(t, ramp, rise, vref))),
+        ("idd_ua", per_period(lambda rise, fall: idd_ua(t, d["idd"], rise))),
+        ("start_us", lambda: start_us(t, d["vdd_v"], vdd, rising, falling, ramp, vref)),
+        ("period_change_ppm", lambda: period_change_ppm(rising)),
+        ("n_periods", per_period(lambda rise, fall: n_periods(rise))),
+        ("settle_us", lambda: (edges_needed(), settle_us(rising))[1]),
+        ("vl_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vltap"], rise))),
+        ("vh_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vhtap"], rise))),
+    ]
+    for name, make in makers:
+        try:
+            v = make()
+            if not np.isfinite(v):
+                raise MeasureError("not finite")
+            figs[name] = v
+        except MeasureError as e:
+            missing[name] = str(e)
+    return figs, missing
+
+
 # ---------------------------------------------------------------- DAC figures
 
 def _i16(i):
@@ -379,18 +424,24 @@ def dac_figures(i):
 # ---------------------------------------------------------------- command line
 
 def measure(bench, folder):
+    """(figures, {name: reason} of figures not measured); raises MeasureError when the input can't be read or
+    nothing at all can be measured."""
+    missing = {}
     if bench == "ramp":
         p = read_params(os.path.join(folder, "params.txt"), ("vdd", "vref"))
         if p["vdd"] <= 0 or p["vref"] <= 0:
             raise MeasureError("vdd and vref must be positive")
         d = read_table(os.path.join(folder, "ramp.dat"), RAMP_COLUMNS)
-        figs = ramp_figures(d, p["vdd"], p["vref"])
+        figs, missing = ramp_figures_each(d, p["vdd"], p["vref"])
+        if not figs:
+            name, reason = next(iter(missing.items()))
+            raise MeasureError(f"nothing measured: {name}: {reason}")
     else:
         figs = dac_figures(read_dac(os.path.join(folder, "dac.dat")))
     for name, v in figs.items():
         if not np.isfinite(v):
             raise MeasureError(f"{name} is not finite")
-    return figs
+    return figs, missing
 
 
 def main(argv):
@@ -401,13 +452,15 @@ def main(argv):
     try:
         with warnings.catch_warnings(), np.errstate(all="raise"):
             warnings.simplefilter("error")
-            figs = measure(argv[1], folder)
+            figs, missing = measure(argv[1], folder)
     except MeasureError as e:
         print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
         return 1
     except Exception as e:  # any other failure is a figure not measured, still one line
         print(f"measure.py {argv[1]}: {type(e).__name__}: {e}".replace("\n", " "), file=sys.stderr)
         return 1
+    for name, reason in missing.items():
+        print(f"measure.py {argv[1]}: {name} not measured: {reason}".replace("\n", " "), file=sys.stderr)
     for name, v in figs.items():
         print(f"{name} = {v:d}" if isinstance(v, int) else f"{name} = {v:.6g}")
     return 0

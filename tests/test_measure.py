@@ -430,10 +430,28 @@ def test_cli_ramp_missing_folder_fails(tmp_path):
     assert_fails(run("ramp", tmp_path / "absent"), "cannot read")
 
 
-def test_cli_ramp_unsettled_fails(tmp_path):
+def test_cli_ramp_unsettled_prints_only_what_it_can(tmp_path):
+    # no settled period: every per-period figure is missing, each with its own reason on stderr, and is never
+    # printed; the start time, which needs no settled period, is still measured
     d, _ = synth.record(np.array([400 * 1.01**k for k in range(12)]) * NS)
     synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16})
-    assert_fails(run("ramp", tmp_path), "no settled period")
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0
+    printed = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert set(printed) == {"start_us", "period_change_ppm"}
+    assert "freq_mhz not measured: no settled period" in p.stderr
+    assert len(p.stderr.splitlines()) == 12
+
+
+def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
+    # a ramp that never reaches the middle of its window (a stuck comparator) still has a frequency, but no start
+    d, _ = synth.record(np.full(8, 500.0) * NS, vmax=0.5)   # tops out below vref * 11/16 = 0.55 V
+    synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16})
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0
+    printed = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert "start_us" not in printed and float(printed["freq_mhz"]) == pytest.approx(2.0, rel=1e-9)
+    assert p.stderr.strip() == "measure.py ramp: start_us not measured: no discharge from the top of the ramp starts after the supply reaches 90%"
 
 
 def dac_lines():
