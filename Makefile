@@ -32,7 +32,9 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xsc
 ramp: netlist
 	signoff sim signoff/rowramp.toml ramp --corner typ --samples 0 --at code=16
 
+# installs the two Python packages the tests import if they are missing (numpy is on the machine; pytest may not be)
 test:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

@@ -50,6 +50,13 @@ vl_tap_dev_mv (DR8) the largest |vltap - median(vltap)| over the measured period
               over time (each time point weighted by the time it stands for), so that the dense time points
               around a crossing do not pull it.
 vh_tap_dev_mv the same for vhtap.
+td_vl_ns      (DR9) the VL comparator's delay in the circuit, latch and switch driver included: for each measured
+              period, from RAMP's first downward crossing of the nominal VL = vref * 4/8 after the period's rising
+              edge to the first falling crossing of vdd/2 by the steering phase PH (the discharge switch's gate)
+              after it; the mean over the measured periods, in ns. Needs the optional column ph.
+td_vh_ns      the same for VH = vref * 7/8: from RAMP's first upward crossing of VH after the period's falling edge
+              to the next rising crossing of vdd/2 by PH. A comparator that trips before RAMP reaches the nominal
+              level (no crossing in the phase) leaves the figure not measured.
 Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
 
 DAC definitions (I(c) = charge current at code c)
@@ -72,6 +79,7 @@ SETTLE_REL = 5e-4          # DR7: successive periods within 0.05%
 INL_WINDOW = (0.05, 0.85)  # share of the period after the falling edge
 INL_POINTS = 400
 RAMP_COLUMNS = ("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap")
+RAMP_OPTIONAL = ("ph",)       # the steering phase, for the in-circuit comparator delays
 
 
 class MeasureError(Exception):
@@ -110,8 +118,9 @@ def read_params(path, names):
     return found
 
 
-def read_table(path, columns):
-    """The named columns of an ngspice wrdata file (header of names, then rows), as float arrays."""
+def read_table(path, columns, optional=()):
+    """The named columns of an ngspice wrdata file (header of names, then rows), as float arrays; the optional
+    ones only where the file has them."""
     try:
         with open(path) as f:
             header = f.readline().split()
@@ -137,7 +146,7 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {data.shape[1]} values a row for {len(names)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    out = {c: data[:, names.index(c)] for c in columns}
+    out = {c: data[:, names.index(c)] for c in list(columns) + [c for c in optional if c in names]}
     t = out[columns[0]]
     if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
         raise MeasureError(f"{path}: time does not increase")
@@ -339,6 +348,41 @@ def ramp_figures(d, vdd, vref):
     }
 
 
+def _first_after(times, t0):
+    later = times[times > t0]
+    return later[0] if later.size else None
+
+
+def td_vl_ns(t, ramp, ph, rise, fall, vdd, vref):
+    _, down = crossings(t, ramp, vref * 4 / 8)
+    _, ph_fall = crossings(t, ph, vdd / 2)
+    out = []
+    for k in range(len(rise) - 1):
+        x = _first_after(down, rise[k])
+        if x is None or x > rise[k + 1]:
+            raise MeasureError(f"RAMP does not fall through VL in the measured period at {rise[k] * 1e6:.3f} us")
+        e = _first_after(ph_fall, x)
+        if e is None or e > rise[k + 1]:
+            raise MeasureError(f"PH does not fall after RAMP crosses VL at {x * 1e6:.3f} us")
+        out.append(e - x)
+    return float(np.mean(out)) * 1e9
+
+
+def td_vh_ns(t, ramp, ph, rise, fall, vdd, vref):
+    up, _ = crossings(t, ramp, vref * 7 / 8)
+    ph_rise, _ = crossings(t, ph, vdd / 2)
+    out = []
+    for k in range(len(rise) - 1):
+        x = _first_after(up, fall[k])
+        e = None if x is None else _first_after(ph_rise, x)
+        if x is None or e is None or e > rise[k + 1] + 0.5 * (rise[k + 1] - rise[k]):
+            raise MeasureError(f"RAMP does not rise through VH before PH rises, period at {rise[k] * 1e6:.3f} us")
+        if _first_after(ph_rise, fall[k]) < x:
+            raise MeasureError(f"PH rises before RAMP reaches VH, period at {rise[k] * 1e6:.3f} us")
+        out.append(e - x)
+    return float(np.mean(out)) * 1e9
+
+
 def ramp_figures_each(d, vdd, vref):
     """Each ramp figure measured on its own: (figures in print order, {name: reason} of those not measured)."""
     t, ramp = d["time"], d["ramp"]
@@ -349,6 +393,11 @@ def ramp_figures_each(d, vdd, vref):
         if len(rising) < 2:
             raise MeasureError(f"no oscillation: {len(rising)} rising DCHG edges")
         return measured_edges(rising, falling)
+
+    def phase():
+        if "ph" not in d:
+            raise MeasureError("no column ph in ramp.dat")
+        return d["ph"]
 
     def per_period(fn):
         return lambda: fn(*edges_needed())
@@ -368,6 +417,8 @@ def ramp_figures_each(d, vdd, vref):
         ("settle_us", lambda: (edges_needed(), settle_us(rising))[1]),
         ("vl_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vltap"], rise))),
         ("vh_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vhtap"], rise))),
+        ("td_vl_ns", per_period(lambda rise, fall: td_vl_ns(t, ramp, phase(), rise, fall, vdd, vref))),
+        ("td_vh_ns", per_period(lambda rise, fall: td_vh_ns(t, ramp, phase(), rise, fall, vdd, vref))),
     ]
     for name, make in makers:
         try:
@@ -431,7 +482,7 @@ def measure(bench, folder):
         p = read_params(os.path.join(folder, "params.txt"), ("vdd", "vref"))
         if p["vdd"] <= 0 or p["vref"] <= 0:
             raise MeasureError("vdd and vref must be positive")
-        d = read_table(os.path.join(folder, "ramp.dat"), RAMP_COLUMNS)
+        d = read_table(os.path.join(folder, "ramp.dat"), RAMP_COLUMNS, RAMP_OPTIONAL)
         figs, missing = ramp_figures_each(d, p["vdd"], p["vref"])
         if not figs:
             name, reason = next(iter(missing.items()))

@@ -52,8 +52,10 @@ cdchg dchg 0 505f
 * 70 pA: 0.003% of Ichg, 0.05% of one DAC unit.
 .option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
 
+* saved: supply, ramp, DCHG, supply current, the ladder taps, and the steering phase PH (the discharge switch's
+* gate), from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9)
 .control
-save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh)
+save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph)
 tran 0.5n $&tstop_p 0 1n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
@@ -61,11 +63,12 @@ let dchg = v(dchg)
 let idd = -i(vsup)
 let vltap = v(xdut.vl)
 let vhtap = v(xdut.vh)
+let ph = v(xdut.ph)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 shell rm -f ramp.dat params.txt
-wrdata ramp.dat vdd_v ramp dchg idd vltap vhtap
+wrdata ramp.dat vdd_v ramp dchg idd vltap vhtap ph
 echo "vdd = $&vdd_p" > params.txt
 echo "vref = $&vref_p" >> params.txt
 echo "code = $&code_p" >> params.txt

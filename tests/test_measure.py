@@ -1,7 +1,7 @@
 # Tests of benches/measure.py: each figure on a signal with a known answer, worst-of figures with unequal values in
 # both orders, and missing or garbled inputs, which must fail (non-zero exit, nothing on stdout).
 # Ramp signals come from tests/synth.py at test time (into pytest's tmp_path for the command-line tests). Files in
-# tests/cases/ are written by hand: small bad ramp and params inputs, and dac_law/dac.dat, I(c) = (52 + c) x 0.1 uA
+# tests/cases/ are written as they stand (no generator): small bad ramp and params inputs, and dac_law/dac.dat, I(c) = (52 + c) x 0.1 uA
 # in shuffled code order; the bad DAC inputs are edits of it made in the tests below.
 # Expected failures (xfail): none.
 
@@ -352,7 +352,18 @@ def figures(stdout):
 
 RAMP_NAMES = ["freq_mhz", "dis_pct", "inl_pct", "undershoot_mv", "undershoot_peak_mv", "overshoot_mv",
               "overshoot_peak_mv", "idd_ua", "start_us", "period_change_ppm", "n_periods", "settle_us",
-              "vl_tap_dev_mv", "vh_tap_dev_mv"]
+              "vl_tap_dev_mv", "vh_tap_dev_mv", "td_vl_ns", "td_vh_ns"]
+
+
+def td_vh_expected(bows, vmin=0.38, vmax=0.705, vh=0.7, charge_ns=450.0):
+    """Mean delay from RAMP's VH crossing to the next rising edge, on the synthetic charge phase with a bow b:
+    vmin + (vmax - vmin) s + 4 b s (1 - s) = vh, solved for s in 0..1."""
+    out = []
+    for b in bows:
+        a, bb, c = -4 * b, (vmax - vmin) + 4 * b, vmin - vh
+        s = -c / bb if a == 0 else (-bb + np.sqrt(bb * bb - 4 * a * c)) / (2 * a)
+        out.append((1 - s) * charge_ns)
+    return float(np.mean(out))
 
 
 @pytest.fixture(scope="module")
@@ -374,10 +385,15 @@ def test_cli_ramp_known_answers(ramp_dir):
     expect = {"freq_mhz": 2.0, "dis_pct": 10.0, "inl_pct": inl_expected(0.006, 0.325), "undershoot_mv": 20.0,
               "undershoot_peak_mv": 20.0, "overshoot_mv": 5.0, "overshoot_peak_mv": 5.0, "idd_ua": 104.5,
               "start_us": 1.139, "period_change_ppm": 0.0, "n_periods": 5, "settle_us": truth["rise"][6] * 1e6,
-              "vl_tap_dev_mv": 0.5, "vh_tap_dev_mv": 0.3}
+              "vl_tap_dev_mv": 0.5, "vh_tap_dev_mv": 0.3,
+              # fall 0.705 -> 0.38 V in 50 ns crosses 0.40 V 3.077 ns before the edge; the rise crosses 0.70 V near
+              # its top, moved by each period's bow
+              "td_vl_ns": 50 * 0.02 / 0.325, "td_vh_ns": td_vh_expected([0.003, 0.003, 0.006, 0.003, 0.003])}
     for name, v in expect.items():
         tol = 5e-3 if name == "inl_pct" else 1e-5
-        assert f[name] == pytest.approx(v, rel=tol, abs=1e-3 if name == "period_change_ppm" else 0), name
+        # td_vh: linear interpolation between time points on the bowed rise is good to about 0.1 ps
+        absolute = 1e-3 if name in ("period_change_ppm", "td_vh_ns") else 0
+        assert f[name] == pytest.approx(v, rel=tol, abs=absolute), name
 
 
 def test_cli_ramp_folder_from_signoff_dir_then_cwd(ramp_dir):
@@ -440,7 +456,7 @@ def test_cli_ramp_unsettled_prints_only_what_it_can(tmp_path):
     printed = dict(line.split(" = ") for line in p.stdout.splitlines())
     assert set(printed) == {"start_us", "period_change_ppm"}
     assert "freq_mhz not measured: no settled period" in p.stderr
-    assert len(p.stderr.splitlines()) == 12
+    assert len(p.stderr.splitlines()) == 14
 
 
 def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
@@ -451,7 +467,42 @@ def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
     assert p.returncode == 0
     printed = dict(line.split(" = ") for line in p.stdout.splitlines())
     assert "start_us" not in printed and float(printed["freq_mhz"]) == pytest.approx(2.0, rel=1e-9)
-    assert p.stderr.strip() == "measure.py ramp: start_us not measured: no discharge from the top of the ramp starts after the supply reaches 90%"
+    lines = p.stderr.splitlines()
+    assert lines[0] == ("measure.py ramp: start_us not measured: no discharge from the top of the ramp starts "
+                        "after the supply reaches 90%")
+    assert lines[1].startswith("measure.py ramp: td_vh_ns not measured: RAMP does not rise through VH")
+    assert len(lines) == 2
+    assert float(printed["td_vl_ns"]) == pytest.approx(50 * (0.4 - 0.38) / (0.5 - 0.38), rel=1e-6)
+
+
+def test_td_known_answers_lag_and_sign():
+    # bow-free record: td_vl = 50 ns * 0.02 / 0.325, td_vh = 450 ns * 0.005 / 0.325; PH 1 ns later adds 1 ns to
+    # both (a swapped PH edge would give about -47 or +443 ns, a swapped level the other figure)
+    for lag in (0.0, 1e-9):
+        d, _ = make(bow=0.0, ph_lag=lag)
+        _, _, rise, fall = edges(d)
+        vl = m.td_vl_ns(d["time"], d["ramp"], d["ph"], rise, fall, 1.2, 0.8)
+        vh = m.td_vh_ns(d["time"], d["ramp"], d["ph"], rise, fall, 1.2, 0.8)
+        assert vl == pytest.approx(50 * 0.02 / 0.325 + lag * 1e9, rel=1e-6)
+        assert vh == pytest.approx(450 * 0.005 / 0.325 + lag * 1e9, rel=1e-6)
+
+
+def test_td_vl_fails_when_ramp_stays_above_vl():
+    d, _ = make(bow=0.0, vmin=0.41)
+    _, _, rise, fall = edges(d)
+    with pytest.raises(m.MeasureError, match="does not fall through VL"):
+        m.td_vl_ns(d["time"], d["ramp"], d["ph"], rise, fall, 1.2, 0.8)
+
+
+def test_cli_ramp_without_ph_column_leaves_only_the_delays(tmp_path):
+    d, _ = make()
+    synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16},
+                names=("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap"))
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0
+    assert p.stderr.splitlines() == ["measure.py ramp: td_vl_ns not measured: no column ph in ramp.dat",
+                                     "measure.py ramp: td_vh_ns not measured: no column ph in ramp.dat"]
+    assert len(p.stdout.splitlines()) == len(RAMP_NAMES) - 2
 
 
 def dac_lines():

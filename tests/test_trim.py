@@ -1,4 +1,4 @@
-"""Tests of the trim search helpers in benches/trim.py (known answers, both orders, bad input).
+"""Tests of the trim search functions in benches/trim.py (known answers, both orders, bad input).
 
 The transistor runs themselves are not exercised here; their deck assembly is, on text.
 """

@@ -9,9 +9,9 @@ Chain: two rppd-loaded PMOS preamps (gain about 2.5 each), a PMOS pair with an N
 inverter with a PMOS current-source load, three inverters. Every current is a PMOS mirror of the 10 uA diode MB at IB.
 Rest state (RAMP above VL): o3 low, MN7 off, o4 high, so the class-A stage draws no current at rest.
 Balance: MN7 = MN5 (same unit, k=1) and MP7 = half of MT3 (same 2.5u/0.5u unit), so the class-A stage trips when the mirror stage balances.
-Currents: IB 10, stage 1 30, stage 2 10, stage 3 15 uA: about 63 uA at rest (the brief accepts up to about 65).
+Currents: IB 10, stage 1 30, stage 2 10, stage 3 15 uA: about 63 uA at rest (the plan had 55 uA; the macro's supply current stays inside its 170 uA row).
 CW1..CW12: estimated wire load, 2 fF on every internal net.
-Simulated (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): see the block report for td at typ, slow, fast.} 0 -700 0 0 0.3 0.3 {}
+Simulated (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
@@ -51,7 +51,8 @@ C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=o1p}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=VSS}
 T {R1B: stage-1 load, the same as R1A. Both preamps' loads sit in an n-well tied to VDD (body VDD): this keeps the
 resistor-to-body voltage inside the range of the kit's resistor model (r3_cmc warns above vmax when the
-body is VSS), shields the loads from substrate noise, and stopped the transient runs' timestep failures} 1940 70 0 0 0.2 0.2 {}
+body is VSS) and shields the loads from substrate noise; with the ramp bench's integration settings it
+stopped the transient runs' timestep failures (docs/design-notes.md, 4)} 1940 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 2420 -30 0 0 {name=l22 lab=VDD}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 2820 30 0 0 {name=l25 lab=o2m}
 C {lab_pin.sym} 2820 -30 0 0 {name=l26 lab=s2}
 C {lab_pin.sym} 2780 0 0 0 {name=l27 lab=o1m}
 C {lab_pin.sym} 2820 0 0 0 {name=l28 lab=s2}
-T {M3: stage-2 pair 3u/0.3u (0.9 um2): 1.5x the first pass's area for offset; larger pairs (6u/0.5u) loaded o1 and cost 0.4 ns} 2740 70 0 0 0.2 0.2 {}
+T {M3: stage-2 pair 3u/0.3u (0.9 um2): 1.5x the area of the earlier 2u/0.3u pair, for offset; larger pairs (6u/0.5u) loaded o1 and cost 0.4 ns} 2740 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M4 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l29 lab=o2p}
 C {lab_pin.sym} 20 470 0 0 {name=l30 lab=s2}

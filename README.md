@@ -30,7 +30,34 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from `signoff run signoff/rowramp.toml` and
+`signoff run signoff/ramp_core.toml` on this commit's netlists (corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V
+−40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The
+verdict of both runs is SIGNOFF OPEN: what is not met or not built stands in signoff/pending.
+
+| row (specification) | limit | figure | where | standing |
+|---|---|---|---|---|
+| oscillates_typ: frequency at code 16 from power-up | 1.90–2.10 MHz | 2.006 MHz | typ | met (schematic) |
+| oscillates_all | 1.50–2.50 MHz | 1.823–2.237 MHz | slow–fast | met (schematic) |
+| discharge_time, codes 2 and 29 | 9–12% | 9.94–10.23% | slow code 29 – fast code 2 | met (schematic) |
+| nonlinearity, 5–85% of the period, codes 2 and 29 | ≤ 1% | ≤ 0.115% | fast code 2 | met on the schematic; the row asks for the extracted core (pending) |
+| undershoot below VL, codes 2 and 29 | ≤ 30 mV | ≤ 27.4 mV | fast code 29 | met on the schematic; extracted core pending |
+| overshoot above VH, codes 2 and 29 | ≤ 10 mV | ≤ 5.2 mV | fast code 29 | met on the schematic; extracted core pending |
+| range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.901 MHz | fast, sample 8 of 10 | met (schematic) |
+| range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.082 MHz | slow, sample 6 of 10 | met (schematic) |
+| supply_current at code 16 | ≤ 170 µA | 144.4 µA | typ | met (schematic) |
+| start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | ≤ 2.28 µs | slow | met (schematic) |
+| trimmed_freq at 27 °C, 1.20 V | ±1.0% | −0.74 to +0.63% | fast sample 10 | met with the DAC-law code estimate refined on transistors; the model search is not built (pending) |
+| held_code_drift, 9 points of supply and temperature | ±3% | −1.78 to +1.23% | slow, 85 °C, 1.08 V | met (schematic); the stretch row ±2% is met too |
+| model_agreement | ±1% | — | | not built (pending) |
+| dac_step (ramp_core) | ≤ 1.6% | ≤ 1.517% | slow, 10 samples a corner | met on the schematic; the row asks for the drawn core (pending) |
+| logic_bench, logic_reset, flow_* | | — | | not built (pending) |
+| own rows (DR6): undershoot / overshoot under mismatch, codes 2 and 29 | ≤ 30 / ≤ 10 mV | up to 34.6 / 12.3 mV | fast code 29 | not met (pending) |
+
+At typ, code 16 (`make ramp`): 2.006 MHz, discharge share 10.04%, nonlinearity 0.051%, undershoot 23.0 mV,
+overshoot 4.4 mV, supply current 144.4 µA, start 2.15 µs, periods settled to 0.05% after 4.3 µs, the VL tap moved
+4.7 mV at the crossing (schematic). At power-up the latch may give DCHG pulses while the ramp is still low (before
+the first ramp): the converter's clock sees them before the first real cycle (docs/design-notes.md, 5).
 
 ## Set-up and use
 
@@ -41,7 +68,7 @@ Two commands on a fresh machine of this project's kind (the chip tools, the IHP 
                    # (code 16, from a supply ramp), printing its figures
     make test      # the tests of the project's measurements and bench scripts (python3 -m pytest -q tests)
 
-`make test` needs numpy and pytest (`python3 -m pip install numpy pytest`; .ci/run installs them). CI (.ci/run) runs
+`make test` installs numpy and pytest with pip if they are missing. CI (.ci/run) runs
 the tests, builds everything from source (`make netlist`) and then `signoff run` whole on each configuration in
 signoff/, and prints signoff/pending.
 

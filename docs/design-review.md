@@ -10,8 +10,8 @@ a part of the fix still misses), not built yet.
 |---|---|---|---|---|
 | DR1 | model and transistors see different mismatch | the trim bench runs every simulation of one sample on the same sign-off header (one seed, the macro's netlist in one parse order) | none yet: the model and the draw-printing run are not built | not built yet |
 | DR2 | the dead-ramp watchdog fires at power-up | — (trim logic) | — | not built yet |
-| DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs | `signoff run signoff/ramp_core.toml`: dac_step on the schematic, worst DAC_STEP over 3 corners x 10 samples; the bench prints the 15->16 carry DNL, DAC_DNL | handled on the schematic; the row waits for the drawn core |
-| DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml`, held_code_drift: DRIFT_RESULT | DRIFT_STANDING |
+| DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs | `signoff run signoff/ramp_core.toml`: dac_step on the schematic, worst 1.517% over 3 corners x 10 samples (limit 1.6%); the bench prints the 15->16 carry DNL, -0.023 to +0.062 LSB (`signoff sim signoff/ramp_core.toml dac`) | handled on the schematic; the row waits for the drawn core |
+| DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml`, held_code_drift -1.78 to +1.23% over the 27 points (limit 3%, stretch 2%); the supply and temperature terms of the charge current from the DAC bench at typ: -0.38% at -40 C, +0.83% at 85 C (`signoff sim signoff/ramp_core.toml dac --at temp=-40,27,85`, an earlier netlist of the same core) | handled on the schematic (the code comes from the stand-in search, not the model) |
 | DR5 | input-pair tails out of headroom at slow | PMOS pair in moderate inversion for cmp_vl, NMOS pair for cmp_vh | comparator delay benches print the tail's Vsd and Vdsat (model's vdss) at slow: cmp_vl margin 12 mV (rule: 50 mV), cmp_vh 228 mV | open (cmp_vl) |
 | DR6 | no room for offset in undershoot/overshoot | offsets measured on block benches | locked rows met at every corner (undershoot worst 27.4 mV, overshoot 5.2 mV, fast, code 29); under mismatch 34.6 mV and 12.3 mV (fast, code 29, 10 samples); the project's own mismatch rows are not written yet | open |
 | DR7 | bias settling eats the start-up time; benches read unsettled periods | benches/measure.py measures only the periods after the first one within 0.05% of its predecessor and prints settle_us and period_change_ppm; start_us from 90% of the supply | ramp bench: start_us 1.9–2.3 us (limit 3 us), settle_us 4.0–5.2 us, period-to-period change under 4 ppm in measured periods | open: the start-up row is met, but the bias settles in about 4 us, not the planned 1 us |
@@ -23,7 +23,22 @@ a part of the fix still misses), not built yet.
 
 ## CI time (DR10)
 
-CI_TIME
+Measured on the run of `signoff run signoff/rowramp.toml` on 8 cores (schematic netlists, all rows): every
+simulation of the macro is benches/ramp.sp, 8 us of transient from the supply ramp, about 16 periods at 2 MHz.
+
+| bench | simulations | mean time a simulation (8 in parallel) | per simulated period |
+|---|---|---|---|
+| ramp (3 corners, codes 2/16/29, 10 samples at codes 2 and 29) | 69 | 35.1 s | about 2.2 CPU-s |
+| trim (30 invocations: f(16), the estimate, its neighbour; the held count is the search's run) | 86 | 36.6 s | about 2.3 CPU-s |
+| drift (27 invocations: the same search, then the held code at the point) | 96 | 34.3 s | about 2.1 CPU-s |
+
+In all about 8,900 CPU-s of ngspice, 19 minutes of wall time for rowramp on 8 cores (measured: 18 min 57 s);
+ramp_core's DC bench adds under a minute and the planted comparator fault reruns oscillates_typ once (a faulty
+circuit near 88 MHz, which takes several minutes to simulate). Projected whole CI on 8 cores: about 25-30 minutes,
+against the 30-minute aim and the 120-minute limit. On a 2-core machine the same work would take about four
+times as long (about 80 minutes), inside the limit but far past the aim.
+The integration settings that stopped the "Timestep too small" failures (docs/design-notes.md, 4) cost about 70%
+more CPU time a run than the first settings (36 s against 21 s, the same 69 runs 8 at a time).
 
 ## Second review (R2)
 
