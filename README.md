@@ -56,7 +56,8 @@ verdict of both runs is SIGNOFF OPEN: what is not met or not built stands in sig
 
 At typ, code 16 (`make ramp`): 2.006 MHz, discharge share 10.04%, nonlinearity 0.051%, undershoot 23.0 mV,
 overshoot 4.4 mV, supply current 144.4 µA, start 2.15 µs, periods settled to 0.05% after 4.3 µs, the VL tap moved
-4.7 mV at the crossing (schematic). At power-up the latch may give DCHG pulses while the ramp is still low (before
+4.7 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 3.58 ns (VL) and 5.57 ns
+(VH) (schematic). At power-up the latch may give DCHG pulses while the ramp is still low (before
 the first ramp): the converter's clock sees them before the first real cycle (docs/design-notes.md, 5).
 
 ## Set-up and use

@@ -68,7 +68,9 @@ all are from the schematic (no block is drawn yet).
   cmp_vl td(VL) from the nominal VL 3.25 ns typ, 3.23 slow, 3.24 fast (plan 2.5/3.0/2.5 ns) with offset 3 sigma
   5.6/4.3/7.5 mV (plan 3 mV) at 63 uA (plan 55); cmp_vh td(VH) 6.2/6.9/5.3 ns (plan 6/7/7 ns) with offset 3 sigma
   6.1/5.8/7.6 mV (plan 2 mV) at 30 uA (plan 18). Every size tried for cmp_vl kept td x slope + 3 sigma near
-  26-27 mV of ramp; the VL tap moves 4-6 mV at the crossing (ramp bench, vl_tap_dev_mv; plan 1 mV).
+  26-27 mV of ramp; the VL tap moves 4-6 mV at the crossing (ramp bench, vl_tap_dev_mv; plan 1 mV). In the
+  circuit, from RAMP crossing the nominal level to the steering gate PH, td(VL) is 3.58 / 3.74 / 3.48 ns and td(VH)
+  5.57 / 6.44 / 4.70 ns at code 16, typ / slow / fast (ramp bench, td_vl_ns and td_vh_ns, in .ci/run).
 - Cause: the first preamp's pair must be large for offset, and its gate capacitance both slows it and kicks the
   2 pF tap; the later stages' small pairs dominate the offset unless the preamps have more gain, which costs speed.
 - Standing: the locked undershoot and overshoot rows are met at every corner on the schematic (worst 27.4 and
