@@ -30,8 +30,8 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff run signoff/rowramp.toml` and
-`signoff run signoff/ramp_core.toml` on this commit's netlists (corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/rowramp.toml` and
+`signoff run signoff/ramp_core.toml` of .ci/run on a clean clone (2026-12-23, 8 cores; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V
 −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The
 verdict of both runs is SIGNOFF OPEN: what is not met or not built stands in signoff/pending.
 
@@ -57,7 +57,7 @@ verdict of both runs is SIGNOFF OPEN: what is not met or not built stands in sig
 At typ, code 16 (`make ramp`): 2.006 MHz, discharge share 10.04%, nonlinearity 0.051%, undershoot 23.0 mV,
 overshoot 4.4 mV, supply current 144.4 µA, start 2.15 µs, periods settled to 0.05% after 4.3 µs, the VL tap moved
 4.7 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 3.58 ns (VL) and 5.57 ns
-(VH) (schematic). At power-up the latch may give DCHG pulses while the ramp is still low (before
+(VH) (schematic, the same .ci/run). At power-up the latch may give DCHG pulses while the ramp is still low (before
 the first ramp): the converter's clock sees them before the first real cycle (docs/design-notes.md, 5).
 
 ## Set-up and use
