@@ -50,3 +50,7 @@ C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CVL model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l23 lab=VL}
 C {lab_pin.sym} 1100 30 0 0 {name=l24 lab=VSS}
+T {RDT: dummy, both ends on VREF: the top unit R8 sees a neighbour like the inner ones} -60 70 0 0 0.2 0.2 {}
+T {R8..R1: 1u x 76u rppd, ~19.7 kOhm each: 158 kOhm loads VREF with 5.1 uA; long and 1 um wide for ratio matching} 40 110 0 0 0.2 0.2 {}
+T {RDB: dummy, both ends on VSS, as RDT} 840 70 0 0 0.2 0.2 {}
+T {CVH, CVL: 2.0 pF cap_cmim, >= 20x the input pair's gate capacitance (tap move at a crossing)} 940 70 0 0 0.2 0.2 {}

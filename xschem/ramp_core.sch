@@ -40,7 +40,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l17 lab=RAMP}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CR1 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l18 lab=RAMP}
 C {lab_pin.sym} 1000 30 0 0 {name=l19 lab=VSS}
-T {CR1..CR4: 4 x 0.75 pF = 3.0 pF ramp capacitor} 940 -110 0 0 0.2 0.2 {}
+T {CR1..CR4: 4 x 0.75 pF = 3.0 pF: with ~0.3 pF of parasitics and Ichg 2.36 uA gives 0.7 V/us, 2.00 MHz; four equal units for the common-centroid core} 940 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CR2 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l20 lab=RAMP}
 C {lab_pin.sym} 1200 30 0 0 {name=l21 lab=VSS}

@@ -77,3 +77,13 @@ all are from the schematic (no block is drawn yet).
   5.2 mV, fast, code 29), but under mismatch the undershoot reaches 34.6 mV and the overshoot 12.3 mV (fast,
   code 29, 10 samples; the review's own rows for these, DR6, are not built yet). Open: a lower-capacitance first
   stage or kickback cancellation, more tap capacitance, and the comparators' current against the 170 uA row.
+
+## 7. A broken circuit gave no figures at all, so the planted fault could not be caught
+- Seen: with cmp_vh's inputs swapped (tests/faults/cmp_vh_inputs_swapped.patch, a patched copy, `signoff sim
+  signoff/rowramp.toml ramp --corner typ --samples 0`), the circuit ran near 88 MHz but benches/measure.py exited 1
+  ("no discharge from the top of the ramp"): every row of the run read "not measured", an error rather than a miss.
+- Cause: the measurement printed all figures or none; the start time, which that circuit has not got, took the
+  frequency down with it.
+- Fix: each ramp figure is measured on its own; one that cannot be measured is not printed and its own stderr line
+  says why, and only a record of which nothing can be measured exits 1. The same copy then gave 87.6 MHz and
+  oscillates_typ missed, so the fault is caught (signoff run, faults: 1 of 1 passed). Tested in tests/test_measure.py.
