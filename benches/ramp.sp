@@ -73,5 +73,6 @@ echo "vdd = $&vdd_p" > params.txt
 echo "vref = $&vref_p" >> params.txt
 echo "code = $&code_p" >> params.txt
 echo "trise = $&trise_p" >> params.txt
+echo "tstop = $&tstop_p" >> params.txt
 .endc
 .end

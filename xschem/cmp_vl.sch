@@ -18,12 +18,12 @@ C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
 C {ipin.sym} -400 -150 0 0 {name=p4 lab=VL}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=IB}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=RST}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MB: diode at IB, carries the 10 uA the core sinks; 20u/1u (0.5 uA/um) keeps every mirror near weak inversion for a low Vdsat} -60 70 0 0 0.2 0.2 {}
+T {MB: diode at IB, carries the 2.5 uA the core sinks; 5u/1u (0.5 uA/um) keeps every mirror near weak inversion for a low Vdsat} -60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT1 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=VDD}

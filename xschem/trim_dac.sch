@@ -6,7 +6,7 @@ S {}
 E {}
 T {trim_dac: I(IOUT) = (52 + code) * ILSB, ILSB = IREF/72 = 0.139 uA; code 16 gives 68 ILSB = 9.44 uA.
 IREF (10 uA from the bench) enters a wide-swing cascoded NMOS diode (MNR under MNRC, gate of MNR = IREF = NB line).
-MNP/MNPC (2 units) feed the PMOS reference diode MPR (72 units) on gate line PG; MNL/MNLC and MNH/MNHC sink 10 uA
+MNP/MNPC (2 units) feed the PMOS reference diode MPR (72 units) on gate line PG; MNL/MNLC and MNH/MNHC sink 2.5 uA
 each from IBL and IBH (the comparators' bias diodes). Every NMOS leg sits under a cascode on line NCD, so the bottom
 devices all see the same Vds (about 0.2 V) whatever VDD does: this NMOS has an Early voltage of only about 3 V at
 l=2u, and an uncascoded leg draining into VDD - Vsg would move the whole DAC by about 8% from 1.08 to 1.32 V.
@@ -54,30 +54,30 @@ C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=NCD}
 C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=ZP}
 C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=VSS}
 T {MNPC: cascode as MNRC, drain PG} 340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNL l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=ZL}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-T {MNL: 2 units as MNR: 10 uA} 740 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNLC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {MNL: a quarter of MNR (1u/2u, the same L): 2.5 uA, all the bias cmp_vl needs} 740 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNLC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l21 lab=IBL}
 C {lab_pin.sym} 780 -300 0 0 {name=l22 lab=NCD}
 C {lab_pin.sym} 820 -270 0 0 {name=l23 lab=ZL}
 C {lab_pin.sym} 820 -300 0 0 {name=l24 lab=VSS}
-T {MNLC: cascode as MNRC, drain IBL} 740 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNH l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {MNLC: cascode of MNL, 1u/2u like MNL, drain IBL} 740 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNH l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=ZH}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=IREF}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSS}
-T {MNH: 2 units as MNR: 10 uA} 1140 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MNHC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {MNH: a quarter of MNR (1u/2u, the same L): 2.5 uA, all the bias cmp_vh needs} 1140 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MNHC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l29 lab=IBH}
 C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=NCD}
 C {lab_pin.sym} 1220 -270 0 0 {name=l31 lab=ZH}
 C {lab_pin.sym} 1220 -300 0 0 {name=l32 lab=VSS}
-T {MNHC: cascode as MNRC, drain IBH} 1140 -410 0 0 0.2 0.2 {}
+T {MNHC: cascode of MNH, 1u/2u like MNH, drain IBH} 1140 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 -300 0 0 {name=RD1 w=0.5u l=186u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -330 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1600 -270 0 0 {name=l34 lab=NCD}
