@@ -3,8 +3,9 @@ rowramp ramp bench: the whole macro from a supply ramp, settled periods measured
 * a real source impedance and with real edges, all rising with the supply. Loads are the next stages': RAMP drives a
 * PWM comparator gate (50 fF), DCHG the converter's clock input (0.5 pF) and the trim logic's input (5 fF).
 .param code=16
-* bench timing: supply ramp 0.2 us, then long enough for the bias to settle and several settled periods
-.param trise=200n tstop=8u
+* bench timing: supply ramp 0.2 us, then long enough for the bias to settle (periods within 0.05% of the one before
+* after 2.6-3.6 us at code 16 with the DAC's slew assist) and at least three settled periods at the slowest code
+.param trise=200n tstop=6u
 .csparam vdd_p={vdd}
 .csparam vref_p={vref}
 .csparam code_p={code}
@@ -52,10 +53,11 @@ cdchg dchg 0 505f
 * 70 pA: 0.003% of Ichg, 0.05% of one DAC unit.
 .option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
 
-* saved: supply, ramp, DCHG, supply current, the ladder taps, and the steering phase PH (the discharge switch's
-* gate), from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9)
+* saved: supply, ramp, DCHG, supply current, the ladder taps, the steering phase PH (the discharge switch's gate),
+* from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), and the enable EN
+* of the DAC's slew assist
 .control
-save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph)
+save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.xcore.xdac.en)
 tran 0.5n $&tstop_p 0 1n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
@@ -74,5 +76,9 @@ echo "vref = $&vref_p" >> params.txt
 echo "code = $&code_p" >> params.txt
 echo "trise = $&trise_p" >> params.txt
 echo "tstop = $&tstop_p" >> params.txt
+* the DAC's slew assist (a one-way loop on the gate line PG) must be off once the line has settled: its enable EN,
+* 10 ns before the end of the run, in volts
+let t_assist = tstop_p - 10e-9
+meas tran slew_assist_v find v(xdut.xcore.xdac.en) at=$&t_assist
 .endc
 .end
