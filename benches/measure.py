@@ -4,16 +4,18 @@
     python3 benches/measure.py dac [DIR]
 
 DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When the
-input cannot be read (missing file or name, garbled or short data) nothing is printed on stdout, a one-line reason
-goes to stderr and the exit status is 1 (2 for a bad command line). The ramp figures are measured one by one: a
-figure that cannot be measured from a readable record (no oscillation, no settled period, no discharge from the top
-of the ramp, ...) is not printed, and its own line on stderr says why ("<name> not measured: <reason>"), so that the
-row that reads it fails as not measured while the others keep their figures; a record of which nothing can be
-measured prints nothing, one stderr line, and exits 1. No figure is ever printed in place of one not measured.
+input cannot be read (missing file or name, garbled or too few rows, data that stop short of tstop) nothing is
+printed on stdout, a one-line reason goes to stderr and the exit status is 1 (2 for a bad command line). The ramp
+figures are measured one by one: a figure that cannot be measured from a readable record (no oscillation, no
+settled period, an oscillation that stops before the end of the data, no discharge from the top of the ramp, ...)
+is not printed, and its own line on stderr says why ("<name> not measured: <reason>"), so that the row that reads
+it fails as not measured while the others keep their figures; a record of which nothing can be measured prints
+nothing, one stderr line, and exits 1. No figure is ever printed in place of one not measured.
 
 Inputs
 ------
-DIR/params.txt  lines "name = value"; the ramp figures need vdd and vref (other names are ignored).
+DIR/params.txt  lines "name = value"; the ramp figures need vdd (the final supply), vref and tstop (the end of the
+                transient, s), each given once (other names are ignored).
 DIR/ramp.dat    ngspice wrdata (wr_singlescale, wr_vecnames): a header of names, then rows of numbers. Columns by
                 name: time, vdd_v (supply), ramp (V(RAMP)), dchg (V(DCHG), 0..vdd), idd (supply current, A,
                 positive drawn), vltap and vhtap (the ladder's VL and VH taps). Time steps need not be uniform.
@@ -21,21 +23,30 @@ DIR/dac.dat     32 lines "<code> <charge current in A>", codes 0..31 in any orde
 
 Ramp definitions
 ----------------
+Record        the data must reach tstop: a last time point earlier than tstop * (1 - 1e-6) is a run that stopped
+              short (an aborted transient keeps its partial data), and nothing is measured from it (exit 1).
 Edges         DCHG crossings of vdd/2 (vdd from params.txt), linearly interpolated between time points. A rising
               edge starts a discharge, a falling edge ends it (starts the charge). Period P_k = r_(k+1) - r_k
               between successive rising edges r_k.
 Settling      (DR7) period k is settled when |P_k - P_(k-1)| <= 0.05% of P_(k-1). The measured periods are all
               complete periods after the first settled one; there must be at least one. Each measured period k
               spans [r_k, r_(k+1)] and its falling edge f_k is the first one inside it.
+Running       the oscillation must run to the end of the data: the last rising edge of the record may lie at most
+              1.5 P before the last time point, P = the mean measured period. Otherwise (a ramp that stops or runs
+              away after settling) no per-period figure is measured: freq_mhz, dis_pct, inl_pct, the undershoot
+              and overshoot figures, idd_ua, n_periods, settle_us, the tap figures and the delays. The same holds
+              for period_change_ppm, which needs no settled period, with P = the mean of its two periods.
 freq_mhz      1 / mean(P_k) over the measured periods, in MHz.
 dis_pct       mean over the measured periods of (f_k - r_k) / P_k * 100 (the discharge-on share).
 inl_pct       for each measured period: RAMP on the window f_k + 5% P_k .. f_k + 85% P_k, resampled at 400
               uniform points by linear interpolation, fitted by a least-squares straight line; the largest
               |residual| divided by the period's RAMP amplitude (max - min over [r_k, r_(k+1)]) * 100. The worst
               (largest) over the measured periods.
-undershoot_peak_mv   (VL - min RAMP) * 1000, VL = vref * 4/8, min over the measured periods (signed).
+undershoot_peak_mv   (VL - min RAMP) * 1000, VL = vref * 4/8, min from the first measured rising edge to the end of
+                     the data (the measured periods and the part after the last rising edge; signed).
 undershoot_mv        max(0, undershoot_peak_mv).
-overshoot_peak_mv    (max RAMP - VH) * 1000, VH = vref * 7/8, max over the measured periods (signed).
+overshoot_peak_mv    (max RAMP - VH) * 1000, VH = vref * 7/8, max from the first measured rising edge to the end of
+                     the data (signed).
 overshoot_mv         max(0, overshoot_peak_mv).
 idd_ua        mean supply current over the measured periods: the trapezoid integral of idd from their first
               rising edge to their last, divided by that time, in uA.
@@ -43,6 +54,10 @@ start_us      t90 = first time vdd_v reaches 90% of vdd (interpolated); the firs
               rising edge after t90 at which RAMP stands above the middle of its window, (VL + VH) / 2 =
               vref * 11/16 (a DCHG pulse while the ramp is still low is a power-up glitch of the latch, not a
               discharge); the next falling edge ends it; start_us = (that falling edge - t90) in us.
+early_dchg_pulses    the number of rising DCHG edges (crossings of vdd/2, counted from time 0) before RAMP first
+              reaches VH = vref * 7/8: t_VH = the first rising crossing of VH by RAMP (t = 0 if RAMP starts at or
+              above VH); an edge at t_VH or later is not counted. The converter takes DCHG as its clock: a pulse
+              before the first ramp reaches VH is a false clock. Not measured when RAMP never reaches VH.
 period_change_ppm    |P_last - P_before_last| / P_before_last * 1e6, the last two complete periods of the record.
 n_periods     the number of measured periods.
 settle_us     the end of the first settled period (the start of the measured ones), in us.
@@ -76,6 +91,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")  # one small fit at a time; b
 import numpy as np  # noqa: E402
 
 SETTLE_REL = 5e-4          # DR7: successive periods within 0.05%
+END_REL = 1e-6             # the last time point may fall short of tstop by this share (printed digits)
+RUNNING_PERIODS = 1.5      # the last rising DCHG edge at most this many periods before the end of the data
 INL_WINDOW = (0.05, 0.85)  # share of the period after the falling edge
 INL_POINTS = 400
 RAMP_COLUMNS = ("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap")
@@ -206,6 +223,21 @@ def first_measured(rising):
     raise MeasureError(f"no settled period in {len(p)} periods")
 
 
+def check_record_end(t, tstop):
+    """The data must reach tstop (an aborted transient keeps its partial data)."""
+    if t[-1] < tstop * (1 - END_REL):
+        raise MeasureError(f"the data stop at {t[-1] * 1e6:.6g} us, short of tstop = {tstop * 1e6:.6g} us "
+                           "(an aborted run?)")
+
+
+def check_running(rising, period, t_end):
+    """The oscillation runs to the end of the data: the last rising edge at most 1.5 periods before t_end."""
+    gap = t_end - rising[-1]
+    if gap > RUNNING_PERIODS * period:
+        raise MeasureError(f"the oscillation stops: the last rising DCHG edge at {rising[-1] * 1e6:.4f} us is "
+                           f"{gap / period:.2f} periods before the end of the data at {t_end * 1e6:.4f} us")
+
+
 def measured_edges(rising, falling):
     """(rise, fall): the N+1 rising edges that bound the measured periods and the N falling edges inside them."""
     rise = rising[first_measured(rising):]
@@ -261,7 +293,7 @@ def inl_pct(t, ramp, rise, fall, points=INL_POINTS):
 
 
 def undershoot_peak_mv(t, ramp, rise, vref):
-    _, y = _span(t, ramp, rise[0], rise[-1])
+    _, y = _span(t, ramp, rise[0], t[-1])
     return (vref * 4 / 8 - y.min()) * 1000
 
 
@@ -270,7 +302,7 @@ def undershoot_mv(t, ramp, rise, vref):
 
 
 def overshoot_peak_mv(t, ramp, rise, vref):
-    _, y = _span(t, ramp, rise[0], rise[-1])
+    _, y = _span(t, ramp, rise[0], t[-1])
     return (y.max() - vref * 7 / 8) * 1000
 
 
@@ -307,6 +339,19 @@ def period_change_ppm(rising):
     return abs(p[-1] - p[-2]) / p[-2] * 1e6
 
 
+def early_dchg_pulses(t, ramp, dchg, vdd, vref):
+    vh = vref * 7 / 8
+    if ramp[0] >= vh:
+        t_vh = t[0]
+    else:
+        up, _ = crossings(t, ramp, vh)
+        if up.size == 0:
+            raise MeasureError("RAMP never reaches VH")
+        t_vh = up[0]
+    rising, _ = crossings(t, dchg, vdd / 2)
+    return int(np.count_nonzero(rising < t_vh))
+
+
 def _time_median(t, y):
     """Median of y over time: each point weighted by half its two neighbouring intervals."""
     w = np.zeros_like(t)
@@ -324,28 +369,12 @@ def tap_dev_mv(t, v, rise):
 
 
 def ramp_figures(d, vdd, vref):
-    """Every ramp figure, in print order, from the columns of ramp.dat and the parameters vdd and vref."""
-    t = d["time"]
-    rising, falling = crossings(t, d["dchg"], vdd / 2)
-    if len(rising) < 2:
-        raise MeasureError(f"no oscillation: {len(rising)} rising DCHG edges")
-    rise, fall = measured_edges(rising, falling)
-    return {
-        "freq_mhz": freq_mhz(rise),
-        "dis_pct": dis_pct(rise, fall),
-        "inl_pct": inl_pct(t, d["ramp"], rise, fall),
-        "undershoot_mv": undershoot_mv(t, d["ramp"], rise, vref),
-        "undershoot_peak_mv": undershoot_peak_mv(t, d["ramp"], rise, vref),
-        "overshoot_mv": overshoot_mv(t, d["ramp"], rise, vref),
-        "overshoot_peak_mv": overshoot_peak_mv(t, d["ramp"], rise, vref),
-        "idd_ua": idd_ua(t, d["idd"], rise),
-        "start_us": start_us(t, d["vdd_v"], vdd, rising, falling, d["ramp"], vref),
-        "period_change_ppm": period_change_ppm(rising),
-        "n_periods": n_periods(rise),
-        "settle_us": settle_us(rising),
-        "vl_tap_dev_mv": tap_dev_mv(t, d["vltap"], rise),
-        "vh_tap_dev_mv": tap_dev_mv(t, d["vhtap"], rise),
-    }
+    """Every ramp figure, in print order, or MeasureError with the first one that cannot be measured."""
+    figs, missing = ramp_figures_each(d, vdd, vref)
+    if missing:
+        name, reason = next(iter(missing.items()))
+        raise MeasureError(f"{name}: {reason}")
+    return figs
 
 
 def _first_after(times, t0):
@@ -392,7 +421,14 @@ def ramp_figures_each(d, vdd, vref):
     def edges_needed():
         if len(rising) < 2:
             raise MeasureError(f"no oscillation: {len(rising)} rising DCHG edges")
-        return measured_edges(rising, falling)
+        rise, fall = measured_edges(rising, falling)
+        check_running(rising, (rise[-1] - rise[0]) / n_periods(rise), t[-1])
+        return rise, fall
+
+    def last_two_periods():
+        if len(rising) >= 3:
+            check_running(rising, (rising[-1] - rising[-3]) / 2, t[-1])
+        return period_change_ppm(rising)
 
     def phase():
         if "ph" not in d:
@@ -412,7 +448,8 @@ def ramp_figures_each(d, vdd, vref):
         ("overshoot_peak_mv", per_period(lambda rise, fall: overshoot_peak_mv(t, ramp, rise, vref))),
         ("idd_ua", per_period(lambda rise, fall: idd_ua(t, d["idd"], rise))),
         ("start_us", lambda: start_us(t, d["vdd_v"], vdd, rising, falling, ramp, vref)),
-        ("period_change_ppm", lambda: period_change_ppm(rising)),
+        ("early_dchg_pulses", lambda: early_dchg_pulses(t, ramp, d["dchg"], vdd, vref)),
+        ("period_change_ppm", last_two_periods),
         ("n_periods", per_period(lambda rise, fall: n_periods(rise))),
         ("settle_us", lambda: (edges_needed(), settle_us(rising))[1]),
         ("vl_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vltap"], rise))),
@@ -479,10 +516,11 @@ def measure(bench, folder):
     nothing at all can be measured."""
     missing = {}
     if bench == "ramp":
-        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "vref"))
-        if p["vdd"] <= 0 or p["vref"] <= 0:
-            raise MeasureError("vdd and vref must be positive")
+        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "vref", "tstop"))
+        if p["vdd"] <= 0 or p["vref"] <= 0 or p["tstop"] <= 0:
+            raise MeasureError("vdd, vref and tstop must be positive")
         d = read_table(os.path.join(folder, "ramp.dat"), RAMP_COLUMNS, RAMP_OPTIONAL)
+        check_record_end(d["time"], p["tstop"])
         figs, missing = ramp_figures_each(d, p["vdd"], p["vref"])
         if not figs:
             name, reason = next(iter(missing.items()))

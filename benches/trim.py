@@ -16,6 +16,10 @@ The search (until the real-number model exists; architecture, "Trim logic and mo
      whose frequency lies nearer 2.00 MHz is kept.
 trim then reports that code's frequency error at 27 C, 1.20 V; drift simulates the held code at the row's point.
 All runs of one invocation use the same header, so one mismatch sample (same seed, same netlist order) throughout.
+
+A run fails (exit 1, one line on stderr) when ngspice exits non-zero or its log says the run failed (log_failure):
+ngspice exits 0 after a .control section whatever happened in it, and an aborted transient leaves its partial data
+for wrdata. The measurement then fails a record that stops short of tstop as well.
 """
 import os
 import re
@@ -33,6 +37,10 @@ SEARCH_VDD = 1.20
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ramp.sp"
 MEASURE = ROOT / "benches" / "measure.py"
+# ngspice log lines of a failed run: "Error..." at the start of a line (a deck or control error), and, anywhere on
+# a line, the transient's abort ("doAnalyses: TRAN:  Timestep too small; ...", "tran simulation(s) aborted")
+LOG_FAILURES = (re.compile(r"^\s*error", re.I), re.compile(r"timestep too small", re.I),
+                re.compile(r"simulation\(s\) aborted", re.I))
 
 
 class BenchError(Exception):
@@ -108,25 +116,52 @@ def parse_figures(text):
     return figures
 
 
-def run_ramp(folder, header, netlist, code, temp=None, vdd=None):
-    """Simulate the ramp bench in folder and measure it; figures as a dict."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "ramp.sp"
-    deck.write_text(build_deck(header, netlist, code, DECK.read_text(), temp, vdd))
-    with open(folder / "run.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    logtext = (folder / "run.log").read_text(errors="replace")
-    if rc != 0 or re.search(r"^\s*Error", logtext, re.M | re.I):
+def log_failure(text):
+    """The first line of an ngspice log that says the run failed (LOG_FAILURES), stripped; None if there is none."""
+    for line in text.splitlines():
+        if any(p.search(line) for p in LOG_FAILURES):
+            return line.strip()
+    return None
+
+
+def check_run(rc, logtext, folder):
+    """A simulation that exited non-zero or whose log says it failed is a BenchError."""
+    if rc != 0:
         raise BenchError(f"ngspice failed in {folder} (exit {rc}); see run.log")
+    line = log_failure(logtext)
+    if line is not None:
+        raise BenchError(f"ngspice failed in {folder}: {line!r}; see run.log")
+
+
+def simulate(folder, deck):
+    """ngspice on the deck in folder, its output in folder/run.log; the exit status."""
+    with open(folder / "run.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+
+
+def measure_ramp(folder):
+    """benches/measure.py ramp on a run folder; figures as a dict. A failed measurement, or one without a
+    frequency, is a BenchError."""
     meas = subprocess.run([sys.executable, str(MEASURE), "ramp", str(folder)],
                           capture_output=True, text=True)
     if meas.returncode != 0:
         raise BenchError(f"measurement failed in {folder}: {meas.stderr.strip()}")
     figures = parse_figures(meas.stdout)
     if "freq_mhz" not in figures:
-        raise BenchError(f"no frequency measured in {folder}")
+        reasons = "; ".join(meas.stderr.strip().splitlines())
+        raise BenchError(f"no frequency measured in {folder}: {reasons}")
     return figures
+
+
+def run_ramp(folder, header, netlist, code, temp=None, vdd=None):
+    """Simulate the ramp bench in folder and measure it; figures as a dict."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "ramp.sp"
+    deck.write_text(build_deck(header, netlist, code, DECK.read_text(), temp, vdd))
+    rc = simulate(folder, deck)
+    check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    return measure_ramp(folder)
 
 
 def search(work, header, netlist):

@@ -4,8 +4,12 @@ A record is built period by period from per-period lists (index k = period k, wh
 edge r_k): period length, discharge share, the ramp's bottom (reached at the falling edge f_k) and top (reached at
 r_(k+1)), a parabolic bow on the charge phase that is zero at both its ends and `bow` at its middle, and kicks on
 the VL tap (at f_k, downwards) and the VH tap (at r_k, upwards). One more partial period follows the last rising
-edge. The supply ramps from 0 to vdd, with an inrush current. Time points are random steps of 0.5..4 ns (fixed
-seed) plus every corner of the piecewise-linear parts, so linear interpolation between points is exact there.
+edge, with the last period's values or, where a list has one entry more than there are periods, that last entry's;
+the record ends half a period after the last rising edge. With stop_at, the oscillation stops instead: after the
+partial period's discharge, RAMP charges on at that period's slope up to vdd and stays there, DCHG stays low, and
+the record ends at stop_at. The supply ramps from 0 to vdd, with an inrush current. Time points are random steps
+of 0.5..4 ns (fixed seed) plus every corner of the piecewise-linear parts, so linear interpolation between points
+is exact there.
 """
 
 import numpy as np
@@ -16,24 +20,35 @@ KICK = (3 * NS, 30 * NS)  # tap kick: peak after 3 ns, back at 30 ns
 
 
 def _per_period(x, n):
+    """n + 1 values: the n periods' and the partial period's after them."""
     x = np.atleast_1d(np.asarray(x, float))
-    return np.full(n, x[0]) if x.size == 1 else x
+    if x.size == 1:
+        return np.full(n + 1, x[0])
+    if x.size == n:
+        return np.append(x, x[-1])
+    if x.size == n + 1:
+        return x
+    raise ValueError(f"{x.size} values for {n} periods")
 
 
 def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kick=0.0,
            vdd=1.2, vref=0.8, first_rise=1.2e-6, supply=(10 * NS, 210 * NS), vdd_top=None,
-           idd_base=100e-6, idd_dis=45e-6, idd_inrush=2e-3, pulses=(), seed=1, ph_lag=0.0):
+           idd_base=100e-6, idd_dis=45e-6, idd_inrush=2e-3, pulses=(), seed=1, ph_lag=0.0, stop_at=None):
     """Columns of a ramp.dat (dict of arrays). periods in s; vmin, vmax, bow, kicks in V; pulses: extra DCHG
-    high pulses (t_up, t_down) before first_rise. The steering phase PH has DCHG's edges, ph_lag (s) later."""
+    high pulses (t_up, t_down) before first_rise. The steering phase PH has DCHG's edges, ph_lag (s) later.
+    stop_at (s): the oscillation stops after the partial period's discharge and the record runs to stop_at."""
     p = np.asarray(periods, float)
     n = p.size
+    # one partial period after the last rising edge
     dis, vmin, vmax, bow, vl_kick, vh_kick = (_per_period(x, n) for x in (dis, vmin, vmax, bow, vl_kick, vh_kick))
-    # one partial period after the last rising edge, with the last period's values
     p_ext = np.append(p, p[-1])
-    dis, vmin, vmax, bow, vl_kick, vh_kick = (np.append(x, x[-1]) for x in (dis, vmin, vmax, bow, vl_kick, vh_kick))
     r = first_rise + np.concatenate(([0.0], np.cumsum(p_ext)))   # r[0..n+1]; r[n+1] is beyond the end
     f = r[:-1] + dis * p_ext                                       # f[0..n]
     t_end = r[n] + 0.5 * p[-1]
+    if stop_at is not None:
+        if not stop_at > f[n] + TR:
+            raise ValueError("stop_at must fall after the last discharge")
+        t_end = stop_at
     s0, s1 = supply
     top = vdd if vdd_top is None else vdd_top
 
@@ -46,6 +61,9 @@ def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kic
     ramp = [(0.0, 0.0), (r[0], vmax[0])]
     for k in range(n + 1):
         ramp += [(f[k], vmin[k]), (r[k + 1], vmax[k])]
+    if stop_at is not None:   # the last charge runs on at its slope to vdd, then RAMP stays at vdd
+        slope = (vmax[n] - vmin[n]) / (r[n + 1] - f[n])
+        ramp[-1] = (f[n] + (vdd - vmin[n]) / slope, vdd)
     vl, vh = vref * 4 / 8, vref * 7 / 8
     vlt = [(0.0, 0.0), (s1, vl)]
     vht = [(0.0, 0.0), (s1, vh)]
@@ -67,7 +85,7 @@ def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kic
 
     d = {"time": t, "vdd_v": pwl(vsup), "dchg": pwl(dchg), "ramp": pwl(ramp), "vltap": pwl(vlt), "vhtap": pwl(vht),
          "ph": pwl(ph)}
-    for k in range(n + 1):
+    for k in range(n + 1 if stop_at is None else n):
         m = (t > f[k]) & (t < r[k + 1])
         s = (t[m] - f[k]) / (r[k + 1] - f[k])
         d["ramp"][m] += 4 * bow[k] * s * (1 - s)

@@ -1,8 +1,11 @@
 # Tests of benches/measure.py: each figure on a signal with a known answer, worst-of figures with unequal values in
 # both orders, and missing or garbled inputs, which must fail (non-zero exit, nothing on stdout).
-# Ramp signals come from tests/synth.py at test time (into pytest's tmp_path for the command-line tests). Files in
-# tests/cases/ are written as they stand (no generator): small bad ramp and params inputs, and dac_law/dac.dat, I(c) = (52 + c) x 0.1 uA
-# in shuffled code order; the bad DAC inputs are edits of it made in the tests below.
+# Ramp signals come from tests/synth.py at test time (into pytest's tmp_path for the command-line tests): among
+# them a ramp that stops oscillating after settling and runs away to vdd, and records that end short of tstop.
+# Files in tests/cases/ are written as they stand (no generator): small bad ramp and params inputs (each params.txt
+# carries a tstop equal to its data's last time point, so that each fails for its own fault alone; params_no_tstop
+# lacks it), and dac_law/dac.dat, I(c) = (52 + c) x 0.1 uA in shuffled code order; the bad DAC inputs are edits of
+# it made in the tests below. tests/cases/aborted_run is tested in tests/test_trim.py.
 # Expected failures (xfail): none.
 
 import os
@@ -29,11 +32,13 @@ W = 0.4 / 0.9  # inl window half-width as a share of the charge phase (discharge
 
 
 def make(meas=(500, 500, 500, 500), **kw):
-    """A record with PRE then the measured periods (ns); keyword values are scalars or per-measured-period lists."""
+    """A record with PRE then the measured periods (ns); keyword values are scalars or per-measured-period lists
+    (one entry more: the last is the partial period's after the last rising edge)."""
     n = len(meas)
     per = {}
     for key, pre in PRE_VALUES.items():
-        v = list(np.broadcast_to(kw.pop(key, synth_default(key)), n))
+        v = kw.pop(key, synth_default(key))
+        v = list(v) if np.ndim(v) == 1 and len(v) == n + 1 else list(np.broadcast_to(v, n))
         pre_list = [pre] * len(PRE)
         if key == "vmax":  # the settled period's top is at the first measured rising edge: keep it in range
             pre_list[-1] = min(v)
@@ -48,6 +53,16 @@ def synth_default(key):
 def edges(d, vdd=1.2):
     rising, falling = m.crossings(d["time"], d["dchg"], vdd / 2)
     return rising, falling, *m.measured_edges(rising, falling)
+
+
+def params(d, **over):
+    """params.txt as benches/ramp.sp writes it, tstop at the record's last time point."""
+    return {"vdd": 1.2, "vref": 0.8, "code": 16, "trise": 2e-07, "tstop": float(d["time"][-1]), **over}
+
+
+def r_last(meas=(500, 500, 500, 500)):
+    """The last rising edge of make(meas), in s."""
+    return 1.2e-6 + (sum(PRE) + sum(meas)) * NS
 
 
 def inl_expected(bow, amp):
@@ -196,6 +211,178 @@ def test_undershoot_overshoot_worst_in_either_order(order):
     _, _, rise, _ = edges(d)
     assert m.undershoot_mv(d["time"], d["ramp"], rise, 0.8) == pytest.approx(30.0, abs=1e-9)
     assert m.overshoot_mv(d["time"], d["ramp"], rise, 0.8) == pytest.approx(9.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("tail,expect", [(0.36, 40.0), (0.39, 30.0)], ids=["tail_deeper", "periods_deeper"])
+def test_undershoot_to_the_end_of_the_data(tail, expect):
+    # the part after the last rising edge (one more discharge) counts, in either order against the periods
+    d, _ = make(vmin=[0.37, 0.38, 0.38, 0.38, tail])
+    _, _, rise, _ = edges(d)
+    assert m.undershoot_peak_mv(d["time"], d["ramp"], rise, 0.8) == pytest.approx(expect, abs=1e-9)
+
+
+def test_overshoot_to_the_end_of_the_data():
+    # the last charge does not trip: RAMP runs on past VH at its slope (0.325 V in 450 ns) until the data end
+    # 600 ns after the last rising edge, 550 ns after that period's falling edge (still within 1.5 periods)
+    d, _ = make(bow=0.0, stop_at=r_last() + 600 * NS)
+    _, _, rise, _ = edges(d)
+    expect = (0.38 + 0.325 * 550 / 450 - 0.7) * 1000
+    assert m.overshoot_peak_mv(d["time"], d["ramp"], rise, 0.8) == pytest.approx(expect, rel=1e-9)
+    assert m.ramp_figures_each(d, 1.2, 0.8)[0]["overshoot_mv"] == pytest.approx(expect, rel=1e-9)
+
+
+# ---------------------------------------------------------------- a ramp that stops, a record cut short
+
+PER_PERIOD = ["freq_mhz", "dis_pct", "inl_pct", "undershoot_mv", "undershoot_peak_mv", "overshoot_mv",
+              "overshoot_peak_mv", "idd_ua", "period_change_ppm", "n_periods", "settle_us", "vl_tap_dev_mv",
+              "vh_tap_dev_mv", "td_vl_ns", "td_vh_ns"]
+
+
+def test_running_limit_is_one_and_a_half_mean_measured_periods():
+    # measured periods of 600 ns after a settled one of 500 ns: the limit is 1.5 x 600 = 900 ns after the last
+    # rising edge (1.5 x 500 = 750 ns would fail the first record, 3 x 600 would pass the second)
+    meas = (600,) * 4
+    alive, _ = m.ramp_figures_each(make(meas, stop_at=r_last(meas) + 1.45 * 600 * NS)[0], 1.2, 0.8)
+    assert alive["freq_mhz"] == pytest.approx(1 / 0.6, rel=1e-9)
+    figs, missing = m.ramp_figures_each(make(meas, stop_at=r_last(meas) + 1.55 * 600 * NS)[0], 1.2, 0.8)
+    assert sorted(missing) == sorted(PER_PERIOD)
+    assert missing["freq_mhz"].startswith("the oscillation stops")
+    assert "1.55 periods" in missing["freq_mhz"]
+    assert set(figs) == {"start_us", "early_dchg_pulses"}
+
+
+def test_period_change_needs_the_oscillation_to_the_end():
+    # unsettled periods (no measured ones): period_change_ppm takes P from its own two periods, 400 x 1.01^10 and
+    # ^11 ns; the data end 1.4 or 1.6 of them after the last rising edge
+    periods = np.array([400 * 1.01**k for k in range(12)]) * NS
+    first_rise = 1.2e-6
+    last = first_rise + periods.sum()
+    p = (periods[-1] + periods[-2]) / 2
+    for share, ok in ((1.4, True), (1.6, False)):
+        d, _ = synth.record(periods, stop_at=last + share * p)
+        figs, missing = m.ramp_figures_each(d, 1.2, 0.8)
+        if ok:
+            assert figs["period_change_ppm"] == pytest.approx(1e4, rel=1e-6)
+        else:
+            assert missing["period_change_ppm"].startswith("the oscillation stops")
+
+
+def test_cli_ramp_that_stops_after_settling_gives_no_period_figure(tmp_path):
+    # periods settle, then (at 6.1 us of 8) the last charge does not trip: RAMP runs to vdd and DCHG stays low to
+    # the end of the data. Taken up to the last rising edge, the periods would read 2.000 MHz and pass a frequency
+    # row; no per-period figure may be printed, each has its reason, and only the start and the early pulses stand
+    d, truth = make(stop_at=8e-6)
+    assert truth["rise"][-1] == pytest.approx(6.0868e-6, rel=1e-12)   # r_last(): 1.2 us + 2886.8 ns + 4 x 500 ns
+    assert d["ramp"][-1] == pytest.approx(1.2) and d["dchg"][-1] == 0.0
+    synth.write(tmp_path, d, params(d, tstop=8e-6))
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0, p.stderr
+    printed = figures(p.stdout)
+    assert set(printed) == {"start_us", "early_dchg_pulses"}
+    assert printed["start_us"] == pytest.approx(1.139, rel=1e-6)
+    lines = p.stderr.splitlines()
+    assert len(lines) == len(PER_PERIOD)
+    for name, line in zip([n for n in RAMP_NAMES if n in PER_PERIOD], lines):
+        assert line.startswith(f"measure.py ramp: {name} not measured: the oscillation stops: the last rising "
+                               "DCHG edge at 6.0868 us is 3.83 periods before the end of the data at 8.0000 us")
+
+
+@pytest.mark.parametrize("short", [10e-6, 2e-6])
+def test_cli_ramp_record_short_of_tstop_fails(tmp_path, short):
+    # a good record whose data end before tstop (an aborted run keeps its partial data): nothing is measured;
+    # a relative shortfall of 2e-6 fails, 0.5e-6 passes (next test)
+    d, _ = make()
+    synth.write(tmp_path, d, params(d, tstop=float(d["time"][-1]) * (1 + short)))
+    assert_fails(run("ramp", tmp_path), "short of tstop")
+
+
+def test_cli_ramp_record_within_tstop_tolerance_passes(tmp_path):
+    d, _ = make()
+    synth.write(tmp_path, d, params(d, tstop=float(d["time"][-1]) * (1 + 0.5e-6)))
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0 and p.stderr == ""
+    assert figures(p.stdout)["freq_mhz"] == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("change,reason", [
+    (lambda prm: prm.pop("tstop"), "missing tstop"),
+    (lambda prm: prm.update(tstop=0.0), "must be positive"),
+    (lambda prm: prm.update(tstop=-8e-6), "must be positive"),
+    (lambda prm: prm.update(tstop="8u"), "not a number"),
+], ids=["missing", "zero", "negative", "unit_suffix"])
+def test_cli_ramp_needs_tstop(tmp_path, change, reason):
+    # a good, complete record: tstop alone decides
+    d, _ = make()
+    prm = params(d)
+    change(prm)
+    synth.write(tmp_path, d, prm)
+    assert_fails(run("ramp", tmp_path), reason)
+
+
+# ---------------------------------------------------------------- DCHG pulses before the first ramp
+
+T_VH = 1.2e-6 * 0.7 / 0.76   # make(): RAMP rises linearly from 0 at t = 0 to 0.76 V at the first rising edge
+
+
+def early(d, vdd=1.2, vref=0.8):
+    return m.early_dchg_pulses(d["time"], d["ramp"], d["dchg"], vdd, vref)
+
+
+def test_early_pulses_none():
+    d, _ = make()
+    assert early(d) == 0
+
+
+def test_early_pulses_two():
+    # one while the supply is still rising (counted from time 0, not from t90) and one after it
+    d, _ = make(pulses=[(50e-9, 150e-9), (0.8e-6, 0.85e-6)])
+    assert early(d) == 2
+
+
+@pytest.mark.parametrize("offset,count", [(0.1e-9, 0), (-0.1e-9, 1)], ids=["just_after_vh", "just_before_vh"])
+def test_early_pulses_edge_at_the_vh_crossing(offset, count):
+    # a pulse that starts 0.1 ns after RAMP first reaches VH is the first real discharge; 0.1 ns before, it is early
+    d, _ = make(pulses=[(T_VH + offset, T_VH + 40e-9)])
+    assert early(d) == count
+
+
+def test_early_pulses_level_is_vh_from_vref():
+    # pulses at 0.3 and 0.8 us: RAMP reaches VH = 0.70 V at 1.105 us (both early) but VH = 0.35 V (vref 0.4) at
+    # 0.553 us (one early); counting to VL (0.632 us) would give 1 at vref 0.8
+    d, _ = make(pulses=[(0.3e-6, 0.35e-6), (0.8e-6, 0.85e-6)])
+    assert early(d, vref=0.8) == 2
+    assert early(d, vref=0.4) == 1
+
+
+def test_early_pulses_threshold_is_half_the_final_supply():
+    # a glitch to 0.55 V: below vdd/2 at vdd = 1.2 V, above it at vdd = 1.0 V
+    d, _ = make()
+    t = d["time"]
+    d["dchg"] = np.maximum(d["dchg"], np.interp(t, [0.5e-6, 0.51e-6, 0.54e-6, 0.55e-6], [0, 0.55, 0.55, 0],
+                                               left=0, right=0))
+    assert early(d, vdd=1.2) == 0
+    assert early(d, vdd=1.0) == 1
+
+
+def test_early_pulses_ramp_starting_above_vh():
+    # RAMP at or above VH at the first time point: t_VH = 0, so no edge comes before it
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert m.early_dchg_pulses(t, np.full(4, 0.71), np.array([0.0, 1.2, 0.0, 1.2]), 1.2, 0.8) == 0
+    assert m.early_dchg_pulses(t, np.array([0.6, 0.6, 0.6, 0.8]), np.array([0.0, 1.2, 0.0, 1.2]), 1.2, 0.8) == 1
+
+
+def test_early_pulses_not_measured_without_vh():
+    d, _ = make(pulses=[(0.3e-6, 0.35e-6)])
+    with pytest.raises(m.MeasureError, match="never reaches VH"):
+        early(d, vref=0.9)   # VH = 0.7875 V, above the ramp's 0.76 V top
+
+
+def test_cli_ramp_early_pulses(tmp_path):
+    d, _ = make(pulses=[(0.3e-6, 0.35e-6), (0.8e-6, 0.85e-6)])
+    synth.write(tmp_path, d, params(d))
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0 and p.stderr == ""
+    assert "early_dchg_pulses = 2" in p.stdout.splitlines()
 
 
 # ---------------------------------------------------------------- supply current, start-up, taps
@@ -351,7 +538,8 @@ def figures(stdout):
 
 
 RAMP_NAMES = ["freq_mhz", "dis_pct", "inl_pct", "undershoot_mv", "undershoot_peak_mv", "overshoot_mv",
-              "overshoot_peak_mv", "idd_ua", "start_us", "period_change_ppm", "n_periods", "settle_us",
+              "overshoot_peak_mv", "idd_ua", "start_us", "early_dchg_pulses", "period_change_ppm", "n_periods",
+              "settle_us",
               "vl_tap_dev_mv", "vh_tap_dev_mv", "td_vl_ns", "td_vh_ns"]
 
 
@@ -371,7 +559,7 @@ def ramp_dir(tmp_path_factory):
     d, truth = make(meas=(500,) * 5, bow=[0.003, 0.003, 0.006, 0.003, 0.003], vmin=0.38, vmax=0.705,
                     vl_kick=0.5e-3, vh_kick=0.3e-3)
     folder = tmp_path_factory.mktemp("ramp")
-    synth.write(folder, d, {"vdd": 1.2, "vref": 0.8, "code": 16, "trise": 2e-07, "iref": 1e-05})
+    synth.write(folder, d, params(d, iref=1e-05))
     return folder, truth
 
 
@@ -384,8 +572,8 @@ def test_cli_ramp_known_answers(ramp_dir):
     assert list(f) == RAMP_NAMES
     expect = {"freq_mhz": 2.0, "dis_pct": 10.0, "inl_pct": inl_expected(0.006, 0.325), "undershoot_mv": 20.0,
               "undershoot_peak_mv": 20.0, "overshoot_mv": 5.0, "overshoot_peak_mv": 5.0, "idd_ua": 104.5,
-              "start_us": 1.139, "period_change_ppm": 0.0, "n_periods": 5, "settle_us": truth["rise"][6] * 1e6,
-              "vl_tap_dev_mv": 0.5, "vh_tap_dev_mv": 0.3,
+              "start_us": 1.139, "early_dchg_pulses": 0, "period_change_ppm": 0.0, "n_periods": 5,
+              "settle_us": truth["rise"][6] * 1e6, "vl_tap_dev_mv": 0.5, "vh_tap_dev_mv": 0.3,
               # fall 0.705 -> 0.38 V in 50 ns crosses 0.40 V 3.077 ns before the edge; the rise crosses 0.70 V near
               # its top, moved by each period's bow
               "td_vl_ns": 50 * 0.02 / 0.325, "td_vh_ns": td_vh_expected([0.003, 0.003, 0.006, 0.003, 0.003])}
@@ -437,6 +625,7 @@ def assert_fails(p, reason=None):
     ("params_no_vdd", "missing vdd"),
     ("params_bad_vdd", "not a number"),
     ("params_garbled", "not 'name = value'"),
+    ("params_no_tstop", "missing tstop"),
 ])
 def test_cli_ramp_bad_input_fails(case, reason):
     assert_fails(run("ramp", CASES / case), reason)
@@ -450,11 +639,11 @@ def test_cli_ramp_unsettled_prints_only_what_it_can(tmp_path):
     # no settled period: every per-period figure is missing, each with its own reason on stderr, and is never
     # printed; the start time, which needs no settled period, is still measured
     d, _ = synth.record(np.array([400 * 1.01**k for k in range(12)]) * NS)
-    synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16})
+    synth.write(tmp_path, d, params(d))
     p = run("ramp", tmp_path)
     assert p.returncode == 0
     printed = dict(line.split(" = ") for line in p.stdout.splitlines())
-    assert set(printed) == {"start_us", "period_change_ppm"}
+    assert set(printed) == {"start_us", "early_dchg_pulses", "period_change_ppm"}
     assert "freq_mhz not measured: no settled period" in p.stderr
     assert len(p.stderr.splitlines()) == 14
 
@@ -462,7 +651,7 @@ def test_cli_ramp_unsettled_prints_only_what_it_can(tmp_path):
 def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
     # a ramp that never reaches the middle of its window (a stuck comparator) still has a frequency, but no start
     d, _ = synth.record(np.full(8, 500.0) * NS, vmax=0.5)   # tops out below vref * 11/16 = 0.55 V
-    synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16})
+    synth.write(tmp_path, d, params(d))
     p = run("ramp", tmp_path)
     assert p.returncode == 0
     printed = dict(line.split(" = ") for line in p.stdout.splitlines())
@@ -470,8 +659,9 @@ def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
     lines = p.stderr.splitlines()
     assert lines[0] == ("measure.py ramp: start_us not measured: no discharge from the top of the ramp starts "
                         "after the supply reaches 90%")
-    assert lines[1].startswith("measure.py ramp: td_vh_ns not measured: RAMP does not rise through VH")
-    assert len(lines) == 2
+    assert lines[1] == "measure.py ramp: early_dchg_pulses not measured: RAMP never reaches VH"
+    assert lines[2].startswith("measure.py ramp: td_vh_ns not measured: RAMP does not rise through VH")
+    assert len(lines) == 3
     assert float(printed["td_vl_ns"]) == pytest.approx(50 * (0.4 - 0.38) / (0.5 - 0.38), rel=1e-6)
 
 
@@ -496,7 +686,7 @@ def test_td_vl_fails_when_ramp_stays_above_vl():
 
 def test_cli_ramp_without_ph_column_leaves_only_the_delays(tmp_path):
     d, _ = make()
-    synth.write(tmp_path, d, {"vdd": 1.2, "vref": 0.8, "code": 16},
+    synth.write(tmp_path, d, params(d),
                 names=("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap"))
     p = run("ramp", tmp_path)
     assert p.returncode == 0
