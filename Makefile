@@ -3,6 +3,7 @@
 #   make ramp      the main job: netlist, then the whole macro at the typical corner, printing its figures
 #   make test      the measurement and bench-script tests
 #   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
+#   make crossings the crossings of the specification's ranges, once, outside CI: writes docs/crossings.md
 SHELL   := /bin/bash
 PDK     ?= ihp-sg13g2
 export PDK
@@ -13,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist ramp test signoff clean
+.PHONY: all netlist ramp test signoff crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -39,6 +40,11 @@ test:
 
 signoff: netlist
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# run once before the corners count as closed (not part of CI); JOBS cores at a time
+JOBS ?= 4
+crossings: netlist
+	$(PYTHON) benches/crossings/run.py -j $(JOBS)
 
 clean:
 	rm -rf build

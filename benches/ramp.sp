@@ -4,8 +4,8 @@ rowramp ramp bench: the whole macro from a supply ramp, settled periods measured
 * PWM comparator gate (50 fF), DCHG the converter's clock input (0.5 pF) and the trim logic's input (5 fF).
 .param code=16
 * bench timing: supply ramp 0.2 us, then long enough for the bias to settle (periods within 0.05% of the one before
-* after 2.6-3.6 us at code 16 with the DAC's slew assist) and at least three settled periods at the slowest code
-.param trise=200n tstop=6u
+* after 2.6-4.3 us with the DAC's slew assist) and at least three settled periods at the slowest code and corner
+.param trise=200n tstop=6.5u
 .csparam vdd_p={vdd}
 .csparam vref_p={vref}
 .csparam code_p={code}

@@ -5,7 +5,10 @@ V {}
 S {}
 E {}
 T {ramp_latch: SR latch of two NOR2 gates (Q high = discharging), set by cmp_vh, reset by cmp_vl.
-At power-up RAMP is 0 V, cmp_vl holds RST high, Q = 0 and the ramp charges.
+Power-up in the charging state (no DCHG pulse before the ramp first reaches VH): QB's series pull-up MP2A/MP2B is
+3u against Q's 2u, so while both inputs are still low (the comparators not yet biased) QB rises first with the supply
+and holds Q low; then cmp_vl holds RST high while RAMP < VL, and RST wins on Q whatever SET does, so DCHG (= Q)
+stays low until the ramp has risen through VL and cmp_vh sets the latch at VH. Rows no_dchg_before_first_ramp*.
 PH (= Q) and PHB (= not Q) drive the steering switches from their own inverters; DCHG (= Q) has its own
 two-stage buffer for 0.5 pF, so the converter's clock load stays out of the VL comparator's tenfold path (DR9).
 All devices l=0.13u (minimum: speed). NOR2: series PMOS 2u (4x the NMOS 0.5u, so the series pair pulls up about
@@ -38,13 +41,13 @@ C {lab_pin.sym} 120 -30 0 0 {name=l13 lab=Q}
 C {lab_pin.sym} 80 0 0 0 {name=l14 lab=QB}
 C {lab_pin.sym} 120 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l16 lab=VSS}
-T {NOR2 QB = not(SET or Q)} 300 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR2 QB = not(SET or Q); pull-up 3u (power-up skew, see above; it also speeds QB up in td(VL))} 300 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP2A l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 0 {name=l17 lab=n2}
 C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=SET}
 C {lab_pin.sym} 320 -130 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2B l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 0 {name=l21 lab=QB}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=Q}
 C {lab_pin.sym} 420 -130 0 0 {name=l23 lab=n2}
