@@ -54,10 +54,13 @@ start_us      t90 = first time vdd_v reaches 90% of vdd (interpolated); the firs
               rising edge after t90 at which RAMP stands above the middle of its window, (VL + VH) / 2 =
               vref * 11/16 (a DCHG pulse while the ramp is still low is a power-up glitch of the latch, not a
               discharge); the next falling edge ends it; start_us = (that falling edge - t90) in us.
-early_dchg_pulses    the number of rising DCHG edges (crossings of vdd/2, counted from time 0) before RAMP first
-              reaches VH = vref * 7/8: t_VH = the first rising crossing of VH by RAMP (t = 0 if RAMP starts at or
-              above VH); an edge at t_VH or later is not counted. The converter takes DCHG as its clock: a pulse
-              before the first ramp reaches VH is a false clock. Not measured when RAMP never reaches VH.
+early_dchg_pulses    the number of rising DCHG edges (crossings of vdd/2, counted from time 0) before the first
+              discharge from the top of the ramp: the first rising edge at which RAMP stands above the middle of
+              its window, (VL + VH) / 2 = vref * 11/16 (RAMP interpolated at the edge), as start_us takes it but
+              from time 0. The converter takes DCHG as its clock: a pulse before the first ramp has risen through
+              the upper half of its window is a false clock. (The level is not VH itself: the VH comparator may
+              trip a few mV below VH by design, so the first real discharge can begin just under it.) Not measured
+              when no rising edge finds RAMP above that level.
 period_change_ppm    |P_last - P_before_last| / P_before_last * 1e6, the last two complete periods of the record.
 n_periods     the number of measured periods.
 settle_us     the end of the first settled period (the start of the measured ones), in us.
@@ -340,16 +343,12 @@ def period_change_ppm(rising):
 
 
 def early_dchg_pulses(t, ramp, dchg, vdd, vref):
-    vh = vref * 7 / 8
-    if ramp[0] >= vh:
-        t_vh = t[0]
-    else:
-        up, _ = crossings(t, ramp, vh)
-        if up.size == 0:
-            raise MeasureError("RAMP never reaches VH")
-        t_vh = up[0]
+    mid = vref * 11 / 16
     rising, _ = crossings(t, dchg, vdd / 2)
-    return int(np.count_nonzero(rising < t_vh))
+    top = np.flatnonzero(np.interp(rising, t, ramp) > mid)
+    if top.size == 0:
+        raise MeasureError("no DCHG edge finds RAMP above the middle of its window (no first discharge)")
+    return int(top[0])
 
 
 def _time_median(t, y):

@@ -321,7 +321,8 @@ def test_cli_ramp_needs_tstop(tmp_path, change, reason):
 
 # ---------------------------------------------------------------- DCHG pulses before the first ramp
 
-T_VH = 1.2e-6 * 0.7 / 0.76   # make(): RAMP rises linearly from 0 at t = 0 to 0.76 V at the first rising edge
+T_MID = 1.2e-6 * 0.55 / 0.76   # make(): RAMP rises linearly from 0 at t = 0 to 0.76 V at the first rising edge;
+                               # it passes the middle of the window, vref * 11/16 = 0.55 V, here
 
 
 def early(d, vdd=1.2, vref=0.8):
@@ -334,24 +335,32 @@ def test_early_pulses_none():
 
 
 def test_early_pulses_two():
-    # one while the supply is still rising (counted from time 0, not from t90) and one after it
+    # one while the supply is still rising (counted from time 0, not from t90) and one after it, RAMP at 0.51 V
     d, _ = make(pulses=[(50e-9, 150e-9), (0.8e-6, 0.85e-6)])
     assert early(d) == 2
 
 
-@pytest.mark.parametrize("offset,count", [(0.1e-9, 0), (-0.1e-9, 1)], ids=["just_after_vh", "just_before_vh"])
-def test_early_pulses_edge_at_the_vh_crossing(offset, count):
-    # a pulse that starts 0.1 ns after RAMP first reaches VH is the first real discharge; 0.1 ns before, it is early
-    d, _ = make(pulses=[(T_VH + offset, T_VH + 40e-9)])
+@pytest.mark.parametrize("offset,count", [(0.1e-9, 0), (-0.1e-9, 1)], ids=["just_above_mid", "just_below_mid"])
+def test_early_pulses_edge_at_the_middle_of_the_window(offset, count):
+    # a pulse that starts 0.1 ns after RAMP passes the middle of its window is the first discharge; 0.1 ns before,
+    # it is early (and the regular edge at 1.2 us is then the first discharge)
+    d, _ = make(pulses=[(T_MID + offset, T_MID + 40e-9)])
     assert early(d) == count
 
 
-def test_early_pulses_level_is_vh_from_vref():
-    # pulses at 0.3 and 0.8 us: RAMP reaches VH = 0.70 V at 1.105 us (both early) but VH = 0.35 V (vref 0.4) at
-    # 0.553 us (one early); counting to VL (0.632 us) would give 1 at vref 0.8
+def test_early_pulses_level_is_the_middle_from_vref():
+    # pulses at 0.3 and 0.8 us: the middle is 0.55 V (vref 0.8), reached at 0.868 us (both early), or 0.275 V
+    # (vref 0.4), reached at 0.434 us (one early); counting to VL (0.632 us) would give 1 at vref 0.8
     d, _ = make(pulses=[(0.3e-6, 0.35e-6), (0.8e-6, 0.85e-6)])
     assert early(d, vref=0.8) == 2
     assert early(d, vref=0.4) == 1
+
+
+def test_early_pulses_level_is_not_vh():
+    # a pulse at 0.95 us finds RAMP at 0.60 V: above the middle (0.55 V), below VH (0.70 V): the first discharge of
+    # a VH comparator that trips early; only the pulse at 0.3 us is early (counting to VH would give 2)
+    d, _ = make(pulses=[(0.3e-6, 0.35e-6), (0.95e-6, 1.0e-6)])
+    assert early(d) == 1
 
 
 def test_early_pulses_threshold_is_half_the_final_supply():
@@ -364,17 +373,18 @@ def test_early_pulses_threshold_is_half_the_final_supply():
     assert early(d, vdd=1.0) == 1
 
 
-def test_early_pulses_ramp_starting_above_vh():
-    # RAMP at or above VH at the first time point: t_VH = 0, so no edge comes before it
+def test_early_pulses_ramp_starting_high():
+    # RAMP above the middle at the first edge: no pulse is early; RAMP at 0.5 V at the first edge (0.5 s), 0.65 V at
+    # the second (2.5 s): one
     t = np.array([0.0, 1.0, 2.0, 3.0])
     assert m.early_dchg_pulses(t, np.full(4, 0.71), np.array([0.0, 1.2, 0.0, 1.2]), 1.2, 0.8) == 0
-    assert m.early_dchg_pulses(t, np.array([0.6, 0.6, 0.6, 0.8]), np.array([0.0, 1.2, 0.0, 1.2]), 1.2, 0.8) == 1
+    assert m.early_dchg_pulses(t, np.array([0.5, 0.5, 0.5, 0.8]), np.array([0.0, 1.2, 0.0, 1.2]), 1.2, 0.8) == 1
 
 
-def test_early_pulses_not_measured_without_vh():
+def test_early_pulses_not_measured_without_a_first_discharge():
     d, _ = make(pulses=[(0.3e-6, 0.35e-6)])
-    with pytest.raises(m.MeasureError, match="never reaches VH"):
-        early(d, vref=0.9)   # VH = 0.7875 V, above the ramp's 0.76 V top
+    with pytest.raises(m.MeasureError, match="no first discharge"):
+        early(d, vref=1.2)   # middle 0.825 V, above the ramp's 0.76 V top
 
 
 def test_cli_ramp_early_pulses(tmp_path):
@@ -659,7 +669,8 @@ def test_cli_ramp_no_top_discharge_keeps_frequency(tmp_path):
     lines = p.stderr.splitlines()
     assert lines[0] == ("measure.py ramp: start_us not measured: no discharge from the top of the ramp starts "
                         "after the supply reaches 90%")
-    assert lines[1] == "measure.py ramp: early_dchg_pulses not measured: RAMP never reaches VH"
+    assert lines[1] == ("measure.py ramp: early_dchg_pulses not measured: no DCHG edge finds RAMP above the middle "
+                        "of its window (no first discharge)")
     assert lines[2].startswith("measure.py ramp: td_vh_ns not measured: RAMP does not rise through VH")
     assert len(lines) == 3
     assert float(printed["td_vl_ns"]) == pytest.approx(50 * (0.4 - 0.38) / (0.5 - 0.38), rel=1e-6)

@@ -5,15 +5,19 @@ V {}
 S {}
 E {}
 T {cmp_vh: SET high while RAMP > VH (0.70 V). NMOS input pair (0.70 V inputs; a PMOS pair has no headroom at 1.08 V).
-Chain: two rhigh-loaded NMOS preamps, an NMOS pair with a PMOS mirror load, a class-A PMOS inverter with an NMOS
-current-source load, two inverters. MB (10 uA at IB) feeds MPB (one of its fingers, about 2.6 uA) into the NMOS diode
-MNB (5 unit fingers 1u/1u); every NMOS tail and MN7 are whole fingers of that unit (12/8/8/8), so their ratios hold
-at every corner. Rest state (RAMP below VH): o3 high, MP7 off, o4 low: the class-A stage draws no current at rest.
+Chain: two resistor-loaded NMOS preamps (rppd, then rhigh), an NMOS pair with a PMOS mirror load, a class-A PMOS
+inverter with an NMOS current-source load, two inverters. MB (2.5 uA at IB) feeds MPB (its copy, 2.5 uA) into the NMOS
+diode MNB (5 unit fingers 1u/1u); every NMOS tail and MN7 are whole fingers of that unit (24/8/8/8), so their ratios
+hold at every corner. The bias chain MB-MPB-MNB stays: the core's IBH sinks current, and NMOS tails need an NMOS
+diode fed from VDD; MPB is already one MB finger, so nothing pays to simplify there.
+Delay-compensating threshold: the RAMP-side input device M1 has 17 fingers against M2's 16 (the same finger, a
+matched, deliberate imbalance): SET trips with RAMP about 1-3 mV below the VH tap (offset bench, slow to fast), which
+takes back part of slope x delay from the overshoot. Rest state (RAMP below VH): o3 high, MP7 off, o4 low: the class-A stage draws no current at rest.
 Balance: MP7 = 2 x MP5 (same finger, same L) and MN7 = MT3 (= 2 x the balanced half-current), so the class-A
 stage trips where the mirror stage is balanced, at every corner.
 Pair bodies at VSS (plain substrate NMOS; also halves the kickback onto the VH tap).
 CW1..CW12: estimated wire load, 2 fF on every internal net.
-About 30 uA at rest at typ including IB (the plan had 18 uA; the macro's supply current stays inside its 170 uA row).
+About 28 uA at rest at typ including IB's 2.5 uA (cmp_vh_delay, idd_ua; the plan had 18 uA): stage 1 got 6 uA more for speed at a higher, steadier gain.
 Simulated on the schematic (benches/blocks/cmp_vh_delay.sp, cmp_vh_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
@@ -39,29 +43,29 @@ C {lab_pin.sym} 820 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=nb}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 T {MNB: NMOS bias diode, 5 unit fingers of 1u/1u (about 0.5 uA each); unit chosen small to keep drain caps low, Vds-Vdsat of the tails >= 0.24 V at slow} 740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MT1 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MT1 l=1u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {MT1: stage-1 tail, 12 units (about 6 uA at typ, 7 with the Vds of the tail)} 1140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT1: stage-1 tail, 24 units (about 12 uA): with the pair twice as large, 6 uA a side keeps it near weak inversion (high gm/Id) and halves o1's RC against 6 uA} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=1.5u w=25.5u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=o1m}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=s1}
 C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=RAMP}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
-T {M1: input pair (RAMP), 12u/1.5u ng=4 (18 um2): 12u/3u had half the offset but its Cgs kicked the VH tap and its drain cap slowed o1 (+1.5 ns); 6u/1.5u gave 3 sigma 8 mV; body VSS} 1540 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: input pair (RAMP), 17 fingers of 1.5u/1.5u against M2's 16: the deliberate imbalance (about -2 mV typ, -3 mV fast, -1 mV slow; 33/32 left the overshoot at 8.4 mV under mismatch); W*L 37 um2, twice the earlier 12u/1.5u for offset (the pair was the largest term); its tap kick stays about 0.6 mV on the delay bench; body VSS} 1540 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M2 l=1.5u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=o1p}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=s1}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VH}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
-T {M2: input pair (VH tap), the same as M1, separate instance} 1940 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=R1A w=0.5u l=15u model=rhigh body=VDD spiceprefix=X b=0 m=1}
+T {M2: input pair (VH tap), 16 fingers of M1's 1.5u/1.5u, separate instance} 1940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1A w=0.5u l=64u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 2400 30 0 0 {name=l26 lab=o1m}
-T {R1A: stage-1 load rhigh 0.5u/15u (about 50 kOhm typ): gain 3.5 typ, 5.4 slow, 2.2 fast (rhigh TC); o1 about 0.17 V below VDD keeps M3/M4 saturated} 2340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 0 0 0 {name=R1B w=0.5u l=15u model=rhigh body=VDD spiceprefix=X b=0 m=1}
+T {R1A: stage-1 load rppd 0.5u/64u (128 sq, about 33 kOhm): rppd's low TC holds the gain at fast, where the earlier rhigh load fell to 2.2 and let stages 2-3 add to the offset (with the larger pair, offset sigma at fast 2.6 -> 1.3 mV, cmp_vh_offset, 10 samples); o1 about 0.2 V below VDD keeps M3/M4 saturated} 2340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R1B w=0.5u l=64u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 2800 30 0 0 {name=l28 lab=o1p}
 T {R1B: stage-1 load, the same as R1A. Both preamps' loads sit in an n-well tied to VDD (body VDD): this keeps the

@@ -5,43 +5,49 @@ V {}
 S {}
 E {}
 T {cmp_vl: RST high while RAMP < VL (0.40 V). PMOS input pair (0.40 V inputs leave no headroom for NMOS at 1.08 V).
-Chain: two rppd-loaded PMOS preamps (gain about 2.5 each), a PMOS pair with an NMOS mirror load, a class-A NMOS
-inverter with a PMOS current-source load, three inverters. Every current is a PMOS mirror of the 10 uA diode MB at IB.
+Chain: two rppd-loaded PMOS preamps (gain about 4 and 2.5), a PMOS pair with an NMOS mirror load, a class-A NMOS
+inverter with a PMOS current-source load, three inverters. Every current is a PMOS mirror of the diode MB, which carries
+the 2.5 uA that the core sinks from IB; every mirror has MB's L (1 um) and density (0.25 uA/um).
+Delay-compensating threshold: the RAMP-side input device M1 has 9 fingers against M2's 8 (the same finger, a matched,
+deliberate imbalance), so RST trips with RAMP about 6-7 mV above the VL tap (offset bench, typ/fast); the ramp's
+minimum is the trip level less slope x delay, and the shift centres it (and covers the tap's kick at the crossing).
 Rest state (RAMP above VL): o3 low, MN7 off, o4 high, so the class-A stage draws no current at rest.
-Balance: MN7 = MN5 (same unit, k=1) and MP7 = half of MT3 (same 2.5u/0.5u unit), so the class-A stage trips when the mirror stage balances.
-Currents: IB 10, stage 1 30, stage 2 10, stage 3 15 uA: about 63 uA at rest (the plan had 55 uA; the macro's supply current stays inside its 170 uA row).
+Balance: MN7 is one finger of MN5's two (k=1/2) and MP7 a quarter of MT3 (same 5u/1u unit), so MN7's current equals
+MP7's exactly when the mirror stage balances, at every corner.
+Currents: IB 2.5, stage 1 30, stage 2 10, stage 3 30 uA: about 70 uA at rest at typ (cmp_vl_delay, idd_ua; the plan had
+55 uA; the current cut from the bias legs pays for stage 3's 15 uA more: its slewing set much of the delay).
 CW1..CW12: estimated wire load, 2 fF on every internal net.
-Simulated (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
+Simulated on the schematic (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
 C {ipin.sym} -400 -150 0 0 {name=p4 lab=VL}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=IB}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=RST}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MB: diode at IB, carries the 2.5 uA the core sinks; 5u/1u (0.5 uA/um) keeps every mirror near weak inversion for a low Vdsat} -60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT1 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB: diode at IB, carries the 2.5 uA the core sinks; 2 fingers of 5u/1u (0.25 uA/um): half the density of 5u/1u lowers every tail's Vdsat, which gave MT1 its headroom at slow (DR5)} -60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT1 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-T {MT1: stage-1 tail 30 uA, 12 fingers of MB's 5u/1u; the current sets stage 1's gm/C: more gain (R1) at the same o1 pole; Vdsat (vdss) is MB's current density: 118 mV with 131 mV across it at ss -40 C 1.08 V, short of the 50 mV margin rule (open)} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.75u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MT1: stage-1 tail 30 uA, 24 fingers of MB's 5u/1u unit; the current sets stage 1's gm/C; at 0.25 uA/um and with the pair at L=0.5u its Vsd - Vdsat is about 51 mV at slow (cmp_vl_delay, vmargin_tail1_mv; rule 50 mV)} 340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.5u w=27u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=o1m}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=s1}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=RAMP}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=s1}
-T {M1: input pair (RAMP); W*L 18 um2: 3 sigma Vt offset of the pair 2.2 mV (larger pairs raised kickback and slowed o1); W/L 32 keeps Vsg 0.55 V at slow at 15 uA a side (headroom); 8 fingers halve drain cap} 740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M2 l=0.75u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1: input pair (RAMP), 9 fingers of 3u/0.5u against M2's 8: the deliberate, matched imbalance that trips RST with RAMP 6-7 mV above the tap (delay compensation); L=0.5u: lower Vsg at slow for MT1's headroom, less gate charge (tap kick 4 mV, not 6) and a faster o1 than 0.75u; W*L 13.5 um2: the pair's 3 sigma about 2.6 mV} 740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M2 l=0.5u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=s1}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=VL}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=s1}
-T {M2: input pair (VL tap), the same as M1, a separate instance so it mismatches independently} 1140 70 0 0 0.2 0.2 {}
+T {M2: input pair (VL tap), 8 fingers of M1's 3u/0.5u, a separate instance so it mismatches independently} 1140 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1A w=0.5u l=36u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=o1m}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
@@ -53,12 +59,12 @@ T {R1B: stage-1 load, the same as R1A. Both preamps' loads sit in an n-well tied
 resistor-to-body voltage inside the range of the kit's resistor model (r3_cmc warns above vmax when the
 body is VSS) and shields the loads from substrate noise; with the ramp bench's integration settings it
 stopped the transient runs' timestep failures (docs/design-notes.md, 4)} 1940 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT2 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 2420 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l23 lab=IB}
 C {lab_pin.sym} 2420 0 0 0 {name=l24 lab=VDD}
-T {MT2: stage-2 tail 10 uA, 4 fingers of MB's 5u/1u} 2340 70 0 0 0.2 0.2 {}
+T {MT2: stage-2 tail 10 uA, 8 fingers of MB's 5u/1u unit} 2340 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M3 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l25 lab=o2m}
 C {lab_pin.sym} 2820 -30 0 0 {name=l26 lab=s2}
@@ -79,12 +85,12 @@ C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R2B w=0.5u l=58u model=rppd body=VDD sp
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=o2p}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=VSS}
 T {R2B: stage-2 load, the same as R2A} 740 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MT3 l=0.5u w=15u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MT3 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 0 {name=l37 lab=s3}
 C {lab_pin.sym} 1220 470 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l39 lab=IB}
 C {lab_pin.sym} 1220 500 0 0 {name=l40 lab=VDD}
-T {MT3: stage-3 tail about 15 uA, 6 units of 2.5u/0.5u (the class-A load MP7 is 3 of the same units: exactly half); this stage's slewing sets much of the delay} 1140 570 0 0 0.2 0.2 {}
+T {MT3: stage-3 tail 30 uA, 24 fingers of MB's 5u/1u unit (L as MB: the 0.5u tail mirrored from a 1u diode was not a ratio); twice the earlier 15 uA: o3's slew from rest to the balance point was the largest single delay (0.77 of 2.73 ns at typ); the class-A load MP7 is 6 of the same fingers} 1140 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l41 lab=d5}
 C {lab_pin.sym} 1620 470 0 0 {name=l42 lab=s3}
@@ -97,30 +103,30 @@ C {lab_pin.sym} 2020 470 0 0 {name=l46 lab=s3}
 C {lab_pin.sym} 1980 500 0 0 {name=l47 lab=o2m}
 C {lab_pin.sym} 2020 500 0 0 {name=l48 lab=s3}
 T {M6: mirror-stage pair, the same as M5; its drain o3 drives the class-A gate} 1940 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MN5 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MN5 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 0 {name=l49 lab=d5}
 C {lab_pin.sym} 2420 530 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 2380 500 0 0 {name=l51 lab=d5}
 C {lab_pin.sym} 2420 500 0 0 {name=l52 lab=VSS}
-T {MN5: mirror diode 1u/0.25u, the NMOS unit of this stage: small, so the mirror pole and o3 load stay small (2u/0.5u cost 0.3 ns)} 2340 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 500 0 0 {name=MN6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN5: mirror diode, 2 fingers of 1u/0.25u at 15 uA a side: twice the area of one finger for offset; 2u/0.5u cost 0.45 ns} 2340 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 500 0 0 {name=MN6 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 470 0 0 {name=l53 lab=o3}
 C {lab_pin.sym} 2820 530 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 2780 500 0 0 {name=l55 lab=d5}
 C {lab_pin.sym} 2820 500 0 0 {name=l56 lab=VSS}
-T {MN6: mirror output, the same as MN5; o3 low at rest} 2740 570 0 0 0.2 0.2 {}
+T {MN6: mirror output, the same as MN5 (2 fingers of 1u/0.25u); o3 low at rest} 2740 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN7 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l57 lab=o4}
 C {lab_pin.sym} 20 1030 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} -20 1000 0 0 {name=l59 lab=o3}
 C {lab_pin.sym} 20 1000 0 0 {name=l60 lab=VSS}
-T {MN7: class-A NMOS, one MN5 unit (1u/0.25u, k=1): with o3 = d5 it carries the balanced half-current, equal to MP7: trips at the mirror stage's balance at every corner} -60 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MP7 l=0.5u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MN7: class-A NMOS, one finger of MN5's two (1u/0.25u, k=1/2): with o3 = d5 it carries half the balanced half-current, 7.5 uA, equal to MP7: trips at the mirror stage's balance at every corner; one finger keeps o3's load small} -60 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MP7 l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l61 lab=o4}
 C {lab_pin.sym} 420 970 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 380 1000 0 0 {name=l63 lab=IB}
 C {lab_pin.sym} 420 1000 0 0 {name=l64 lab=VDD}
-T {MP7: class-A load, 3 units like MT3's 6 (2.5u/0.5u): half of MT3, the balanced half-current; o4 high at rest with MN7 off, no static current at rest} 340 1070 0 0 0.2 0.2 {}
+T {MP7: class-A load, 6 fingers of MB's 5u/1u unit (7.5 uA, a quarter of MT3): equal to MN7 at the mirror stage's balance; o4 high at rest with MN7 off, no static current at rest} 340 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l65 lab=o5}
 C {lab_pin.sym} 820 1030 0 0 {name=l66 lab=VSS}
