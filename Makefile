@@ -46,5 +46,25 @@ JOBS ?= 4
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j $(JOBS)
 
+# The drawn core: layout/ramp_core.tcl in Magic (the kit's device generators), then layout/res_marks.py adds the
+# rhigh marker layers that Magic's GDS leaves out -> build/layout/ramp_core.gds (always rebuilt; about 2 s).
+#   make layout        the core's GDS, the file signoff/ramp_core.toml names
+#   make layout-plot   docs/plots/ramp_core.png from that GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p build/layout && rm -f build/layout/*.mag build/layout/*.gds build/layout/magic.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ramp_core.tcl > magic.log 2>&1 \
+	  || { tail -30 magic.log; exit 1; }
+	@grep -q '^ramp_core: ' build/layout/magic.log \
+	  || { tail -30 build/layout/magic.log; echo "layout: the script did not finish"; exit 1; }
+	@! grep '^Error\|can.t read\|invalid command' build/layout/magic.log
+	$(KLAYOUT_PY) layout/res_marks.py build/layout/ramp_core.raw.gds build/layout/ramp_core.gds ramp_core
+
+layout-plot: layout
+	@mkdir -p docs/plots
+	$(KLAYOUT_PY) layout/plot_layout.py build/layout/ramp_core.gds docs/plots/ramp_core.png
+
 clean:
 	rm -rf build

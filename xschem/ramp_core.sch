@@ -53,7 +53,3 @@ C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CR4 model=cap_cmim w=22.4e-6 l=22.4e
 C {lab_pin.sym} 1600 -30 0 0 {name=l24 lab=RAMP}
 C {lab_pin.sym} 1600 30 0 0 {name=l25 lab=VSS}
 T {CR4: 0.75 pF} 1540 -110 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=CW m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -30 0 0 {name=l26 lab=RAMP}
-C {lab_pin.sym} 1800 30 0 0 {name=l27 lab=VSS}
-T {CW: estimated wire load on RAMP (30 fF), goes when the core is drawn and extracted} 1740 -110 0 0 0.2 0.2 {}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ramp_latch: SR latch of two NOR2 gates (Q high = discharging), set by cmp_vh, reset by cmp_vl.
-Power-up in the charging state (no DCHG pulse before the ramp first reaches VH): QB's series pull-up MP2A/MP2B is
-3u against Q's 2u, so while both inputs are still low (the comparators not yet biased) QB rises first with the supply
-and holds Q low; then cmp_vl holds RST high while RAMP < VL, and RST wins on Q whatever SET does, so DCHG (= Q)
+T {ramp_latch: SR latch of a NOR3 and a NOR2 (Q high = discharging), set by cmp_vh, reset by cmp_vl.
+Power-up in the charging state (no DCHG pulse before the first ramp): an arming latch (A, AB; below) starts unarmed
+and holds Q low until the first real reset; QB's series pull-up MP2A/MP2B is 3u against Q's 2u, so QB rises first
+with the supply; cmp_vl then holds RST high while RAMP < VL, and RST wins on Q whatever SET does, so DCHG (= Q)
 stays low until the ramp has risen through VL and cmp_vh sets the latch at VH. Rows no_dchg_before_first_ramp*.
 PH (= Q) and PHB (= not Q) drive the steering switches from their own inverters; DCHG (= Q) has its own
 two-stage buffer for 0.5 pF, so the converter's clock load stays out of the VL comparator's tenfold path (DR9).
@@ -20,7 +20,7 @@ C {ipin.sym} -300 -150 0 0 {name=p4 lab=RST}
 C {opin.sym} -300 -100 0 0 {name=p5 lab=PH}
 C {opin.sym} -300 -50 0 0 {name=p6 lab=PHB}
 C {opin.sym} -300 0 0 0 {name=p7 lab=DCHG}
-T {NOR2 Q = not(RST or QB)} 0 -160 0 0 0.25 0.25 {}
+T {NOR3 Q = not(RST or AB or QB): AB (not armed) holds Q low like RST} 0 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=RST}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=QB}
-C {lab_pin.sym} 120 -130 0 0 {name=l7 lab=n1}
+C {lab_pin.sym} 120 -130 0 0 {name=l7 lab=n1c}
 C {lab_pin.sym} 120 -100 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=Q}
@@ -119,3 +119,67 @@ C {lab_pin.sym} 1600 30 0 0 {name=l70 lab=VSS}
 C {capa.sym} 1700 0 0 0 {name=CWPHB value=10f m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l71 lab=PHB}
 C {lab_pin.sym} 1700 30 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MP1C l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -220 0 0 {name=l73 lab=n1c}
+C {lab_pin.sym} -20 -250 0 0 {name=l74 lab=AB}
+C {lab_pin.sym} 20 -280 0 0 {name=l75 lab=n1}
+C {lab_pin.sym} 20 -250 0 0 {name=l76 lab=VDD}
+T {MP1C: third series PMOS of the NOR3 (2u like MP1A/B); Q rising is not in the steering path (PH follows QB)} -60 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l77 lab=Q}
+C {lab_pin.sym} 180 0 0 0 {name=l78 lab=AB}
+C {lab_pin.sym} 220 30 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=l80 lab=VSS}
+T {MN1C: AB pulls Q low (0.5u, as MN1A)} 140 60 0 0 0.25 0.25 {}
+T {Arming latch (power-up only). Before the first valid reset the comparators are not yet biased and cmp_vh's SET
+can pulse at a supply of about 0.7 V while RST is still low (seen under mismatch, 4 of 60 runs, at 0.13 us).
+A and AB are a pair of cross-coupled inverters with no input but MSA: MCA (gate cap to VSS) on A, MCAB (to VDD) on AB
+and the strong MPA1 against the weak MPA2 make the pair start with A = 0, AB = 1 (not armed); AB then holds Q low
+through the NOR3 whatever SET does. The first real reset (RST high, cmp_vl working, RAMP < VL) turns MSA on and arms
+it (A = 1, AB = 0) until the supply goes away; from then on the latch is the plain SR latch.} -60 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l81 lab=AB}
+C {lab_pin.sym} -20 400 0 0 {name=l82 lab=A}
+C {lab_pin.sym} 20 370 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 20 400 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MNA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 620 0 0 {name=l85 lab=AB}
+C {lab_pin.sym} -20 650 0 0 {name=l86 lab=A}
+C {lab_pin.sym} 20 680 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 20 650 0 0 {name=l88 lab=VSS}
+T {MPA1/MNA1: A -> AB; the strong pull-up (1u) makes AB rise with the supply} -60 720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 430 0 0 {name=l89 lab=A}
+C {lab_pin.sym} 280 400 0 0 {name=l90 lab=AB}
+C {lab_pin.sym} 320 370 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 320 400 0 0 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 650 0 0 {name=MNA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 620 0 0 {name=l93 lab=A}
+C {lab_pin.sym} 280 650 0 0 {name=l94 lab=AB}
+C {lab_pin.sym} 320 680 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 320 650 0 0 {name=l96 lab=VSS}
+T {MPA2/MNA2: AB -> A; weak pull-up (0.3u) so A stays low at power-up} 240 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 620 0 0 {name=l97 lab=AB}
+C {lab_pin.sym} 580 650 0 0 {name=l98 lab=RST}
+C {lab_pin.sym} 620 680 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 620 650 0 0 {name=l100 lab=VSS}
+T {MSA: RST arms the pair; 1u NMOS overpowers MPA1 (1u PMOS); a few-hundred-mV RST of a half-powered comparator leaves it off} 540 720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 650 0 0 {name=MCA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 620 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 880 650 0 0 {name=l102 lab=A}
+C {lab_pin.sym} 920 680 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 920 650 0 0 {name=l104 lab=VSS}
+T {MCA: NMOS gate capacitor (about 10 fF) holding A at VSS as the supply rises} 840 720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MCAB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 1180 400 0 0 {name=l106 lab=AB}
+C {lab_pin.sym} 1220 370 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 1220 400 0 0 {name=l108 lab=VDD}
+T {MCAB: PMOS gate capacitor (about 10 fF) lifting AB with the supply} 1140 470 0 0 0.25 0.25 {}
+C {capa.sym} 1500 650 0 0 {name=CWA value=2f m=1}
+C {lab_pin.sym} 1500 620 0 0 {name=l109 lab=A}
+C {lab_pin.sym} 1500 680 0 0 {name=l110 lab=VSS}
+C {capa.sym} 1600 650 0 0 {name=CWAB value=2f m=1}
+C {lab_pin.sym} 1600 620 0 0 {name=l111 lab=AB}
+C {lab_pin.sym} 1600 680 0 0 {name=l112 lab=VSS}
