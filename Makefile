@@ -2,6 +2,7 @@
 #   make netlist   xschem leaves -> build/xschem/*.spice (fails on any xschem error)
 #   make ramp      the main job: netlist, then the whole macro at the typical corner, printing its figures
 #   make test      the measurement and bench-script tests
+#   make layout    the drawn core's GDS (build/layout); make extracted: its extraction for the macro benches
 #   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
 #   make crossings the crossings of the specification's ranges, once, outside CI: writes docs/crossings.md
 SHELL   := /bin/bash
@@ -30,7 +31,7 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xsc
 	@if grep -qi 'error' $(NETDIR)/$*.log; then cat $(NETDIR)/$*.log; rm -f $@; exit 1; fi
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-ramp: netlist
+ramp: netlist extracted
 	signoff sim signoff/rowramp.toml ramp --corner typ --samples 0 --at code=16
 
 # installs the two Python packages the tests import if they are missing (numpy is on the machine; pytest may not be)
@@ -38,12 +39,12 @@ test:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist extracted
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # run once before the corners count as closed (not part of CI); JOBS cores at a time
 JOBS ?= 4
-crossings: netlist
+crossings: netlist extracted
 	$(PYTHON) benches/crossings/run.py -j $(JOBS)
 
 # The drawn core: layout/ramp_core.tcl in Magic (the kit's device generators), then layout/res_marks.py adds the
@@ -61,6 +62,14 @@ layout:
 	  || { tail -30 build/layout/magic.log; echo "layout: the script did not finish"; exit 1; }
 	@! grep '^Error\|can.t read\|invalid command' build/layout/magic.log
 	$(KLAYOUT_PY) layout/res_marks.py build/layout/ramp_core.raw.gds build/layout/ramp_core.gds ramp_core
+
+# The extracted core as the macro benches simulate it (signoff/rowramp.toml names it): Magic's extraction of the drawn
+# core (`signoff extract`, LVS-matched, capacitance only), with tied-off dummies dropped and parallel units merged by
+# layout/sim_netlist.py -> build/layout/ramp_core.sim.spice
+.PHONY: extracted
+extracted: layout netlist
+	signoff extract signoff/ramp_core.toml ramp_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/sim_netlist.py build/extracted/ramp_core.spice build/layout/ramp_core.sim.spice
 
 layout-plot: layout
 	@mkdir -p docs/plots

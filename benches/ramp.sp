@@ -55,9 +55,10 @@ cdchg dchg 0 505f
 
 * saved: supply, ramp, DCHG, supply current, the ladder taps, the steering phase PH (the discharge switch's gate),
 * from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), and the enable EN
-* of the DAC's slew assist
+* of the DAC's slew assist (xdac_en: the core is simulated as extracted, a flat netlist in which the schematic's
+* xdac/en is named xdac_en; a --schematic run of this deck needs xdac.en)
 .control
-save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.xcore.xdac.en)
+save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.xcore.xdac_en)
 tran 0.5n $&tstop_p 0 1n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
@@ -76,9 +77,11 @@ echo "vref = $&vref_p" >> params.txt
 echo "code = $&code_p" >> params.txt
 echo "trise = $&trise_p" >> params.txt
 echo "tstop = $&tstop_p" >> params.txt
-* the DAC's slew assist (a one-way loop on the gate line PG) must be off once the line has settled: its enable EN,
-* 10 ns before the end of the run, in volts
+* the DAC's slew assist (a one-way loop on the gate line PG) must be off once the line has settled: the magnitude of
+* its enable EN, 10 ns before the end of the run, in volts
 let t_assist = tstop_p - 10e-9
-meas tran slew_assist_v find v(xdut.xcore.xdac.en) at=$&t_assist
+meas tran en_end find v(xdut.xcore.xdac_en) at=$&t_assist
+let slew_assist_v = abs(en_end)
+echo "slew_assist_v = $&slew_assist_v"
 .endc
 .end

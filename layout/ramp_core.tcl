@@ -228,8 +228,8 @@ foreach r $MIRROR {
     set y [row 1.5 $y $devs]
 }
 # DAC bias legs from IREF, all l = 2u, on one gate line: MNR (diode, 2 units) and MNP (2) as A B B A so the
-# reference and the DAC's PG leg share a centroid; MNL, MNH (1u/2u), MNQ (0.4u/2u), the slew assist's sink MNS
-# (0.25u/2u) and its leg MNA (3 units 2u/2u) beside them. The cascodes in the row above, in the same order.
+# reference and the DAC's PG leg share a centroid; MNL, MNH (1u/2u), MNQ (0.4u/2u) and the slew assist's leg MNA
+# (2 units 2u/2u) beside them. The cascodes in the row above, in the same order.
 set y [row 1.5 $y {
     {MNL n 1 2 ZL IREF VSS}
     {MNR n 2 2 ZR IREF VSS}
@@ -238,8 +238,6 @@ set y [row 1.5 $y {
     {MNR n 2 2 ZR IREF VSS}
     {MNH n 1 2 ZH IREF VSS}
     {MNQ n 0.4 2 ZQ IREF VSS}
-    {MNS n 0.25 2 ZS IREF VSS}
-    {MNA n 2 2 ZA IREF VSS}
     {MNA n 2 2 ZA IREF VSS}
     {MNA n 2 2 ZA IREF VSS}
 }]
@@ -251,10 +249,8 @@ set y [row 1.5 $y {
     {MNRC n 2 2 IREF NCD ZR}
     {MNHC n 1 2 IBH NCD ZH}
     {MNQC n 0.4 2 PGC NCD ZQ}
-    {MNSC n 0.25 2 SN NCD ZS}
 }]
-# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC), the slew assist's
-# inverter MIAN and switch MAS
+# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC)
 set SIDE_N {
     {MBD n 0.5 1 NCD NCD NDS}
     {MBC n 0.8 1 NCAS NCAS NBS}
@@ -263,8 +259,6 @@ set SIDE_N {
     {MI2N n 0.5 0.13 T2B T2 PGC}
     {MI3N n 0.5 0.13 T3B T3 PGC}
     {MI4N n 0.5 0.13 T4B T4 PGC}
-    {MIAN n 0.5 0.13 EN SN VSS}
-    {MAS n 1 0.13 PG EN ZA}
 }
 set y [row 1.5 $y $SIDE_N]
 # Discharge switch SWD, its keep-alive path SWDK and the keep-alive diode MKC: right-aligned beside the spines and
@@ -315,13 +309,25 @@ set SIDE_P {
     {MI2P p 1 0.13 T2B T2 VDD}
     {MI3P p 1 0.13 T3B T3 VDD}
     {MI4P p 1 0.13 T4B T4 VDD}
-    {MIAP p 0.5 0.13 EN SN VDD}
 }
 for {set i 0} {$i < 7} {incr i} {lappend SIDE_P {MBP p 0.5 0.13 PGC PGC PSR}}
 set y [row 1.5 $y $SIDE_P]
 
-# the slew assist's PG sensor MSS: 9 units of the DAC's own device (2u/18u), in a row just below the unit array
-set devs {}
+# the slew assist, kept in two adjacent rows just below the unit array so that its sense node SN and enable EN stay
+# short (their wiring capacitance is the sensor's delay: SN is charged by well under 1 uA): an NMOS row with the
+# sensor's sink MNS/MNS2 (two units in series) and its cascode MNSC, the inverter's MIAN and the switch MAS, then the
+# PMOS row of the sensor MSS
+# (9 units of the DAC's own device, 2u/18u) and the inverter's MIAP
+set y [expr {$y + 0.6}]
+set y [row 1.5 $y {
+    {MNSC n 0.25 2 SN NCD ZS}
+    {MNS n 0.25 2 ZS IREF ZS2}
+    {MNS2 n 0.25 2 ZS2 IREF VSS}
+    {MIAN n 0.5 0.13 EN SN VSS}
+    {MAS n 1 0.13 PG EN ZA}
+}]
+set y [expr {$y + 0.6}]
+set devs {{MIAP p 0.5 0.13 EN SN VDD}}
 for {set i 0} {$i < 9} {incr i} {lappend devs {MSS p 2 18 SN PG VDD}}
 set y [row 1.5 $y $devs]
 

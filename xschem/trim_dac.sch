@@ -410,13 +410,15 @@ C {lab_pin.sym} 6920 -570 0 0 {name=l269 lab=PGC}
 C {lab_pin.sym} 6920 -600 0 0 {name=l270 lab=VSS}
 T {Slew assist of the gate line PG (power-up only). At power-up PG rises with VDD through the units' gate
 capacitance (about 24 pF) and the 10 uA reference leg alone would slew it down 0.5 V in about 1.2 us. A sensor of
-9 units (MSS) compares PG with a sink of half their current at the target (MNS/MNSC): while PG is too high the sink
-wins, SN is low, EN is high and MAS connects a 15 uA mirror leg (MNA) to PG. The sensor turns on and EN falls when
-PG is within about 25 mV (n Vt ln 2) of its target, before the reference leg finishes the approach, so the assist is
-off with a factor-2 margin once the line has settled (the ramp bench prints EN, slew_assist_v). No feedback
-amplifier: the sensor acts one way and only once, as PG falls through its threshold. Core power-up bench
-(benches/blocks/core_powerup.sp, schematic): charge current within 0.05% after 1.3 / 2.3 / 2.6 us (typ / slow /
-fast), against 3.5 / 3.1 / 3.7 us without it.} 7340 -1800 0 0 0.2 0.2 {}
+9 units (MSS) compares PG with a sink of a quarter of their current at the target (MNS/MNS2/MNSC): while PG is too high the
+sink wins, SN is low, EN is high and MAS connects a 10 uA mirror leg (MNA) to PG. The sensor turns on and EN falls
+when PG is within about 45 mV of its target, and the reference leg finishes the approach, so the assist is off with a
+factor-4 margin once the line has settled (the ramp bench prints EN, slew_assist_v). No feedback amplifier: the
+sensor acts one way and only once, as PG falls through its threshold. Core power-up bench
+(benches/blocks/core_powerup.sp): the charge current is within 0.05% after 2.9 / 2.4 / 3.3 us (typ / slow / fast) on
+the extracted core, against 3.4 / 2.8 / 3.9 us with the first sizing (half-current sink, 15 uA leg), whose slow sense
+node (wiring) let PG overshoot 30-50 mV; 3.5 / 3.1 / 3.7 us with no assist (schematic). The tail is the line's own
+time constant, C/gm of the 72-unit diode (about 0.4 us), which no one-way assist shortens.} 7340 -1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -1400 0 0 {name=MSS l=18u w=2u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 -1370 0 0 {name=l271 lab=SN}
 C {lab_pin.sym} 7380 -1400 0 0 {name=l272 lab=PG}
@@ -428,13 +430,18 @@ C {lab_pin.sym} 7420 -1030 0 0 {name=l275 lab=SN}
 C {lab_pin.sym} 7380 -1000 0 0 {name=l276 lab=NCD}
 C {lab_pin.sym} 7420 -970 0 0 {name=l277 lab=ZS}
 C {lab_pin.sym} 7420 -1000 0 0 {name=l278 lab=VSS}
-T {MNSC: cascode of MNS (same W/L), on NCD like every NMOS leg} 7340 -1110 0 0 0.2 0.2 {}
+T {MNSC: cascode of the sink (0.25u/2u like its units), on NCD like every NMOS leg} 7340 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7400 -700 0 0 {name=MNS l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7420 -730 0 0 {name=l279 lab=ZS}
-C {lab_pin.sym} 7380 -700 0 0 {name=l280 lab=IREF}
-C {lab_pin.sym} 7420 -670 0 0 {name=l281 lab=VSS}
-C {lab_pin.sym} 7420 -700 0 0 {name=l282 lab=VSS}
-T {MNS: 0.25u/2u against MNR 4u/2u: 0.62 uA, half the sensor current at the target (threshold n Vt ln 2 above it)} 7340 -810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7420 -730 0 0 {name=l299 lab=ZS}
+C {lab_pin.sym} 7380 -700 0 0 {name=l300 lab=IREF}
+C {lab_pin.sym} 7420 -670 0 0 {name=l301 lab=ZS2}
+C {lab_pin.sym} 7420 -700 0 0 {name=l302 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 -450 0 0 {name=MNS2 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7420 -480 0 0 {name=l303 lab=ZS2}
+C {lab_pin.sym} 7380 -450 0 0 {name=l304 lab=IREF}
+C {lab_pin.sym} 7420 -420 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 7420 -450 0 0 {name=l306 lab=VSS}
+T {MNS/MNS2: the sink, two 0.25u/2u units of the IREF mirror in series (L = 4u from the same 2u unit as MNR 4u/2u): 0.31 uA, a quarter of the sensor current at the target (threshold about n Vt ln 4 = 45 mV above it: the sensor node is slow, about 0.15 pF of wiring, and the assist must let go before PG gets there)} 7340 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7800 -1000 0 0 {name=MIAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7820 -970 0 0 {name=l283 lab=EN}
 C {lab_pin.sym} 7780 -1000 0 0 {name=l284 lab=SN}
@@ -452,9 +459,9 @@ C {lab_pin.sym} 8180 -1000 0 0 {name=l292 lab=EN}
 C {lab_pin.sym} 8220 -970 0 0 {name=l293 lab=ZA}
 C {lab_pin.sym} 8220 -1000 0 0 {name=l294 lab=VSS}
 T {MAS: switch of the assist leg onto PG, on while EN is high} 8140 -1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8200 -700 0 0 {name=MNA l=2u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 -700 0 0 {name=MNA l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8220 -730 0 0 {name=l295 lab=ZA}
 C {lab_pin.sym} 8180 -700 0 0 {name=l296 lab=IREF}
 C {lab_pin.sym} 8220 -670 0 0 {name=l297 lab=VSS}
 C {lab_pin.sym} 8220 -700 0 0 {name=l298 lab=VSS}
-T {MNA: assist leg, 3 units as MNR (2u/2u): 15 uA, slews PG 0.5 V in about 0.5 us with the reference leg; not cascoded (a switch drives it, no accuracy is asked)} 8140 -810 0 0 0.2 0.2 {}
+T {MNA: assist leg, 2 units as MNR (2u/2u): 10 uA, with the reference leg slews PG 0.4 V in about 0.5 us; not cascoded (a switch drives it, no accuracy is asked); more overshoots PG below its target while the slow sensor node turns} 8140 -810 0 0 0.2 0.2 {}
