@@ -1,7 +1,9 @@
 # rowramp — design notes
 
-Each design failure met while building rowramp, with its cause and its fix. Figures name the run that made them;
-all are from the schematic (no block is drawn yet).
+Each design failure met while building rowramp, with its cause and its fix. Figures name the run that made them and
+say whether they come from the schematic or from the extracted core (the ramp core is drawn, layout/ramp_core.tcl;
+the ladder, comparators and latch are schematics with estimated wire loads). Notes 1-7 were written before the core
+was drawn, on the schematic; where a later fix changed their standing, a line says so.
 
 ## 1. The kit's NMOS mirrors follow their drain voltage (Early voltage about 3 V at l = 2 um)
 - Seen: the first trim DAC (plain 2u/2u NMOS legs from the IREF diode) moved its whole output by about 8% between
@@ -23,9 +25,13 @@ all are from the schematic (no block is drawn yet).
   only the 10 uA reference leg pulls it down by 0.5 V (slew, about 1.2 us), then the diode's time constant
   (C/gm, about 0.4 us) finishes the settling. The plan's tau <= 0.2 us (DR7) assumed a 10 pF line and gm/Id of 5,
   which the unit current of 0.14 uA cannot have with a 2 um wide unit.
-- Standing: the start-up row (end of the first discharge within 3 us) is met at every corner (1.6–1.9 us); the
+- Standing then: the start-up row (end of the first discharge within 3 us) is met at every corner (1.6–1.9 us); the
   benches run 8 us and measure only settled periods. The architecture's "bias settled <= 1.0 us" budget is not met;
   a slew assist on the gate line is the open fix (docs/design-review.md, DR7).
+- Later: the slew assist is built (trim_dac.sch; notes 10 and 12). It removes the slew (the charge current is within
+  1% after 1.3-1.9 us instead of 2.3-2.6 us, extracted core, core power-up bench); the last approach is the line's own
+  time constant (C/gm of the 72-unit diode, about 0.4 us with the extracted line's 27 pF), which a one-way assist
+  cannot shorten, so 0.05% still takes 2.4-3.3 us. The ramp bench now runs 6.5 us instead of 8.
 
 ## 3. Both comparators tripped before balance (cmp_vh 30 mV early at the fast corner)
 - Seen: the VH comparator's delay bench at fast gave SET 42 ns before RAMP reached VH; the macro at fast ran at
@@ -60,8 +66,12 @@ all are from the schematic (no block is drawn yet).
 - Cause: at power-up the SR latch's state is set by whichever comparator wakes first; cmp_vh's output can be high
   briefly before its bias settles.
 - Fix (measurement): the first discharge is the first DCHG pulse after the supply reaches 90% that begins with the
-  ramp above the middle of its window (vref * 11/16); tested with a glitch after t90. The glitch itself stays a
-  known behaviour of the latch at power-up (DCHG pulses before the first ramp), listed in the README.
+  ramp above the middle of its window (vref * 11/16); tested with a glitch after t90. The glitch itself stayed a
+  known behaviour of the latch at power-up.
+- Later: the glitch is designed out (note 11): the latch starts in the charging state, and the ramp bench counts
+  DCHG pulses before the first discharge (early_dchg_pulses), held at 0 by the project's rows
+  no_dchg_before_first_ramp (code 16, three corners) and no_dchg_before_first_ramp_mismatch (codes 2 and 29,
+  10 samples at each corner).
 
 ## 6. The comparators cannot yet have both the planned speed and the planned offset
 - Seen (block benches, schematic, benches/blocks/cmp_v*_delay.sp and cmp_v*_offset.sp, 10 samples a corner):
@@ -77,6 +87,7 @@ all are from the schematic (no block is drawn yet).
   5.2 mV, fast, code 29), but under mismatch the undershoot reaches 34.6 mV and the overshoot 12.3 mV (fast,
   code 29, 10 samples; the review's own rows for these, DR6, are not built yet). Open: a lower-capacitance first
   stage or kickback cancellation, more tap capacitance, and the comparators' current against the 170 uA row.
+- Later: closed (note 9).
 
 ## 7. A broken circuit gave no figures at all, so the planted fault could not be caught
 - Seen: with cmp_vh's inputs swapped (tests/faults/cmp_vh_inputs_swapped.patch, a patched copy, `signoff sim
@@ -87,3 +98,115 @@ all are from the schematic (no block is drawn yet).
 - Fix: each ramp figure is measured on its own; one that cannot be measured is not printed and its own stderr line
   says why, and only a record of which nothing can be measured exits 1. The same copy then gave 87.6 MHz and
   oscillates_typ missed, so the fault is caught (signoff run, faults: 1 of 1 passed). Tested in tests/test_measure.py.
+
+## 8. A ramp that stopped, and a run that aborted, still passed
+- Seen: benches/measure.py took every figure only up to the last rising DCHG edge. A record whose periods settle and
+  whose ramp then runs away to VDD (at 6.1 us of 8, synthetic, tests/test_measure.py) read 2.000 MHz and 5 mV of
+  overshoot, and range_low_end passed. benches/trim.py accepted any ngspice log with no line starting with "Error";
+  an aborted transient prints "doAnalyses: TRAN: Timestep too small ..." and "tran simulation(s) aborted", still
+  exits 0 after .control, and wrdata keeps the partial data.
+- Cause: no check that the data reach tstop or that the oscillation lasts to the end; the peaks stopped at the last
+  edge; the log check looked only for "Error".
+- Fix: ramp.sp writes tstop into params.txt and measure.py requires it. A record that ends before tstop (relative
+  1e-6) fails whole; when the last rising edge is more than 1.5 mean periods before the end, every per-period figure
+  is not measured; undershoot and overshoot run to the end of the data. trim.py also fails on "timestep too small"
+  and "simulation(s) aborted" anywhere on a line. The new tests fail on the old measure.py (run against the
+  previous commit's file in a scratch copy: the dying ramp printed freq_mhz = 2 with exit 0) and pass on the new.
+
+## 9. The comparators closed over mismatch (note 6)
+- Seen (schematic, ramp bench, 10 samples, fast, code 29, the comparators of note 6): undershoot up to 30.1 mV and
+  overshoot up to 14.4 mV; cmp_vl's first tail had 21 mV of headroom at slow against the 50 mV rule (DR5).
+- Cause: in cmp_vl, slope x delay plus the tap kick left no room for offset, and the third stage's slew from rest was
+  the largest single delay (0.77 of 2.73 ns); in cmp_vh the small input pair, and a first-stage rhigh load whose gain
+  fell to 2.2 at fast, let the later stages set the offset.
+- Fix: cmp_vl: a built-in threshold, its input M1 9 fingers of 3u/0.5u against M2's 8, so RST trips 6-7 mV above the
+  tap (the ramp's minimum is the trip level less slope x delay: the delay-compensating threshold of the plan); the
+  third stage at 30 uA; the pair at L = 0.5u with MB at 0.25 uA/um (first-tail headroom 50.8 mV at slow); every mirror
+  with the same L on both sides (MT3 and MP7 at 1u, like MB). cmp_vh: the pair doubled, 17 fingers of 1.5u/1.5u
+  against 16 (it trips 1-3 mV below VH), 12 uA into rppd loads. Offset sigma at fast: cmp_vl 1.51 mV (was 3.1),
+  cmp_vh 1.34 mV (was 2.6) (offset block benches, 10 samples).
+- Attempts not kept (block benches): cmp_vl MN5/MN6 at 2u/0.5u (sigma 2.4 mV, +0.45 ns); a wider 32u pair (headroom
+  38 mV, +0.28 ns, tap kick 7 mV); cmp_vh mirror loads at 2u/0.5u (no change in offset, +4 ns); the pair doubled with
+  rhigh loads (7.7 ns at slow); a 33/32 VH shift (overshoot 8.4 mV worst in the macro).
+- Standing: on the extracted core, every corner, codes 2 and 29, 10 samples (signoff sim signoff/rowramp.toml ramp,
+  the run of the README's table): undershoot at most 20.6 mV, overshoot at most 5.9 mV. The block benches are
+  sign-off benches now (cmp_vl_delay, cmp_vh_delay) with the plan's budgets as rows.
+
+## 10. The slew assist did nothing on the extracted core
+- Seen: with the first assist (a 9-unit sensor against a sink of half its current, a 15 uA leg), the core's charge
+  current settled to 0.05% in 1.3 / 2.3 / 2.6 us (typ / slow / fast) on the schematic, but in 3.4 / 2.8 / 3.9 us on
+  the extracted core, no better than no assist; the gate line PG overshot its target by 30-50 mV (core power-up
+  bench, build/lead runs of benches/blocks/core_powerup.sp on the extracted core).
+- Cause: the sense node SN ran from the sensor (in a row below the unit array) to its sink and inverter (in the bias
+  rows at the bottom): 254 fF of wiring, charged by well under 1 uA, so the assist let go about 0.2 us late while PG
+  fell at about 1.2 V/us.
+- Fix: the sensor's sink, its cascode, the inverter and the switch moved into two rows beside the sensor (SN 132 fF);
+  the sink cut to a quarter of the sensor's current at the target (two 0.25u/2u units in series) so the assist lets
+  go about 45 mV above the target, and the leg to 10 uA: 0.05% after 2.9 / 2.4 / 3.3 us, overshoot 9-18 mV. The
+  rest is the line's own time constant (note 2).
+
+## 11. A DCHG pulse at 0.13 us in some mismatch samples
+- Seen: the new row no_dchg_before_first_ramp_mismatch missed in 4 of 60 runs (sample 5 at typ and fast, codes 2 and
+  29; schematic): DCHG went high at 0.13 us, with the supply at 0.72 V, for 80 ns.
+- Cause: at that supply cmp_vh's SET pulsed high (its class-A stage's load is the bias-dependent device, so an
+  unbiased cmp_vh drives SET high) while cmp_vl, not yet working, held RST low; the latch set. Sizing the latch to
+  start reset (QB's pull-up 3u against Q's 2u) did not help: the SET pulse came after the latch had resolved.
+- Fix: an arming pair in the latch (ramp_latch.sch): two cross-coupled inverters with gate capacitors that start
+  unarmed (A = 0, AB = 1), AB holding Q low through a NOR3 whatever SET does, armed by the first real reset (RST high
+  while RAMP < VL) until the supply goes away. Sample 5 then gives no pulse (the SET pulse at 0.13 us is ignored, the
+  pair arms at 0.22 us), and the row is met in all 60 runs on the extracted core.
+- Also seen: with a 5 us supply ramp instead of 0.2 us (signoff sim ... --at trise=5u --at tstop=10u, code 16,
+  three corners, before the arming pair), 1-3 DCHG pulses came before RAMP first reached 0.70 V; each began with RAMP
+  at the VH tap of that moment (0.51-0.68 V, the bench's reference rising with the supply): real ramp cycles at the
+  rising reference, not glitches. The rows use the 0.2 us supply ramp.
+
+## 12. The measurement missed the first discharge of a VH comparator that trips below VH
+- Seen: early_dchg_pulses, first defined to the ramp's first rise through VH = vref * 7/8, was not measured in 3 of
+  20 typ and 7 of 20 fast runs once cmp_vh trips 1-3 mV below VH by design (note 9): the ramp peaks just under VH.
+- Fix: pulses are counted up to the first discharge from the top of the ramp, the first rising DCHG edge at which
+  RAMP stands above the middle of its window (vref * 11/16), as start_us takes it. Tested (tests/test_measure.py) with
+  a pulse whose ramp is above the middle and below VH.
+
+## 13. Magic's rhigh was no device in LVS, and a meandered rhigh read back as one wide shorted device
+- Seen: `signoff extract` reported "rhigh: 0 in the layout"; the generator's meander (snake 1, 6 x 31 um) extracted
+  from GDS as l = 378.6 um, w = 22.4 um with both ends on one net.
+- Cause: Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), and reads GDS cell by cell, so the marks must sit
+  in the resistor's own cell; the meander's marks merged its segments.
+- Fix: layout/res_marks.py adds both marks inside each resistor cell (grown 0.18 um, closed over 0.2 um, which also
+  cleared EXTB.b); each long rhigh is straight segments of the generator in series with Metal1 jumpers, which LVS
+  merges to the schematic's l.
+
+## 14. RAMP was coupled to PH by 65 fF
+- Seen: the first extraction gave 64.9 fF from RAMP to PH and 36.1 fF to T4: a 78 fC kick on 3 pF is about 26 mV at
+  every phase edge.
+- Cause: the RAMP spine ran 145 um beside the PH and T4 spines at 0.3 um.
+- Fix: the switch rows beside the capacitor, the RAMP spine placed last with a 1.2 um gap and VSS as its only
+  neighbour, and RAMP's tracks with an empty track on each side: 2.7 fF to PH, 31 fF of wiring on RAMP in all
+  (Magic, capacitance only; the schematic estimated 30 fF).
+
+## 15. The extracted core made every macro run six times slower
+- Seen: the ramp bench at typ took 149 s with the core as extracted, against 26 s on the schematic (one run, 6.5 us).
+- Cause: the extraction holds every unit as its own device (227 DAC units, 30 mirror units, 74 tied-off dummies):
+  453 PSP devices where the schematic's m made about 100.
+- Fix: layout/sim_netlist.py (make extracted) drops the dummies whose four terminals are one net and merges parallel
+  units into m, keeping every capacitor; the macro benches simulate that (signoff/rowramp.toml, extracted =), 84
+  devices, 37 s a run. The DAC step, which reads the units one by one, stays on the unmerged extraction
+  (signoff/ramp_core.toml).
+- Also: DRC's M1.b failed on a 0.15u-wide sink device (the generator's narrow contacts); the sink is two 0.25u units
+  in series instead.
+
+## Loops and start-up
+The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
+through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
+rhigh and the MBP diode: none of these has a second stable state, so none needs a start-up circuit. Loops, by
+block:
+- The ramp itself is a relaxation oscillator (capacitor, two comparators, the SR latch): its start-up is the
+  start_up row (the end of the first discharge within 3 us of the supply reaching 90%) at every corner, and the
+  no_dchg_before_first_ramp rows.
+- The latch's cross-coupled NOR gates, and the arming pair (note 11), are positive-feedback loops by design.
+- The cascoded reference diodes (MNR under MNRC, N0 under N0C) are local loops of two devices with one dominant node
+  each; no amplifier.
+- The slew assist (trim_dac.sch) is a one-way loop: its sensor sees PG and switches a current onto PG once, as PG
+  falls through the threshold; the row slew_assist_off holds its enable at 0 V at the end of every run at every
+  corner (it has let go), and the power-up bench shows it acting (note 10).
+
