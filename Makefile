@@ -6,7 +6,8 @@
 #   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
 #   make crossings the crossings of the specification's ranges, once, outside CI: writes docs/crossings.md
 SHELL   := /bin/bash
-PDK     ?= ihp-sg13g2
+# the kit is fixed: this machine sets PDK for another kit, which must not reach xschem or ngspice here
+override PDK := ihp-sg13g2
 export PDK
 PYTHON  ?= python3
 LEAVES  := ladder trim_dac ramp_mirror ramp_core cmp_vl cmp_vh ramp_latch

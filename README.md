@@ -16,7 +16,7 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
              ramp_mirror: P charge Ichg = I(c)/4 ─┬─(keep-alive)─► RAMP ─────────┘           ├─► DCHG (own buffer)
                           N discharge 9·Ichg ─────┘                  │ 4 × cap_cmim 0.75 pF   │
                           ◄── steering phases PH / PHB ──────────────────────────────────────┘
-           ramp_core = trim_dac + ramp_mirror + capacitor (to be drawn as one common-centroid array)
+           ramp_core = trim_dac + ramp_mirror + capacitor: drawn (layout/ramp_core.tcl), common centroid, extracted
 ```
 
 | pin | what |
@@ -30,48 +30,70 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run signoff/rowramp.toml` and
-`signoff run signoff/ramp_core.toml` of .ci/run on a clean clone (2026-12-23, 8 cores; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V
-−40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The
-verdict of both runs is SIGNOFF OPEN: what is not met or not built stands in signoff/pending.
+Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
+on a clean clone (2026-12-23, 8 cores, 24 minutes; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives
+wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The ramp core (trim
+DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted (capacitance only); the ladder,
+comparators and latch are schematics with estimated wire loads. So "extracted core" below means: the core from its
+layout, the rest from the schematic. Verdicts: ramp_core **SIGNOFF PASS**; rowramp SIGNOFF OPEN, with only the model,
+the trim logic and its flow open (signoff/pending).
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
-| oscillates_typ: frequency at code 16 from power-up | 1.90–2.10 MHz | 2.006 MHz | typ | met (schematic) |
-| oscillates_all | 1.50–2.50 MHz | 1.823–2.237 MHz | slow–fast | met (schematic) |
-| discharge_time, codes 2 and 29 | 9–12% | 9.94–10.23% | slow code 29 – fast code 2 | met (schematic) |
-| nonlinearity, 5–85% of the period, codes 2 and 29 | ≤ 1% | ≤ 0.115% | fast code 2 | met on the schematic; the row asks for the extracted core (pending) |
-| undershoot below VL, codes 2 and 29 | ≤ 30 mV | ≤ 27.4 mV | fast code 29 | met on the schematic; extracted core pending |
-| overshoot above VH, codes 2 and 29 | ≤ 10 mV | ≤ 5.2 mV | fast code 29 | met on the schematic; extracted core pending |
-| range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.901 MHz | fast, sample 8 of 10 | met (schematic) |
-| range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.082 MHz | slow, sample 6 of 10 | met (schematic) |
-| supply_current at code 16 | ≤ 170 µA | 144.4 µA | typ | met (schematic) |
-| start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | ≤ 2.28 µs | slow | met (schematic) |
-| trimmed_freq at 27 °C, 1.20 V | ±1.0% | −0.74 to +0.63% | fast sample 10 | met with the DAC-law code estimate refined on transistors; the model search is not built (pending) |
-| held_code_drift, 9 points of supply and temperature | ±3% | −1.78 to +1.23% | slow, 85 °C, 1.08 V | met (schematic); the stretch row ±2% is met too |
+| oscillates_typ: frequency at code 16 from power-up | 1.90–2.10 MHz | 2.047 MHz | typ | met (extracted core) |
+| oscillates_all | 1.50–2.50 MHz | 1.857–2.272 MHz | slow–fast | met (extracted core) |
+| discharge_time, codes 2 and 29 | 9–12% | 9.97–11.11% | slow code 29 – fast code 2 | met (extracted core) |
+| nonlinearity, 5–85% of the period, codes 2 and 29 | ≤ 1% | ≤ 0.387% | fast code 2 | met (extracted core) |
+| undershoot below VL, codes 2 and 29 | ≤ 30 mV | ≤ 18.0 mV | slow code 29 | met (extracted core) |
+| overshoot above VH, codes 2 and 29 | ≤ 10 mV | ≤ 3.7 mV | slow code 29 | met (extracted core) |
+| range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.924 MHz | fast, sample 6 of 10 | met (extracted core) |
+| range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.098 MHz | slow, sample 3 of 10 | met (extracted core) |
+| supply_current at code 16 | ≤ 170 µA | 149.9 µA | typ | met (extracted core) |
+| start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
+| trimmed_freq at 27 °C, 1.20 V | ±1.0% | −0.57 to +0.71% | fast sample 8 | met with the DAC-law code estimate refined on transistors (extracted core); the model search is not built (pending) |
+| held_code_drift, 9 points of supply and temperature | ±3% | −1.20 to +1.23% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
 | model_agreement | ±1% | — | | not built (pending) |
-| dac_step (ramp_core) | ≤ 1.6% | ≤ 1.517% | slow, 10 samples a corner | met on the schematic; the row asks for the drawn core (pending) |
+| dac_step (ramp_core), 10 samples a corner | ≤ 1.6% | ≤ 1.556% | slow, sample 3 | met (extracted core, every unit its own device) |
 | logic_bench, logic_reset, flow_* | | — | | not built (pending) |
-| own rows (DR6): undershoot / overshoot under mismatch, codes 2 and 29 | ≤ 30 / ≤ 10 mV | up to 34.6 / 12.3 mV | fast code 29 | not met (pending) |
 
-At typ, code 16 (`make ramp`): 2.006 MHz, discharge share 10.04%, nonlinearity 0.051%, undershoot 23.0 mV,
-overshoot 4.4 mV, supply current 144.4 µA, start 2.15 µs, periods settled to 0.05% after 4.3 µs, the VL tap moved
-4.7 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 3.58 ns (VL) and 5.57 ns
-(VH) (schematic, the same .ci/run). At power-up the latch may give DCHG pulses while the ramp is still low (before
-the first ramp): the converter's clock sees them before the first real cycle (docs/design-notes.md, 5).
+The project's own rows, all met in the same runs (extracted core, or the comparators' schematic block benches):
+undershoot / overshoot under mismatch, codes 2 and 29, 3 corners × 10 samples: ≤ 22.3 mV (fast code 29, sample 7) /
+≤ 6.2 mV (fast code 29, sample 2) against 30 / 10 mV; DCHG pulses before the first ramp: 0 in every run (code 16 at
+each corner, and the 60 mismatch runs); the DAC's slew assist off at the end of each run (its enable ≤ 6.7 µV, limit
+0.1 V); cmp_vh's delay from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's
+delay to the steering gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom
+Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ. Planted faults,
+each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns), a missing via in the core (lvs), one unit
+short in the DAC's 8-group (dac_step_nominal).
+
+At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%, nonlinearity 0.30%, undershoot
+14.4 mV, overshoot 2.5 mV, supply current 149.9 µA, start 1.60 µs, periods settled to 0.05% after 3.7 µs, the VL tap
+moved 3.4 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 2.38 ns (VL, its
+built-in threshold included) and 2.07 ns (VH, from the nominal VH; it trips 1–3 mV below it) (the same .ci/run).
+The crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors)
+hold every ramp row: docs/crossings.md.
+
+The drawn core (docs/plots/ramp_core.png; 273 × 412 µm, 0.113 mm²): the DAC's 227 unit sources in one
+common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common centroid, the charge
+pair interdigitated, four capacitor units in a 2 × 2 array. Extracted (Magic, capacitance only), RAMP carries 31 fF of
+wiring (20.8 fF of it to VSS, 2.7 fF to PH); the gate line PG 2.8 pF on its 24 pF of gates.
+
+![ramp core layout](docs/plots/ramp_core.png)
 
 ## Set-up and use
 
 Two commands on a fresh machine of this project's kind (the chip tools, the IHP SG13G2 kit under $PDK_ROOT and the
 `signoff` command are part of it):
 
-    make ramp      # the main job: netlists every xschem leaf, then the whole macro at the typical corner
-                   # (code 16, from a supply ramp), printing its figures
+    make ramp      # the main job: netlists every xschem leaf, draws and extracts the core, then runs the whole
+                   # macro at the typical corner (code 16, from a supply ramp), printing its figures
     make test      # the tests of the project's measurements and bench scripts (python3 -m pytest -q tests)
 
 `make test` installs numpy and pytest with pip if they are missing. CI (.ci/run) runs
-the tests, builds everything from source (`make netlist`) and then `signoff run` whole on each configuration in
-signoff/, and prints signoff/pending.
+the tests, builds everything from source (`make netlist layout extracted`: the xschem netlists, the core's GDS from
+its Magic script, and its extraction) and then `signoff run` whole on each configuration in signoff/, and prints
+signoff/pending. `make crossings` runs the crossings of the specification's ranges once, outside CI, and writes
+docs/crossings.md; `make layout-plot` redraws docs/plots/ramp_core.png.
 
 The project needs `signoff`, this machine's tested sign-off command (`signoff help`): it runs the benches at the
 typical, slow and fast corners with fixed-seed mismatch where the specification asks, and holds each figure to the
@@ -84,12 +106,15 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | path | what |
 |---|---|
 | xschem/ | leaf cells (ladder, trim_dac, ramp_mirror, ramp_core, cmp_vl, cmp_vh, ramp_latch) and xschemrc |
-| spice/rowramp.spice | the macro: the leaves wired together, with estimated wire loads |
+| spice/rowramp.spice | the macro: the leaves wired together, with estimated wire loads between the blocks |
+| layout/ramp_core.tcl | the core drawn in Magic on the kit's device generators: the DAC's common-centroid unit array with its dummy ring, the interdigitated mirrors, the four capacitor units; `make layout` |
+| layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, every capacitor kept; `make extracted`); the layout plot |
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
 | benches/trim.py | trim and held-code drift command benches (code from the DAC law, refined on transistors) |
-| benches/measure.py | the project's measurements (frequency, discharge share, nonlinearity, undershoot, overshoot, supply current, start time, settling, DAC step) |
-| benches/blocks/ | block benches used while designing (comparator delay and offset, core switching and power-up) |
+| benches/measure.py | the project's measurements (frequency, discharge share, nonlinearity, undershoot, overshoot, supply current, start time, DCHG pulses before the first ramp, settling, DAC step) |
+| benches/blocks/ | block benches: the comparators' delay (sign-off benches with the plan's budgets) and offset, the core's switching and power-up |
+| benches/crossings/ | the crossings configuration and its runner (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| tests/ | tests of the measurements and bench scripts; tests/cases/ holds inputs written here |
-| docs/ | design notes (failures met, cause, fix) and the design-review table |
+| tests/ | tests of the measurements and bench scripts; tests/cases/ holds inputs written here; tests/faults/ the planted faults |
+| docs/ | design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ |

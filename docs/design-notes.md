@@ -128,15 +128,16 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 - Attempts not kept (block benches): cmp_vl MN5/MN6 at 2u/0.5u (sigma 2.4 mV, +0.45 ns); a wider 32u pair (headroom
   38 mV, +0.28 ns, tap kick 7 mV); cmp_vh mirror loads at 2u/0.5u (no change in offset, +4 ns); the pair doubled with
   rhigh loads (7.7 ns at slow); a 33/32 VH shift (overshoot 8.4 mV worst in the macro).
-- Standing: on the extracted core, every corner, codes 2 and 29, 10 samples (signoff sim signoff/rowramp.toml ramp,
-  the run of the README's table): undershoot at most 20.6 mV, overshoot at most 5.9 mV. The block benches are
+- Standing: on the extracted core, every corner, codes 2 and 29, 10 samples (`signoff run signoff/rowramp.toml` in
+  .ci/run, the run of the README's table): undershoot at most 22.3 mV, overshoot at most 6.2 mV. The block benches are
   sign-off benches now (cmp_vl_delay, cmp_vh_delay) with the plan's budgets as rows.
 
 ## 10. The slew assist did nothing on the extracted core
 - Seen: with the first assist (a 9-unit sensor against a sink of half its current, a 15 uA leg), the core's charge
   current settled to 0.05% in 1.3 / 2.3 / 2.6 us (typ / slow / fast) on the schematic, but in 3.4 / 2.8 / 3.9 us on
   the extracted core, no better than no assist; the gate line PG overshot its target by 30-50 mV (core power-up
-  bench, build/lead runs of benches/blocks/core_powerup.sp on the extracted core).
+  bench benches/blocks/core_powerup.sp by `signoff sim` in a scratch configuration naming the extracted core, and
+  the same deck with PG, SN and EN saved, typ / slow / fast).
 - Cause: the sense node SN ran from the sensor (in a row below the unit array) to its sink and inverter (in the bias
   rows at the bottom): 254 fF of wiring, charged by well under 1 uA, so the assist let go about 0.2 us late while PG
   fell at about 1.2 V/us.

@@ -2,45 +2,58 @@
 
 The project's own table of the plan's design review (DR1–DR10, held on the plan before any circuit existed) and of a
 second review's cases (R2-1, R2-2): for each finding, the fix as built, the test or run that shows it handled, and
-its standing. "Run" names the command that made a figure; every figure here is from the schematic (no block is
-drawn yet) unless it says otherwise. Standings: handled (the test exists and passes), open (built, and a figure or
-a part of the fix still misses), not built yet.
+its standing; then the third review's findings (R3-1 to R3-10: corners and mismatch, the drawn core). "Run" names
+the command that made a figure, and each figure says whether it comes from the schematic or the extracted core (the
+ramp core is drawn and extracted; the ladder, comparators and latch are schematics). Standings: handled (the test
+exists and passes), open (built, and a figure or a part of the fix still misses), not built yet.
 
 | id | finding (short) | fix as built | test or run | standing |
 |---|---|---|---|---|
 | DR1 | model and transistors see different mismatch | the trim bench runs every simulation of one sample on the same sign-off header (one seed, the macro's netlist in one parse order) | none yet: the model and the draw-printing run are not built | not built yet |
 | DR2 | the dead-ramp watchdog fires at power-up | — (trim logic) | — | not built yet |
-| DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs | `signoff run signoff/ramp_core.toml`: dac_step on the schematic, worst 1.517% over 3 corners x 10 samples (limit 1.6%); the bench prints the 15->16 carry DNL, -0.023 to +0.062 LSB (`signoff sim signoff/ramp_core.toml dac`) | handled on the schematic; the row waits for the drawn core |
-| DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml`, held_code_drift -1.78 to +1.23% over the 27 points (limit 3%, stretch 2%); the supply and temperature terms of the charge current from the DAC bench at typ: -0.38% at -40 C, +0.83% at 85 C (`signoff sim signoff/ramp_core.toml dac --at temp=-40,27,85`, an earlier netlist of the same core) | handled on the schematic (the code comes from the stand-in search, not the model) |
-| DR5 | input-pair tails out of headroom at slow | PMOS pair in moderate inversion for cmp_vl, NMOS pair for cmp_vh | comparator delay benches print the tail's Vsd and Vdsat (model's vdss) at slow: cmp_vl margin 12 mV (rule: 50 mV), cmp_vh 228 mV | open (cmp_vl) |
-| DR6 | no room for offset in undershoot/overshoot | offsets measured on block benches | locked rows met at every corner (undershoot worst 27.4 mV, overshoot 5.2 mV, fast, code 29); under mismatch 34.6 mV and 12.3 mV (fast, code 29, 10 samples); the project's own mismatch rows are not written yet | open |
-| DR7 | bias settling eats the start-up time; benches read unsettled periods | benches/measure.py measures only the periods after the first one within 0.05% of its predecessor and prints settle_us and period_change_ppm; start_us from 90% of the supply | ramp bench: start_us 1.9–2.3 us (limit 3 us), settle_us 4.0–5.2 us, period-to-period change under 4 ppm in measured periods | open: the start-up row is met, but the bias settles in about 4 us, not the planned 1 us |
-| DR8 | switching charge and tap kickback outside the period equation | taps of 2 pF; the ramp bench prints the VL tap's disturbance | ramp bench, vl_tap_dev_mv: 3.7–5.9 mV (plan 1 mV); the model's per-code times are not built | open |
-| DR9 | DCHG's load in the tenfold path | DCHG from its own two-stage buffer; the steering switches from their own inverters; the bench loads DCHG with 0.5 pF + 5 fF | ramp bench (every run): DCHG at 0.505 pF; it prints td_vl_ns, from RAMP crossing the nominal VL to the steering phase PH (the discharge switch's gate) falling, latch and driver included: 3.58 / 3.74 / 3.48 ns at code 16 (typ / slow / fast; plan 2.5 / 3.0 / 2.5 ns), and td_vh_ns 5.57 / 6.44 / 4.70 ns (plan 6 / 7 / 7 ns) (.ci/run, signoff run signoff/rowramp.toml) | handled: DCHG's load is out of the tenfold path; td(VL) itself misses the plan (docs/design-notes.md, 6) |
+| DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs; drawn as one common-centroid array with a dummy ring (layout/ramp_core.tcl) | `signoff run signoff/ramp_core.toml` (.ci/run): dac_step on the extracted core, 3 corners x 10 samples, worst 1.556% (slow, sample 3) (limit 1.6%); nominal 1.47% at typ (dac_step_nominal) | handled (extracted core) |
+| DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml` (.ci/run): held_code_drift -1.20 to +1.23% over the 27 points on the extracted core (limit 3%, stretch 2% met) | handled (the code comes from the stand-in search, not the model) |
+| DR5 | input-pair tails out of headroom at slow | cmp_vl's pair at L = 0.5u with its bias at 0.25 uA/um; every tail's Vds - Vdsat printed by the comparator delay benches | rows cmp_vl_tail{1,2,3}_headroom and cmp_vh_tail{1,2,3}_headroom (at least 50 mV) at every corner in `signoff run signoff/rowramp.toml`: tightest cmp_vl tail 1 at slow, 50.8 mV; the crossings (docs/crossings.md): 51.5 mV slow and cold, 52.2 mV ss with bcs passives | handled (the margin at slow is 0.8 mV) |
+| DR6 | no room for offset in undershoot/overshoot | cmp_vl with a built-in threshold 6-7 mV above the tap; cmp_vh with a doubled pair (17/16 fingers, trip 1-3 mV below VH) and rppd loads (design notes 9) | the project's rows undershoot_mismatch and overshoot_mismatch (codes 2 and 29, 10 samples, 3 corners) in `signoff run signoff/rowramp.toml` on the extracted core: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2) | handled (extracted core) |
+| DR7 | bias settling eats the start-up time; benches read unsettled periods | slew assist on the DAC gate line (trim_dac.sch: sensor, sink, inverter, 10 uA leg); benches measure only settled periods (0.05%) and print settle_us | core power-up bench on the extracted core: charge current within 1% after 1.3-1.9 us and 0.05% after 2.4-3.3 us (was 2.3-2.6 / 3.1-3.7 us, schematic, no assist); start_up row 1.44–1.66 us (extracted core); the ramp bench shortened from 8 to 6.5 us | open: the start-up row is met; the 1 us settling budget is not (the line's own C/gm, about 0.4 us, sets the last approach: design notes 2, 10) |
+| DR8 | switching charge and tap kickback outside the period equation | taps of 2 pF; cmp_vl's shorter pair kicks less; RAMP kept from switching nets in the layout (2.7 fF to PH); the ramp bench prints the VL tap's disturbance | ramp bench, vl_tap_dev_mv on the extracted core: 3.4 mV at typ, code 16 (plan 1 mV); the model's per-code times are not built | open |
+| DR9 | DCHG's load in the tenfold path | DCHG from its own two-stage buffer; the steering switches from their own inverters; the bench loads DCHG with 0.5 pF + 5 fF | ramp bench (every run): DCHG at 0.505 pF; td_vl_ns, from RAMP crossing the nominal VL to the steering phase PH falling, latch and driver included: 2.38 / 2.72 / 2.23 ns at code 16 (typ / slow / fast, extracted core, .ci/run; plan 2.5 / 3.0 / 2.5 ns), cmp_vl's built-in threshold included; the block-bench rows cmp_vl_delay and cmp_vl_delay_slow hold the budgets | handled |
 | DR10 | CI time not budgeted | CPU time measured; drift and trim use the one-count DAC-law estimate refined on transistors | see "CI time" below | handled |
 | R2-1 | the production trim is lost at the first power cycle: the code lives only in a register on the tester clock | rule for the trim logic (not built): rowramp_trim takes a stored code from the SoC's non-volatile memory and passes it to TRIM4..0 without the tester clock whenever test mode is off; the logic bench checks it with the clock stopped | — | not built yet (signoff/pending: trim_logic) |
-| R2-2 | the waveform rows that need the extracted core are planned on the schematic core | rule for the drawn core (not built): the ramp deck includes the ramp_core netlist extracted in the same CI run, fails if it is missing, and prints the netlist's origin beside nonlinearity, undershoot and overshoot | — | not built yet (signoff/pending: extracted_waveform_rows) |
+| R2-2 | the waveform rows that need the extracted core are planned on the schematic core | rowramp.toml gives ramp_core its layout with parasitics = "c" and the extraction that `make extracted` makes from it in the same CI run (layout/sim_netlist.py: dummies dropped, parallel units merged, every capacitor kept); a missing netlist fails the run | `signoff run signoff/rowramp.toml` in .ci/run: every ramp, trim and drift run simulates the extracted core (signoff prints "Extracted netlists") | handled |
+| R3-1 | undershoot and overshoot under mismatch miss their own rows (34.6 / 12.3 mV) | see DR6 | undershoot_mismatch, overshoot_mismatch: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2) (extracted core, 60 runs each) | handled |
+| R3-2 | about 22 uA of the supply feeds bias diodes only | IBL and IBH cut from 10 to 2.5 uA (1u/2u legs, the same L as the reference), each comparator's diode to 5u/1u so every ratio holds; the saved current spent on cmp_vl's third stage | supply_current at typ, code 16: 149.9 uA (extracted core; .ci/run) (limit 170 uA; 144 uA before the cut, 126 uA right after it) | handled |
+| R3-3 | cmp_vl's first tail has 12 mV of headroom at slow | see DR5 | the tail headroom rows, every corner | handled |
+| R3-4 | DCHG pulses before the first ramp | the latch's arming pair holds Q low until the first real reset; QB's pull-up skewed (design notes 11); measurement early_dchg_pulses (pulses before the first discharge from the top) | rows no_dchg_before_first_ramp (code 16, 3 corners) and no_dchg_before_first_ramp_mismatch (codes 2 and 29, 10 samples, 3 corners): 0 in every run | handled (with the bench's 0.2 us supply ramp; a 5 us ramp gives real cycles at the rising reference, design notes 11) |
+| R3-5 | the gate line settles in 4 us, so benches run 8 us | see DR7 | ramp bench 6.5 us | open (see DR7) |
+| R3-6 | crossings not run | benches/crossings (make crossings): each block's shortest bench and the ramp bench at codes 2 and 29, at ss cold with typical passives, ff hot at 1.08 V, ss with bcs passives, ff with wcs passives, on the extracted core | docs/crossings.md (generated; 20 cases, none failed to run): every ramp row holds (frequency at code 2 at most 1.818 MHz, at code 29 at least 2.368 MHz, discharge 9.97-10.95%, undershoot at most 21.8 mV, overshoot at most 4.5 mV, nonlinearity at most 0.39%); cmp_vl delay at most 2.70 ns (slow budget 3.0 ns) and 2.25 ns fast and hot (budget 2.5 ns); tail headroom at least 51.5 mV; DAC step at most 1.50% | handled: no block stopped working or missed a row, so no case became a row |
+| R3-7 | loops and start-up not said | design notes, "Loops and start-up": no feedback amplifier, no self-biased block; the slew assist is a one-way loop | row slew_assist_off (its enable at the end of every run, 3 corners): at most 6.7 uV (limit 0.1 V); start_up | handled |
+| R3-8 | a ramp that dies after settling still passes | measure.py reads tstop, fails a record short of it, fails every per-period figure when the last edge is more than 1.5 periods from the end, and takes the peaks to the end of the data (design notes 8) | tests/test_measure.py: the dying ramp and the short record (fail on the previous measure.py, pass now) | handled |
+| R3-9 | the trim bench accepts an aborted run | trim.py fails on "timestep too small" and "simulation(s) aborted" and on a record short of tstop | tests/test_trim.py with tests/cases/aborted_run (a written log and record of such a run) | handled |
+| R3-10 | the waveform rows are judged on the schematic core | see R2-2 | every ramp, trim and drift run on the extracted core | handled |
 
 ## CI time (DR10)
 
-Measured on the run of `signoff run signoff/rowramp.toml` on 8 cores (schematic netlists, all rows): every
-simulation of the macro is benches/ramp.sp, 8 us of transient from the supply ramp, about 16 periods at 2 MHz.
+Measured in the .ci/run on a clean clone, 2026-12-23, 8 cores, whose figures the README gives: 23 minutes 53 seconds
+in all (tests and the build of the netlists, layout and extraction about a minute; ramp_core: spec 242 s and its two
+faults 57 s; rowramp: spec 1090 s and its fault 24 s). Every macro simulation is benches/ramp.sp, 6.5 us of
+transient from the supply ramp, on the extracted core (84 devices after layout/sim_netlist.py merged the units).
+Times a simulation are from each run folder's files (deck written to log closed), 8 runs at a time.
 
-| bench | simulations | mean time a simulation (8 in parallel) | per simulated period |
+| bench | simulations | mean time a simulation | CPU time |
 |---|---|---|---|
-| ramp (3 corners, codes 2/16/29, 10 samples at codes 2 and 29) | 69 | 35.1 s | about 2.2 CPU-s |
-| trim (30 invocations: f(16), the estimate, its neighbour; the held count is the search's run) | 86 | 36.6 s | about 2.3 CPU-s |
-| drift (27 invocations: the same search, then the held code at the point) | 96 | 34.3 s | about 2.1 CPU-s |
+| ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29) | 69 | 31.5 s | 2,176 s |
+| trim (30 invocations: f(16), the estimate, its neighbour) | 86 | 34.5 s | 2,966 s |
+| drift (27 invocations: the same search, then the held code) | 105 | 30.7 s | 3,223 s |
+| cmp_vl_delay, cmp_vh_delay (block benches, 3 corners each) | 6 | 24.7 s | 148 s |
+| dac (ramp_core: 3 corners x 10 samples and the nominal run, the core as extracted unit by unit) | 31 | 57.7 s | 1,788 s |
 
-In all about 8,900 CPU-s of ngspice, 19 minutes of wall time for rowramp's rows on 8 cores (measured: 18 min
-57 s in one run, 19 min 14 s in .ci/run). The whole of .ci/run on a clean clone with an empty HOME took 30 minutes
-on 8 cores (40 minutes in the first such run, on the commit before): tests and netlists under a minute, ramp_core
-48 s, rowramp's rows 19 min 14 s, and the planted comparator fault 9 min 48 s: its faulty circuit runs near 88 MHz,
-about 525 periods in the bench's 8 us, at the same integration settings. That is at the 30-minute aim and inside
-the 120-minute limit. On a 2-core machine the same work would take about four times as long (about 2 hours 40 minutes), past the limit: there the fault would need a
-shorter bench of its own and the drift bench fewer points a corner.
-The integration settings that stopped the "Timestep too small" failures (docs/design-notes.md, 4) cost about 70%
-more CPU time a run than the first settings (36 s against 21 s, the same 69 runs 8 at a time).
+About 10,300 CPU-s of ngspice in all. Against the previous session's 30 minutes: the bench is 6.5 us instead of 8
+(the slew assist), the comparator fault runs one 1.1 us block bench instead of the 8 us macro bench at 88 MHz
+(24 s instead of 9.8 minutes), and the weight-slip fault one nominal DAC run; the extracted core costs about 20% a
+macro run against the schematic (31.5 s against 26 s at the same length), and would have cost six times as much
+with every unit its own device (design notes 15). On a 2-core machine the same work would take about 90 minutes,
+inside the 120-minute limit.
 
 ## Second review (R2)
 
