@@ -28,8 +28,8 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 - Standing then: the start-up row (end of the first discharge within 3 us) is met at every corner (1.6–1.9 us); the
   benches run 8 us and measure only settled periods. The architecture's "bias settled <= 1.0 us" budget is not met;
   a slew assist on the gate line is the open fix (docs/design-review.md, DR7).
-- Later: the slew assist is built (trim_dac.sch; notes 10 and 12). It removes the slew (the charge current is within
-  1% after 1.3-1.9 us instead of 2.3-2.6 us, extracted core, core power-up bench); the last approach is the line's own
+- Later: the slew assist is built (trim_dac.sch; note 10). It removes the slew (the charge current is within
+  1% after 1.3-1.9 us instead of 2.3-2.6 us, extracted core, core power-up bench, note 10); the last approach is the line's own
   time constant (C/gm of the 72-unit diode, about 0.4 us with the extracted line's 27 pF), which a one-way assist
   cannot shorten, so 0.05% still takes 2.4-3.3 us. The ramp bench now runs 6.5 us instead of 8.
 
@@ -143,8 +143,10 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   fell at about 1.2 V/us.
 - Fix: the sensor's sink, its cascode, the inverter and the switch moved into two rows beside the sensor (SN 132 fF);
   the sink cut to a quarter of the sensor's current at the target (two 0.25u/2u units in series) so the assist lets
-  go about 45 mV above the target, and the leg to 10 uA: 0.05% after 2.9 / 2.4 / 3.3 us, overshoot 9-18 mV. The
-  rest is the line's own time constant (note 2).
+  go about 45 mV above the target, and the leg to 10 uA: the charge current within 1% after 1.62 / 1.33 / 1.93 us
+  and within 0.05% after 2.85 / 2.39 / 3.31 us (typ / slow / fast; the same power-up bench by `signoff sim` on the
+  final layout's extraction, build/layout/ramp_core.sim.spice); PG overshot its target by 9-18 mV in the trial of
+  this sizing on the previous extraction. The rest is the line's own time constant (note 2).
 
 ## 11. A DCHG pulse at 0.13 us in some mismatch samples
 - Seen: the new row no_dchg_before_first_ramp_mismatch missed in 4 of 60 runs (sample 5 at typ and fast, codes 2 and
