@@ -5,6 +5,9 @@
 #   make layout    the drawn core's GDS (build/layout); make extracted: its extraction for the macro benches
 #   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
 #   make crossings the crossings of the specification's ranges, once, outside CI: writes docs/crossings.md
+#   make logic     the trim logic's self-checking bench and reset test (Icarus), as the logic bench runs them
+#   make flow      the trim logic through the kit's stock OpenROAD flow (build/flow), as the flow bench runs it
+#   make plots     the datasheet's plots (docs/plots/*.png) from the last `make signoff` (build/signoff)
 SHELL   := /bin/bash
 # the kit is fixed: this machine sets PDK for another kit, which must not reach xschem or ngspice here
 override PDK := ihp-sg13g2
@@ -16,7 +19,7 @@ NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist ramp test signoff crossings clean
+.PHONY: all netlist ramp test signoff crossings clean logic flow plots
 all: netlist
 
 netlist: $(NETLISTS)
@@ -35,13 +38,23 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xsc
 ramp: netlist extracted
 	signoff sim signoff/rowramp.toml ramp --corner typ --samples 0 --at code=16
 
-# installs the two Python packages the tests import if they are missing (numpy is on the machine; pytest may not be)
+# installs the Python packages the tests import if they are missing (numpy is on the machine; pytest and matplotlib
+# may not be)
 test:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist extracted
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+logic:
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+plots:
+	$(PYTHON) docs/plots/make_plots.py build/signoff docs/plots
 
 # run once before the corners count as closed (not part of CI); JOBS cores at a time
 JOBS ?= 4

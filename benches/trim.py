@@ -1,25 +1,32 @@
 #!/usr/bin/env python3
 """Trim and held-code drift benches of rowramp (sign-off command benches).
 
-    python3 benches/trim.py trim     the code found at 27 C, 1.20 V; prints freq_err_pct at that code
-    python3 benches/trim.py drift    the same search, then the code held at the row's supply and temperature
+    python3 benches/trim.py trim     characterise, search on the model, count once on transistors at the code
+    python3 benches/trim.py drift    characterise, search on the model, then the code held at the row's point
+    python3 benches/trim.py model    characterise, search on the model: the model's figures alone
 
 The sign-off command runs this once for each corner, sample and row point, with SIGNOFF_HEADER (models, corner,
-temperature, supply, seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (the run folder) set. Every
-simulation here is benches/ramp.sp, the whole macro from a supply ramp, built on that header and netlist; its
-figures come from benches/measure.py.
-
-The search (until the real-number model exists; architecture, "Trim logic and model"):
-  1. f(16), the untrimmed frequency, at 27 C and 1.20 V;
-  2. the one-count estimate by the DAC law, I(c) = (52 + c) ILSB:  c = round(68 * 2.00 MHz / f(16) - 52);
-  3. the estimate and its neighbour on the other side of 2.00 MHz are simulated (settled periods), and the code
-     whose frequency lies nearer 2.00 MHz is kept.
-trim then reports that code's frequency error at 27 C, 1.20 V; drift simulates the held code at the row's point.
-All runs of one invocation use the same header, so one mismatch sample (same seed, same netlist order) throughout.
-
+temperature, supply, seed), SIGNOFF_NETLIST (the leaf cells, the core as extracted) and SIGNOFF_DIR (the run
+folder) set. The search is at 27 C and 1.20 V whatever the row's point (architecture, "Trim logic and model"):
+  1. char/: benches/char.sp, the in-place characterisation in one ngspice session on the macro's netlist (the DC
+     charge current at every code, transients at two codes); benches/model_params.py turns it into the model's
+     parameter file char/model.params;
+  2. search/: the trim logic (rtl/rowramp_trim.sv) searches against the model (model/rowramp_model.sv) in Icarus
+     (benches/logic/search_top.sv): the code, and the model's period at it;
+  3. trim: count/: benches/count.sp, the macro at that code from a supply ramp with the trim logic in ngspice's
+     d_cosim (benches/logic/count_top.sv, measure mode) counting tck over 64 periods once. The trimmed error is
+     from that count; the model's disagreement is its period at the code against the count's period
+     (count x 10 ns / 64). The count deck prints the same two devices' mismatch draws as the characterisation,
+     which must be equal (DR1: one draw for model and transistors).
+     drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods).
+     model: nothing more; the model's frequency at every code (model_freq_cK_mhz), the largest step between
+     adjacent codes as a share of the frequency at code 16 (model_step_pct: the trimmed error can reach half of
+     it), and the model's fit at the two characterised codes (model_fit_err_pct: the model's period against the
+     characterisation's, the larger of the two).
 A run fails (exit 1, one line on stderr) when ngspice exits non-zero or its log says the run failed (log_failure):
 ngspice exits 0 after a .control section whatever happened in it, and an aborted transient leaves its partial data
-for wrdata. The measurement then fails a record that stops short of tstop as well.
+for wrdata; also when Icarus fails, a file that a step writes is missing or unreadable, the count ends in error or
+does not come, or the draws differ.
 """
 import os
 import re
@@ -28,15 +35,27 @@ import sys
 from pathlib import Path
 
 TARGET_MHZ = 2.00
-FIXED_UNITS = 52          # trim DAC: I(c) = (52 + c) ILSB
 UNTRIMMED = 16
-CODES = range(0, 32)
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.20
 
+TCK_HZ = 100e6            # the tester clock of the trim logic
+COUNT_PERIODS = 64        # periods in one count
+# the count deck's run: the logic starts at 0.25 us; the first DCHG edge comes within 2 us of the supply; the RTL
+# skips to the 10th edge and counts to the 74th: the run is 2 us + 80 model periods
+COUNT_START_S = 2e-6
+COUNT_RUN_PERIODS = 80
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ramp.sp"
+CHAR_DECK = ROOT / "benches" / "char.sp"
+COUNT_DECK = ROOT / "benches" / "count.sp"
 MEASURE = ROOT / "benches" / "measure.py"
+MODEL = ROOT / "model" / "rowramp_model.sv"
+RTL = ROOT / "rtl" / "rowramp_trim.sv"
+SEARCH_TOP = ROOT / "benches" / "logic" / "search_top.sv"
+COUNT_TOP = ROOT / "benches" / "logic" / "count_top.sv"
+DRAW_NAMES = ("cmp_vl_m1_delvto", "cmp_vl_m1_factuo", "dac_fixed_delvto")
 # ngspice log lines of a failed run: "Error..." at the start of a line (a deck or control error), and, anywhere on
 # a line, the transient's abort ("doAnalyses: TRAN:  Timestep too small; ...", "tran simulation(s) aborted")
 LOG_FAILURES = (re.compile(r"^\s*error", re.I), re.compile(r"timestep too small", re.I),
@@ -45,35 +64,6 @@ LOG_FAILURES = (re.compile(r"^\s*error", re.I), re.compile(r"timestep too small"
 
 class BenchError(Exception):
     """A simulation or a measurement that could not be made."""
-
-
-def dac_law_code(f16_mhz, target_mhz=TARGET_MHZ):
-    """The code whose DAC current puts the frequency at target, from the code-16 frequency: the frequency is
-    proportional to the charge current (52 + c) ILSB, so c = (52 + 16) * target / f(16) - 52, rounded and
-    held inside 0..31."""
-    if not f16_mhz > 0:
-        raise BenchError(f"untrimmed frequency must be positive, got {f16_mhz!r}")
-    c = round((FIXED_UNITS + UNTRIMMED) * target_mhz / f16_mhz - FIXED_UNITS)
-    return min(max(c, CODES[0]), CODES[-1])
-
-
-def neighbour(code, f_mhz, target_mhz=TARGET_MHZ):
-    """The other candidate code: one up when the frequency is below target (the frequency rises with the code),
-    one down when above. None at the ends of the range, or when the code hits the target exactly."""
-    if f_mhz < target_mhz:
-        other = code + 1
-    elif f_mhz > target_mhz:
-        other = code - 1
-    else:
-        return None
-    return other if other in CODES else None
-
-
-def nearer(candidates, target_mhz=TARGET_MHZ):
-    """(code, f_mhz) of the candidate nearest the target; on a tie, the lower code."""
-    if not candidates:
-        raise BenchError("no candidate code to choose from")
-    return min(candidates, key=lambda cf: (abs(cf[1] - target_mhz), cf[0]))
 
 
 def build_deck(header, netlist, code, deck_text, temp=None, vdd=None):
@@ -164,25 +154,107 @@ def run_ramp(folder, header, netlist, code, temp=None, vdd=None):
     return measure_ramp(folder)
 
 
-def search(work, header, netlist):
-    """The code for 2.00 MHz at 27 C, 1.20 V: DAC-law estimate from f(16), refined on transistors.
-    Returns (code, f_mhz at that code, f16_mhz)."""
-    done = {}
+def read_figures(path):
+    """'name = number' lines of a file as a dict; a missing file or an unparsed line is a BenchError."""
+    if not Path(path).is_file():
+        raise BenchError(f"missing {path}")
+    return parse_figures(Path(path).read_text())
 
-    def freq(code):
-        if code not in done:
-            figs = run_ramp(work / f"search_code{code}", header, netlist, code, SEARCH_TEMP, SEARCH_VDD)
-            done[code] = figs["freq_mhz"]
-        return done[code]
 
-    f16 = freq(UNTRIMMED)
-    est = dac_law_code(f16)
-    candidates = [(est, freq(est))]
-    other = neighbour(est, candidates[0][1])
-    if other is not None:
-        candidates.append((other, freq(other)))
-    code, f = nearer(candidates)
-    return code, f, f16
+def compare_draws(a, b):
+    """DR1: the characterisation's and the count's draws of the same devices must be equal (both dicts hold
+    DRAW_NAMES)."""
+    for name in DRAW_NAMES:
+        if name not in a or name not in b:
+            raise BenchError(f"draw {name} not printed by both runs")
+        if a[name] != b[name]:
+            raise BenchError(f"the count's mismatch draw differs from the characterisation's: {name} "
+                             f"{b[name]!r} against {a[name]!r}")
+
+
+def count_figures(count, code, model_period_s, target_mhz=TARGET_MHZ):
+    """The trimmed error and the model's disagreement from one count of tck over COUNT_PERIODS periods:
+    f = COUNT_PERIODS * TCK_HZ / count; model_err_pct = (model period - count period) / count period * 100."""
+    if not count > 0:
+        raise BenchError(f"count must be positive, got {count!r}")
+    if not model_period_s > 0:
+        raise BenchError(f"model period must be positive, got {model_period_s!r}")
+    t_count = count / TCK_HZ / COUNT_PERIODS
+    f_mhz = 1e-6 / t_count
+    return {
+        "code": code,
+        "count": count,
+        "freq_mhz": f_mhz,
+        "freq_err_pct": (f_mhz - target_mhz) / target_mhz * 100,
+        "model_freq_mhz": 1e-6 / model_period_s,
+        "model_err_pct": (model_period_s - t_count) / t_count * 100,
+    }
+
+
+def icarus(folder, out, sources, defines=()):
+    """iverilog -g2012 of the sources into folder/out; a compile error is a BenchError."""
+    cmd = ["iverilog", "-g2012", "-o", str(folder / out), *defines, *map(str, sources)]
+    r = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"iverilog failed in {folder}: {(r.stderr or r.stdout).strip()[:300]}")
+
+
+def characterise(work, header, netlist):
+    """benches/char.sp at 27 C, 1.20 V in work/char, then the model's parameters; (params file, figures)."""
+    folder = work / "char"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "char.sp"
+    deck.write_text(build_deck(header, netlist, UNTRIMMED, CHAR_DECK.read_text(), SEARCH_TEMP, SEARCH_VDD))
+    rc = simulate(folder, deck)
+    check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "model_params.py"), str(folder)],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"model parameters not made in {folder}: {r.stderr.strip()}")
+    return folder / "model.params", parse_figures(r.stdout)
+
+
+def model_search(work, params):
+    """The trim logic's search against the model (Icarus); its figures (code, count, error, model_period_ns, ...)."""
+    folder = work / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    icarus(folder, "search.vvp", [SEARCH_TOP, MODEL, RTL])
+    r = subprocess.run(["vvp", "-n", "search.vvp", f"+rowramp_params={params}"], cwd=folder,
+                       capture_output=True, text=True)
+    (folder / "run.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
+        raise BenchError(f"the model search failed in {folder}; see run.log")
+    figs = parse_figures("\n".join(l for l in r.stdout.splitlines() if "$finish" not in l))
+    for name in ("code", "count", "error", "model_period_ns"):
+        if name not in figs:
+            raise BenchError(f"the model search printed no {name} in {folder}")
+    if figs["error"] != 0:
+        raise BenchError(f"the model search ended in error in {folder} (the model's ramp stopped?)")
+    return figs
+
+
+def transistor_count(work, header, netlist, code, model_period_s):
+    """benches/count.sp at the code with the trim logic in d_cosim; (count figures, its draws)."""
+    folder = work / "count"
+    folder.mkdir(parents=True, exist_ok=True)
+    icarus(folder, "count_top.vvp", [COUNT_TOP, RTL], defines=[f"-Pcount_top.CODE_IN={code}"])
+    deck_text = build_deck(header, netlist, code, COUNT_DECK.read_text(), SEARCH_TEMP, SEARCH_VDD)
+    tstop = COUNT_START_S + COUNT_RUN_PERIODS * model_period_s
+    deck_text = deck_text.replace("\n.end\n", f"\n.param tstop={tstop:.6g}\n.end\n")
+    deck = folder / "count.sp"
+    deck.write_text(deck_text)
+    (folder / "count.txt").unlink(missing_ok=True)
+    rc = simulate(folder, deck)
+    check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    result = read_figures(folder / "count.txt")
+    for name in ("count", "code", "error"):
+        if name not in result:
+            raise BenchError(f"count.txt in {folder} has no {name}")
+    if result["error"] != 0:
+        raise BenchError(f"the trim logic's watchdog ended the count in {folder} (error = 1)")
+    if result["code"] != code:
+        raise BenchError(f"the count ran at code {result['code']:g}, not {code}")
+    return result, read_figures(folder / "draws.txt")
 
 
 def env(name):
@@ -192,9 +264,37 @@ def env(name):
     return value
 
 
+def model_table(found):
+    """The model's frequency at every code, MHz, from the search's model_period_cK_ns lines."""
+    try:
+        return [1e3 / found[f"model_period_c{c}_ns"] for c in range(32)]
+    except (KeyError, ZeroDivisionError) as e:
+        raise BenchError(f"the model search printed no usable period table ({e})") from None
+
+
+def step_pct(freqs):
+    """The largest |f(c+1) - f(c)| over c = 0..30, as a share of f(16), in %."""
+    if len(freqs) != 32 or not all(f > 0 for f in freqs):
+        raise BenchError("a frequency table of 32 positive values is needed")
+    return max(abs(freqs[c + 1] - freqs[c]) for c in range(31)) / freqs[UNTRIMMED] * 100
+
+
+def fit_err_pct(char_figs, found):
+    """The larger (by magnitude) of the model's period errors at the characterised codes, in %: the model's
+    period (the search's table) against the characterisation's measured one (char_period_cK_ns)."""
+    errs = []
+    for name, value in char_figs.items():
+        if name.startswith("char_period_c") and name.endswith("_ns"):
+            code = int(name[len("char_period_c"):-len("_ns")])
+            errs.append((found[f"model_period_c{code}_ns"] - value) / value * 100)
+    if len(errs) != 2:
+        raise BenchError(f"{len(errs)} characterised periods, two expected")
+    return max(errs, key=abs)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "drift"):
-        print("usage: trim.py trim|drift", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("trim", "drift", "model"):
+        print("usage: trim.py trim|drift|model", file=sys.stderr)
         return 2
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -202,19 +302,32 @@ def main(argv):
         for p in (header, netlist):
             if not Path(p).is_file():
                 raise BenchError(f"missing {p}")
-        code, f_code, f16 = search(work, header, netlist)
-        lines = [f"code = {code}", f"f16_mhz = {f16:.6f}"]
-        if argv[1] == "trim":
-            f = f_code
+        params, char_figs = characterise(work, header, netlist)
+        found = model_search(work, params)
+        code = int(found["code"])
+        model_period_s = found["model_period_ns"] * 1e-9
+        lines = [f"code = {code}", f"model_search_count = {found['count']:g}",
+                 f"model_fit_err_pct = {fit_err_pct(char_figs, found):.4f}"]
+        if argv[1] == "model":
+            freqs = model_table(found)
+            lines += [f"model_freq_mhz = {found['model_freq_mhz']:.6f}",
+                      f"model_freq_err_pct = {(found['model_freq_mhz'] - TARGET_MHZ) / TARGET_MHZ * 100:.4f}",
+                      f"model_step_pct = {step_pct(freqs):.4f}"]
+            lines += [f"model_freq_c{c}_mhz = {f:.6f}" for c, f in enumerate(freqs)]
+            lines += [f"{k} = {v:.6g}" for k, v in char_figs.items()
+                      if not k.startswith(("char_period", "model_period", "model_fit"))]
+        elif argv[1] == "trim":
+            result, draws = transistor_count(work, header, netlist, code, model_period_s)
+            compare_draws(read_figures(work / "char" / "draws.txt"), draws)
+            figs = count_figures(int(result["count"]), code, model_period_s)
+            lines += [f"count = {figs['count']}", f"freq_mhz = {figs['freq_mhz']:.6f}",
+                      f"freq_err_pct = {figs['freq_err_pct']:.4f}",
+                      f"model_freq_mhz = {figs['model_freq_mhz']:.6f}",
+                      f"model_err_pct = {figs['model_err_pct']:.4f}", "draws_equal = 1"]
         else:
-            temp, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
-            if abs(temp - SEARCH_TEMP) < 1e-9 and abs(vdd - SEARCH_VDD) < 1e-9:
-                f = f_code
-            else:
-                f = run_ramp(work / f"held_code{code}", header, netlist, code)["freq_mhz"]
-            lines.append(f"search_freq_mhz = {f_code:.6f}")
-        lines.append(f"freq_mhz = {f:.6f}")
-        lines.append(f"freq_err_pct = {(f - TARGET_MHZ) / TARGET_MHZ * 100:.4f}")
+            f = run_ramp(work / f"held_code{code}", header, netlist, code)["freq_mhz"]
+            lines += [f"model_freq_mhz = {found['model_freq_mhz']:.6f}", f"freq_mhz = {f:.6f}",
+                      f"freq_err_pct = {(f - TARGET_MHZ) / TARGET_MHZ * 100:.4f}"]
     except BenchError as e:
         print(f"trim.py: {e}", file=sys.stderr)
         return 1

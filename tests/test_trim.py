@@ -1,8 +1,10 @@
-"""Tests of benches/trim.py: the search functions (known answers, both orders, bad input), the deck assembly on
-text, and the failure of a run whose ngspice log says it aborted or whose record stops short of tstop
-(tests/cases/aborted_run, described below; ngspice itself is replaced by a stand-in that writes those files).
+"""Tests of benches/trim.py: the figures of a count (known answers, signs, bad input), the DR1 draw check, the
+command's wiring with its steps replaced by stand-ins, the deck assembly on text, and the failure of a run whose
+ngspice log says it aborted or whose record stops short of tstop (tests/cases/aborted_run, described below;
+ngspice itself is replaced by a stand-in that writes those files).
 
-The transistor runs themselves are not exercised here.
+The transistor runs, the model search and the characterisation themselves are not run here (the
+characterisation's measurement is tested in tests/test_model_params.py).
 Expected failures (xfail): none.
 """
 import importlib.util
@@ -19,46 +21,122 @@ trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
 
 
-@pytest.mark.parametrize("f16, code", [
-    (2.00, 16),            # on target: untrimmed code
-    (1.70, 28),            # 68 * 2 / 1.7 - 52 = 28.0: slow die, code up
-    (2.20, 10),            # 61.82 - 52 = 9.82 -> 10: fast die, code down
-    (1.84, 22),            # 73.91 - 52 = 21.91 -> 22
-    (1.0, 31),             # far below range: held at the top code
-    (3.0, 0),              # far above range: held at the bottom code
-])
-def test_dac_law_code_known_answers(f16, code):
-    assert trim.dac_law_code(f16) == code
+# ---------------------------------------------------------------- the count and the draws
+
+def test_count_figures_known_answers():
+    # 3200 tck over 64 periods is 2.00 MHz exactly; a model 0.5% long against it reads +0.5%
+    f = trim.count_figures(3200, 14, 500e-9 * 1.005)
+    assert f["freq_mhz"] == pytest.approx(2.0, rel=1e-12)
+    assert f["freq_err_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert f["model_err_pct"] == pytest.approx(0.5, rel=1e-9)
+    assert f["model_freq_mhz"] == pytest.approx(2.0 / 1.005, rel=1e-12)
+    # fewer counts is a higher frequency: 3168 counts -> 6400 / 3168 = 2.0202 MHz, +1.0101%
+    g = trim.count_figures(3168, 15, 1 / 2.0202e6)
+    assert g["freq_err_pct"] == pytest.approx((6400 / 3168 / 2 - 1) * 100, rel=1e-9) and g["freq_err_pct"] > 1.0
+    # a model shorter than the count is a negative disagreement (the sign is the model's against the transistors)
+    assert trim.count_figures(3200, 16, 495e-9)["model_err_pct"] == pytest.approx(-1.0, rel=1e-9)
+    # a factor of 2 in the count is a factor of 2 in the frequency
+    assert trim.count_figures(6400, 16, 1e-6)["freq_mhz"] == pytest.approx(1.0, rel=1e-12)
 
 
-def test_dac_law_code_direction():
-    # a factor of 2 or a swapped sign would move these far apart; a slower die needs a higher code
-    assert trim.dac_law_code(1.9) > 16 > trim.dac_law_code(2.1)
-
-
-@pytest.mark.parametrize("bad", [0.0, -2.0, float("nan")])
-def test_dac_law_code_rejects_bad_frequency(bad):
+@pytest.mark.parametrize("count, period", [(0, 5e-7), (-5, 5e-7), (3200, 0.0), (3200, float("nan"))])
+def test_count_figures_rejects_bad_input(count, period):
     with pytest.raises(trim.BenchError):
-        trim.dac_law_code(bad)
+        trim.count_figures(count, 16, period)
 
 
-def test_neighbour_direction_and_ends():
-    assert trim.neighbour(10, 1.98) == 11      # below target: next code up
-    assert trim.neighbour(10, 2.02) == 9       # above target: next code down
-    assert trim.neighbour(31, 1.98) is None    # no code above 31
-    assert trim.neighbour(0, 2.02) is None     # no code below 0
-    assert trim.neighbour(5, 2.00) is None     # exactly on target
+DRAWS = {"cmp_vl_m1_delvto": -3.37631e-4, "cmp_vl_m1_factuo": 0.999201, "dac_fixed_delvto": 4.5023e-5}
 
 
-def test_nearer_picks_smaller_error_in_both_orders():
-    a, b = (10, 1.990), (11, 2.004)            # 0.5% below, 0.2% above: 11 is nearer
-    assert trim.nearer([a, b]) == b
-    assert trim.nearer([b, a]) == b
-    c, d = (10, 1.997), (11, 2.012)            # now 10 is nearer
-    assert trim.nearer([c, d]) == c
-    assert trim.nearer([d, c]) == c
+def test_compare_draws_equal_passes_and_any_difference_fails():
+    trim.compare_draws(DRAWS, dict(DRAWS))
+    for name in DRAWS:
+        other = dict(DRAWS, **{name: DRAWS[name] * 1.001})
+        with pytest.raises(trim.BenchError, match=name):
+            trim.compare_draws(DRAWS, other)
+        with pytest.raises(trim.BenchError, match=name):
+            trim.compare_draws(other, DRAWS)
+        missing = {k: v for k, v in DRAWS.items() if k != name}
+        with pytest.raises(trim.BenchError, match="not printed"):
+            trim.compare_draws(DRAWS, missing)
+
+
+def test_read_figures_missing_or_garbled(tmp_path):
+    with pytest.raises(trim.BenchError, match="missing"):
+        trim.read_figures(tmp_path / "count.txt")
+    (tmp_path / "count.txt").write_text("count = 3184\ncode = 14\nerror = 0\n")
+    assert trim.read_figures(tmp_path / "count.txt") == {"count": 3184.0, "code": 14.0, "error": 0.0}
+    (tmp_path / "count.txt").write_text("count = 31x4\n")
     with pytest.raises(trim.BenchError):
-        trim.nearer([])
+        trim.read_figures(tmp_path / "count.txt")
+
+
+def fake_steps(monkeypatch, count=3184, model_ns=497.538736, char_draws=None, count_draws=None, error=0):
+    """main's three steps replaced by stand-ins that return what the real ones would."""
+    def characterise(work, header, netlist):
+        (work / "char").mkdir(parents=True, exist_ok=True)
+        (work / "char" / "draws.txt").write_text(
+            "".join(f"{k} = {v!r}\n" for k, v in (char_draws or DRAWS).items()))
+        return work / "char" / "model.params", {"char_period_c8_ns": 544.6269, "char_period_c24_ns": 435.2873}
+
+    def model_search(work, params):
+        table = {f"model_period_c{c}_ns": 624.48 * 68 / (68 + 1.25 * c) for c in range(32)}
+        table.update({"model_period_c8_ns": 544.6631, "model_period_c24_ns": 435.2519})
+        return {"code": 14.0, "count": 3185.0, "error": 0.0, "model_period_ns": model_ns,
+                "model_freq_mhz": 1e3 / model_ns, **table}
+
+    def transistor_count(work, header, netlist, code, model_period_s):
+        if error:
+            raise trim.BenchError("the trim logic's watchdog ended the count (error = 1)")
+        return {"count": float(count), "code": float(code), "error": 0.0}, dict(count_draws or DRAWS)
+
+    monkeypatch.setattr(trim, "characterise", characterise)
+    monkeypatch.setattr(trim, "model_search", model_search)
+    monkeypatch.setattr(trim, "transistor_count", transistor_count)
+
+
+def signoff_env(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_main_trim_prints_the_count_figures(tmp_path, monkeypatch, capsys):
+    signoff_env(monkeypatch, tmp_path)
+    fake_steps(monkeypatch)
+    assert trim.main(["trim.py", "trim"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "code = 14" in lines and "count = 3184" in lines
+    assert "freq_err_pct = 0.5025" in lines               # 6400 / 3184 = 2.01005 MHz
+    assert "model_err_pct = 0.0078" in lines               # 497.5387 ns against 3184 x 10 ns / 64 = 497.5 ns: longer
+    # the fit at the characterised codes: (544.6631 - 544.6269) / 544.6269 = +0.0066%, (435.2519 - 435.2873) /
+    # 435.2873 = -0.0081%: the larger in magnitude, with its sign
+    assert "model_fit_err_pct = -0.0081" in lines
+
+
+def test_step_pct_known_answer_and_bad_table():
+    freqs = [1.5 + 0.03 * c for c in range(32)]
+    freqs[20] += 0.02                                       # steps 0.05 then 0.01 around code 20
+    assert trim.step_pct(freqs) == pytest.approx(0.05 / freqs[16] * 100, rel=1e-12)
+    assert trim.step_pct(list(reversed(freqs))) == pytest.approx(0.05 / freqs[15] * 100, rel=1e-12)
+    with pytest.raises(trim.BenchError):
+        trim.step_pct(freqs[:31])
+    with pytest.raises(trim.BenchError):
+        trim.step_pct([0.0] + freqs[1:])
+
+
+@pytest.mark.parametrize("what", ["draws", "error"])
+def test_main_trim_fails_on_other_draws_or_a_watchdog_error(tmp_path, monkeypatch, capsys, what):
+    signoff_env(monkeypatch, tmp_path)
+    if what == "draws":
+        fake_steps(monkeypatch, count_draws=dict(DRAWS, dac_fixed_delvto=1e-4))
+    else:
+        fake_steps(monkeypatch, error=1)
+    assert trim.main(["trim.py", "trim"]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and out.err.startswith("trim.py: ") and len(out.err.splitlines()) == 1
 
 
 DECK = """title line
@@ -185,29 +263,24 @@ def fake_ngspice(log_text, tstop):
     return simulate
 
 
-@pytest.mark.parametrize("log,tstop,rc,said", [
-    ("aborted", "8E-06", 1, "Timestep too small"),
-    ("clean", "8E-06", 1, "short of tstop"),
-    ("clean", "3.1E-06", 0, None),
+@pytest.mark.parametrize("log,tstop,said", [
+    ("aborted", "8E-06", "Timestep too small"),
+    ("clean", "8E-06", "short of tstop"),
+    ("clean", "3.1E-06", None),
 ], ids=["aborted_log", "short_record", "complete_record"])
-def test_main_exit_on_an_aborted_run(tmp_path, monkeypatch, capsys, log, tstop, rc, said):
-    # the whole command, ngspice replaced by fake_ngspice; the complete record shows that the harness itself
-    # passes a good run (2.000 MHz at code 16: the DAC law keeps 16, freq_err_pct 0)
+def test_held_run_on_an_aborted_run(tmp_path, monkeypatch, log, tstop, said):
+    # the drift bench's held-code run, ngspice replaced by fake_ngspice; the complete record shows that the harness
+    # itself passes a good run (2.000 MHz)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     text = (ABORTED / "run.log").read_text() if log == "aborted" else clean_log()
     monkeypatch.setattr(trim, "simulate", fake_ngspice(text, tstop))
-    assert trim.main(["trim.py", "trim"]) == rc
-    out = capsys.readouterr()
+    run = lambda: trim.run_ramp(tmp_path / "held", tmp_path / "header.spice", tmp_path / "cells.spice", 16)
     if said:
-        assert out.out == ""
-        assert out.err.startswith("trim.py: ") and said in out.err and len(out.err.splitlines()) == 1
+        with pytest.raises(trim.BenchError, match=said):
+            run()
     else:
-        assert out.err == ""
-        assert "code = 16" in out.out.splitlines() and "freq_err_pct = 0.0000" in out.out.splitlines()
+        assert run()["freq_mhz"] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_measure_ramp_fails_when_only_the_frequency_is_missing(tmp_path):

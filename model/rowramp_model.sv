@@ -1,0 +1,238 @@
+// rowramp: real-number model of the macro (the period equation, event by event).
+//
+// RAMP charges at Ichg(code)/C and discharges at Idchg(code)/C = KDCHG * Ichg(code)/C between the comparators'
+// trip levels. Each comparator trips where RAMP crosses its ladder tap plus the tap's disturbance at the crossing
+// (the input pair's kickback, design review DR8) plus its own offset, and the steering phase (DCHG) follows a
+// delay TD later; RAMP then runs on for the changeover time TSW while the steering switches hand the current over
+// (the switching charge, DR8). One period is then
+//
+//   Vtop = VH_TAP + DVTAP_H + VOS_H + s_c * (TD_H + TSW_H)       (peak)
+//   Vbot = VL_TAP + DVTAP_L + VOS_L - s_d * (TD_L + TSW_L)       (trough)
+//   T    = (Vtop - Vbot) * (1/s_c + 1/s_d),   s_c = Ichg/C, s_d = Idchg/C
+//
+// which is the specification's C*dV*(1/Ichg + 1/Idchg) + 10*td(VL) + 1.1*td(VH) with each delay taken at its real
+// slope and the terms it leaves out. The trim DAC is the table Ichg(code) = ICHG[code], measured at every code.
+//
+// Every parameter comes from the in-place characterisation that the trim and drift benches run on the macro's
+// netlist at the same corner and mismatch sample (benches/trim.py, benches/char.sp; DR1): none is typed in here.
+// The file is named by the plusarg +rowramp_params=PATH (default rowramp_model.params); a missing file, a missing
+// or repeated name, or a line that does not read as "NAME value" stops the simulation ($fatal).
+// Scaling: currents follow IREF / IREF_CHAR and the taps follow VREF / VREF_CHAR; offsets, steps and delays are
+// those characterised. The model runs while VDD is above half of VDD_CHAR; below it RAMP and DCHG are held low and a
+// supply that comes back starts the first ramp from VSS (bias settling after power-up is not modelled).
+// Plain IEEE 1800 SystemVerilog (real ports, fork/join_any, disable): no simulator-specific construct.
+`timescale 1ns / 1fs
+
+module rowramp_model (
+    input  real        VDD,   // V, supply
+    input  real        VSS,   // V, ground reference of RAMP
+    input  real        VREF,  // V, bench reference voltage (the ladder's input)
+    input  real        IREF,  // A, bench reference current
+    input  wire [4:0]  TRIM,  // trim code, 16 untrimmed; the frequency rises with the code
+    output real        RAMP,  // V
+    output logic       DCHG   // high while discharging
+);
+    // ---- parameters (SI units), read from the file ----
+    real VDD_CHAR;    // V    supply of the characterisation
+    real VREF_CHAR;   // V    bench reference voltage of the characterisation
+    real IREF_CHAR;   // A    bench reference current of the characterisation
+    real C_RAMP;      // F    the ramp node's capacitance seen by the charge current (Ichg / mean rising slope)
+    real ICHG [0:31]; // A    charge current at each code (file names ICHG_0 .. ICHG_31)
+    real KDCHG;       // 1    Idchg / Ichg (the discharge mirror's ratio, 9 by design)
+    real VL_TAP;      // V    the VL tap (ladder), mean over a period
+    real VH_TAP;      // V    the VH tap, mean over a period
+    real DVTAP_L;     // V    the VL tap's disturbance as RAMP crosses it (kickback, DR8)
+    real DVTAP_H;     // V    the VH tap's disturbance as RAMP crosses it
+    real VOS_L;       // V    VL comparator's trip level above the disturbed tap (its built-in threshold and offset)
+    real VOS_H;       // V    VH comparator's trip level above the disturbed tap
+    real TD_L;        // s    VL comparator, latch and driver: trip to the steering phase
+    real TD_H;        // s    VH comparator, latch and driver: trip to the steering phase
+    real TSW_L;       // s    changeover at the bottom: RAMP keeps falling this long after the steering phase
+    real TSW_H;       // s    changeover at the top: RAMP keeps rising this long after the steering phase
+
+    localparam int NPARAM = 47;
+    string  pfile;
+    integer fd, nread, n, nseen;
+    string  line, name, rest;
+    real    value;
+    bit     seen [0:NPARAM-1];
+    bit     loaded = 0;
+
+    // the index of a parameter's name (ICHG_k: 15 + k), or -1 for a name the model does not have
+    function automatic int pindex(input string nm);
+        if (nm == "VDD_CHAR") return 0;
+        if (nm == "VREF_CHAR") return 1;
+        if (nm == "IREF_CHAR") return 2;
+        if (nm == "C_RAMP") return 3;
+        if (nm == "KDCHG") return 4;
+        if (nm == "VL_TAP") return 5;
+        if (nm == "VH_TAP") return 6;
+        if (nm == "DVTAP_L") return 7;
+        if (nm == "DVTAP_H") return 8;
+        if (nm == "VOS_L") return 9;
+        if (nm == "VOS_H") return 10;
+        if (nm == "TD_L") return 11;
+        if (nm == "TD_H") return 12;
+        if (nm == "TSW_L") return 13;
+        if (nm == "TSW_H") return 14;
+        for (int c = 0; c < 32; c++) if (nm == $sformatf("ICHG_%0d", c)) return 15 + c;
+        return -1;
+    endfunction
+
+    task automatic setp(input int k, input real v);
+        case (k)
+            0: VDD_CHAR = v;
+            1: VREF_CHAR = v;
+            2: IREF_CHAR = v;
+            3: C_RAMP = v;
+            4: KDCHG = v;
+            5: VL_TAP = v;
+            6: VH_TAP = v;
+            7: DVTAP_L = v;
+            8: DVTAP_H = v;
+            9: VOS_L = v;
+            10: VOS_H = v;
+            11: TD_L = v;
+            12: TD_H = v;
+            13: TSW_L = v;
+            14: TSW_H = v;
+            default: ICHG[k - 15] = v;
+        endcase
+    endtask
+
+    initial begin
+        if (!$value$plusargs("rowramp_params=%s", pfile)) pfile = "rowramp_model.params";
+        fd = $fopen(pfile, "r");
+        if (fd == 0) $fatal(1, "rowramp_model: cannot open the parameter file %s", pfile);
+        while (!$feof(fd)) begin
+            line = "";
+            nread = $fgets(line, fd);
+            if (nread == 0) continue;
+            // a comment or blank line
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n" || line[0] == " " && line.len() == 1) continue;
+            n = $sscanf(line, "%s %f %s", name, value, rest);
+            if (n != 2) $fatal(1, "rowramp_model: unreadable line in %s: %s", pfile, line);
+            n = pindex(name);
+            if (n < 0) $fatal(1, "rowramp_model: unknown parameter %s in %s", name, pfile);
+            if (seen[n]) $fatal(1, "rowramp_model: %s given twice in %s", name, pfile);
+            seen[n] = 1;
+            setp(n, value);
+        end
+        $fclose(fd);
+        nseen = 0;
+        for (int k = 0; k < NPARAM; k++) nseen += seen[k];
+        if (nseen != NPARAM) $fatal(1, "rowramp_model: %0d of %0d parameters in %s", nseen, NPARAM, pfile);
+        if (!(C_RAMP > 0.0 && ICHG[0] > 0.0 && KDCHG > 0.0 && VH_TAP > VL_TAP && IREF_CHAR > 0.0 && VREF_CHAR > 0.0
+              && VDD_CHAR > 0.0 && TD_L + TSW_L >= 0.0 && TD_H + TSW_H >= 0.0))
+            $fatal(1, "rowramp_model: parameters out of range in %s", pfile);
+        loaded = 1;
+    end
+
+    // ---- the equations ----
+    function automatic real ichg(input logic [4:0] code, input real iref);  // A
+        return ICHG[code] * iref / IREF_CHAR;
+    endfunction
+
+    function automatic real slope_c(input logic [4:0] code, input real iref);  // V/s, charging
+        return ichg(code, iref) / C_RAMP;
+    endfunction
+
+    function automatic real slope_d(input logic [4:0] code, input real iref);  // V/s, discharging
+        return KDCHG * ichg(code, iref) / C_RAMP;
+    endfunction
+
+    function automatic real trip_h(input real vref);  // V: RAMP level at which the VH comparator trips
+        return VH_TAP * vref / VREF_CHAR + DVTAP_H + VOS_H;
+    endfunction
+
+    function automatic real trip_l(input real vref);  // V: RAMP level at which the VL comparator trips
+        return VL_TAP * vref / VREF_CHAR + DVTAP_L + VOS_L;
+    endfunction
+
+    // the settled period at a code, the bench references and this file's parameters, in seconds
+    function automatic real period_s(input logic [4:0] code, input real vref, input real iref);
+        real sc, sd, vtop, vbot;
+        sc = slope_c(code, iref);
+        sd = slope_d(code, iref);
+        vtop = trip_h(vref) + sc * (TD_H + TSW_H);
+        vbot = trip_l(vref) - sd * (TD_L + TSW_L);
+        return (vtop - vbot) * (1.0 / sc + 1.0 / sd);
+    endfunction
+
+    // ---- the waveform, event by event ----
+    // A segment is RAMP = v0 + slope * (t - t0). Rising, RAMP runs to the VH trip level, then on for TD_H (DCHG rises)
+    // and TSW_H (the changeover) before it falls; falling, to the VL trip level, then TD_L (DCHG falls) and TSW_L.
+    // A change of TRIM, IREF, VREF or VDD ends a wait early: a ramp to a trip level is re-aimed at the new slope, a
+    // delay keeps its own clock.
+    typedef enum {OFF, RISE, RISE_TD, RISE_SW, FALL, FALL_TD, FALL_SW} phase_t;
+    phase_t phase = OFF;
+    real    v0 = 0.0, t0 = 0.0, slope = 0.0, wait_ns = 0.0, t_left = 0.0, t_start = 0.0;
+    bit     reached;
+    localparam real NS = 1e-9;
+    localparam real RAMP_STEP_NS = 1.0;   // RAMP is refreshed this often between events (for display only)
+
+    function automatic real vnow();
+        return v0 + slope * ($realtime - t0) * NS;
+    endfunction
+
+    function automatic bit powered();
+        return loaded && (VDD - VSS) > 0.5 * VDD_CHAR;
+    endfunction
+
+    function automatic bit rising(input phase_t p);
+        return p == RISE || p == RISE_TD || p == RISE_SW;
+    endfunction
+
+    // a new segment from where RAMP is now, at the slope of the present inputs
+    task automatic segment(input phase_t p, input real dv, input real delay_s);
+        v0 = vnow() + dv; t0 = $realtime; phase = p;
+        slope = rising(p) ? slope_c(TRIM, IREF) : -slope_d(TRIM, IREF);
+        t_left = delay_s;
+    endtask
+
+    initial begin
+        DCHG = 1'b0;
+        wait (loaded);
+        forever begin
+            if (!powered()) begin
+                phase = OFF; DCHG = 1'b0; v0 = 0.0; slope = 0.0; t0 = $realtime;
+                @(VDD or VSS);
+                if (powered()) begin v0 = 0.0; t0 = $realtime; segment(RISE, 0.0, 0.0); end
+                continue;
+            end
+            case (phase)
+                RISE:    wait_ns = (trip_h(VREF) - vnow()) / slope / NS;
+                FALL:    wait_ns = (vnow() - trip_l(VREF)) / -slope / NS;
+                default: wait_ns = t_left / NS;
+            endcase
+            if (wait_ns < 0.0) wait_ns = 0.0;
+            t_start = $realtime;
+            reached = 1'b0;
+            fork
+                begin #(wait_ns); reached = 1'b1; end
+                @(TRIM or IREF or VREF or VDD or VSS);
+            join_any
+            disable fork;
+            if (!reached) begin
+                // interrupted by an input: take the slope again from here
+                if (phase != RISE && phase != FALL) t_left -= ($realtime - t_start) * NS;
+                segment(phase, 0.0, t_left);
+                continue;
+            end
+            case (phase)
+                // DCHG moves TD after the trip, or at the turn if the changeover time is negative
+                RISE:    segment(RISE_TD, 0.0, TD_H + (TSW_H < 0.0 ? TSW_H : 0.0));
+                RISE_TD: begin DCHG = 1'b1; segment(RISE_SW, 0.0, TSW_H > 0.0 ? TSW_H : 0.0); end
+                RISE_SW: segment(FALL, 0.0, 0.0);
+                FALL:    segment(FALL_TD, 0.0, TD_L + (TSW_L < 0.0 ? TSW_L : 0.0));
+                FALL_TD: begin DCHG = 1'b0; segment(FALL_SW, 0.0, TSW_L > 0.0 ? TSW_L : 0.0); end
+                FALL_SW: segment(RISE, 0.0, 0.0);
+                default: ;
+            endcase
+        end
+    end
+
+    // RAMP as a real output, refreshed at every segment and every RAMP_STEP_NS
+    always @(phase or v0 or t0) RAMP = VSS + (phase == OFF ? 0.0 : vnow());
+    always #(RAMP_STEP_NS) RAMP = VSS + (phase == OFF ? 0.0 : vnow());
+endmodule

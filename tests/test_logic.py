@@ -1,0 +1,187 @@
+"""Tests of tb/logic.py, the runner of the trim logic's Icarus benches: how it reads their logs (known answers, and a
+missing, cut, voided or garbled log that must fail), and its exit on a run that cannot be judged.
+
+tests/cases/logic/ holds logs of real runs (Icarus 13, model/rowramp_model.sv with tests/cases/model/typ.params;
+the absolute paths in them cut to paths in the project):
+  bench_pass.log               the bench on rtl/rowramp_trim.sv: 160 checks, failures = 0
+  bench_search_reversed.log    the bench on a copy of the RTL with the search's comparison reversed (cnt < 3200):
+                               39 failed checks in 18 cases
+  bench_params_garbled.log     the bench with a copy of typ.params holding "VOS_L zero": the model's $fatal
+  reset_pass.log               the reset test on rtl/rowramp_trim.sv: unknown_outputs = 0
+  reset_count_not_reset.log    the reset test on a copy of the RTL whose count register has no reset: 15 unknown
+                               bits at each of the 9 checks before the first operation, 135 in all
+The simulations themselves are not run here (the sign-off benches run them); a compile error is, on a broken file.
+Expected failures (xfail): none.
+"""
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic"
+_spec = importlib.util.spec_from_file_location("logic", ROOT / "tb" / "logic.py")
+logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic)
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+REVERSED_CASES = [
+    "powerup", "search_code_0", "search_code_1", "search_code_2", "search_code_16", "search_code_29",
+    "search_code_30", "search_code_31", "out_of_range_fast", "out_of_range_slow", "reset_mid_search",
+    "ramp_stops_search", "test_mode_switch", "tie_keeps_lower_r0", "tie_keeps_lower_r10", "nearer_upper_r10",
+    "tie_keeps_lower_r11", "nearer_upper_r11",
+]
+
+
+# ---------------------------------------------------------------- the bench's log: known answers
+def test_bench_pass_log():
+    failures, cases, lines = logic.parse_bench_log(text("bench_pass.log"))
+    assert (failures, cases, lines) == (0, [], [])
+
+
+def test_bench_reversed_search_log():
+    failures, cases, lines = logic.parse_bench_log(text("bench_search_reversed.log"))
+    assert failures == 39 and len(lines) == 39
+    assert cases == REVERSED_CASES
+    assert "FAIL search_code_16: search lands on code 16; got 1" in lines
+    assert "FAIL tie_keeps_lower_r10: search lands on code 10; got 31" in lines
+
+
+def test_bench_case_list_matches_the_bench():
+    # the runner's list is the bench's, in order, as the passing run printed it
+    seen = [ln.split()[1] for ln in text("bench_pass.log").splitlines() if ln.startswith("CASE ")]
+    assert tuple(seen) == logic.BENCH_CASES
+
+
+# ---------------------------------------------------------------- the bench's log: what must fail
+def cut_case(t, name):
+    """The log without one case's block (its CASE line up to the next CASE line)."""
+    lines = t.splitlines(True)
+    start = lines.index(f"CASE {name}\n")
+    end = next(i for i in range(start + 1, len(lines)) if lines[i].startswith(("CASE ", "failures")))
+    return "".join(lines[:start] + lines[end:])
+
+
+@pytest.mark.parametrize("mutate, said", [
+    (lambda t: None, "missing"),
+    (lambda t: "", "missing"),
+    (lambda t: t[: len(t) // 2], "end marker"),                                      # a crash or time-out
+    (lambda t: t.replace("END rowramp_logic_tb\n", ""), "end marker"),
+    (lambda t: t.replace("failures = 0", "failures = 1"), "FAIL lines"),
+    (lambda t: t.replace("failures = 0", "failures = none"), "unreadable summary"),
+    (lambda t: t.replace("failures = 0\n", ""), "0 'failures = N'"),
+    (lambda t: t.replace("failures = 0\n", "failures = 0\nfailures = 0\n"), "2 'failures = N'"),
+    (lambda t: t.replace("END rowramp_logic_tb\n", "END rowramp_logic_tb\nEND rowramp_logic_tb\n"), "end marker"),
+    (lambda t: t.replace("PASS measure: ", "PASS measure ", 1), "unreadable check line"),
+    (lambda t: t.replace("PASS measure: ", "PASS powerup: ", 1), "outside its case"),
+    (lambda t: t.replace("PASS ", "VVP ERROR: %cmp/u operand width mismatch\nPASS ", 1), "simulation failed"),
+    (lambda t: t.replace("CASE measure\n", "FATAL: tb.sv:1: time guard\nCASE measure\n"), "simulation failed"),
+    (lambda t: cut_case(t, "count_saturates"), "missing ['count_saturates']"),
+    (lambda t: "".join(ln for ln in t.splitlines(True) if not ln.startswith("PASS ignored_test_mode_low")),
+     "cases without a check: ['ignored_test_mode_low']"),
+    (lambda t: t.replace("failures = 0\n", "CASE extra_case\nPASS extra_case: one\nfailures = 0\n"),
+     "unexpected ['extra_case']"),
+], ids=["none", "empty", "cut", "no_end", "count_mismatch", "summary_text", "no_summary", "two_summaries",
+        "two_ends", "garbled_check", "check_outside_case", "vvp_error", "fatal", "case_missing", "case_unchecked",
+        "case_extra"])
+def test_bench_log_that_cannot_be_judged(mutate, said):
+    with pytest.raises(logic.LogError, match=re.escape(said)):
+        logic.parse_bench_log(mutate(text("bench_pass.log")))
+
+
+def test_bench_log_failed_case_list_must_agree():
+    t = text("bench_search_reversed.log")
+    with pytest.raises(logic.LogError, match="failed cases listed"):
+        logic.parse_bench_log(t.replace("failed case: powerup\n", ""))
+    with pytest.raises(logic.LogError, match="FAIL lines"):
+        logic.parse_bench_log(t.replace("failures = 39", "failures = 38"))
+
+
+def test_bench_log_from_a_model_fatal():
+    with pytest.raises(logic.LogError, match="unreadable line"):
+        logic.parse_bench_log(text("bench_params_garbled.log"))
+
+
+# ---------------------------------------------------------------- the reset test's log
+def test_reset_pass_log():
+    total, found = logic.parse_reset_log(text("reset_pass.log"))
+    assert total == 0 and tuple(found) == logic.RESET_CHECKS and set(found.values()) == {0}
+
+
+def test_reset_log_with_unknown_count():
+    total, found = logic.parse_reset_log(text("reset_count_not_reset.log"))
+    assert total == 135
+    assert [found[k] for k in logic.RESET_CHECKS[:9]] == [15] * 9          # the 15 count bits, until an operation
+    assert [found[k] for k in logic.RESET_CHECKS[9:]] == [0] * 6           # has given them a value to reset from
+
+
+@pytest.mark.parametrize("mutate, said", [
+    (lambda t: None, "missing"),
+    (lambda t: t[: len(t) // 2], "end marker"),
+    (lambda t: t.replace("unknown_outputs = 0", "unknown_outputs = 3"), "add up to 0"),
+    (lambda t: t.replace("unknown_outputs = 0\n", ""), "0 'unknown_outputs = N'"),
+    (lambda t: t.replace("unknown 0 of 23", "unknown zero of 23", 1), "unreadable check line"),
+    (lambda t: t.replace("unknown 0 of 23", "unknown 24 of 23", 1), "more than 23"),
+    (lambda t: t.replace("CHECK running_released", "CHECK stopped_released", 1), "twice"),
+    (lambda t: "".join(ln for ln in t.splitlines(True) if "CHECK stopped_released" not in ln), "differ"),
+], ids=["none", "cut", "sum_mismatch", "no_summary", "garbled", "too_many_bits", "twice", "check_missing"])
+def test_reset_log_that_cannot_be_judged(mutate, said):
+    with pytest.raises(logic.LogError, match=re.escape(said)):
+        logic.parse_reset_log(mutate(text("reset_pass.log")))
+
+
+# ---------------------------------------------------------------- the command: a run that cannot be judged exits 1
+def test_main_prints_figures_from_runs(tmp_path, monkeypatch, capsys):
+    logs = {logic.BENCH_TOP: text("bench_search_reversed.log"), logic.RESET_TOP: text("reset_pass.log")}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "simulate", lambda top, *a, **k: logs[top])
+    assert logic.main(["logic.py"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    figures = [ln for ln in out if "=" in ln]
+    assert figures == ["failures = 39", "unknown_outputs = 0"]          # a FAIL line never reads as a figure
+    assert "failed case: powerup" in out and "FAIL search_code_16: search lands on code 16; got 1" in out
+
+
+def test_main_fails_without_params(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic.py", "bench", "--params", str(tmp_path / "none.params")]) == 1
+    out = capsys.readouterr()
+    assert "failures" not in out.out and "missing file" in out.err
+
+
+def test_main_fails_on_a_compile_error(tmp_path, monkeypatch, capsys):
+    bad = tmp_path / "broken.sv"
+    bad.write_text("module rowramp_trim (input logic tck);\n  wire x = ;\nendmodule\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic.py", "reset", "--rtl", str(bad)]) == 1
+    out = capsys.readouterr()
+    assert "unknown_outputs" not in out.out
+    assert "compile failed" in out.err or "missing tool" in out.err
+
+
+def test_main_fails_without_the_simulator(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))                          # no iverilog, no vvp
+    assert logic.main(["logic.py", "reset"]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "missing tool: iverilog" in out.err
+
+
+def test_main_fails_on_a_run_that_exits_non_zero(tmp_path, monkeypatch, capsys):
+    # vvp and iverilog stand-ins: the compile "works", the run prints a passing log and then exits 1
+    for tool, body in (("iverilog", 'while [ $# -gt 0 ]; do [ "$1" = -o ] && touch "$2"; shift; done'),
+                       ("vvp", f'cat "{CASES / "reset_pass.log"}"; exit 1')):
+        p = tmp_path / tool
+        p.write_text(f"#!/bin/sh\n{body}\n")
+        p.chmod(0o755)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    assert logic.main(["logic.py", "reset"]) == 1
+    out = capsys.readouterr()
+    assert "unknown_outputs" not in out.out and "vvp exit 1" in out.err

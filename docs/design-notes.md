@@ -198,6 +198,52 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 - Also: DRC's M1.b failed on a 0.15u-wide sink device (the generator's narrow contacts); the sink is two 0.25u units
   in series instead.
 
+## 16. A code that turns trim bits on upsets the DAC for about 4 us
+- Seen: in one transient of the macro (typ, sample 1 of the trim bench's header, extracted core; scratch deck in
+  build/, not a bench) with the trim bits stepped 16 -> 31 at 4.2 us, the periods after the step read 681, 611,
+  378, 371, 386, 394, 398, 399.4, 400.1, 400.4 ns against the settled 400.6 ns: within 0.05% only 9 periods
+  (3.6 us) later. The step back 31 -> 0 settled in 4 periods (624.2 ns) with no excursion. The DAC's PGC line
+  (the steering switches' gate level) jumped from 0.505 V to 0.725 V at the step and was still at 0.62 V 1.2 us
+  later; a 2 pF capacitor from PGC to VDD (tried in a scratch copy of the netlist) did not remove it.
+- Cause: a bit that turns on pulls its complement TkB from VDD down to PGC through the inverter's NMOS, whose source
+  is PGC; PGC is held only by the MBP diode against a 1 uA sink, so the charge lifts it, the on-switches (cascodes
+  on PGC) close, the unit drains rise towards VDD and pull the 27 pF gate line PG through their gate-drain
+  capacitance; PG then recovers with its own time constant (note 2).
+- Effect: none on any row of the specification (the macro runs at one code from power-up, and in the product the
+  code is set once, from non-volatile memory, before the converter uses DCHG); but the tester's search changes the
+  code live, and a count that began 2 periods after such a step would read up to about 0.3% off.
+- Fix (in the logic): the trim logic skips 8 whole periods after applying a code, not 2, before it counts
+  (rtl/rowramp_trim.sv: counting runs from the 10th to the 74th DCHG edge); a count then takes 74 periods and a
+  search about 230 us. The periods 9 and 10 after the worst step are within 0.12% and 0.05%, so what is left in a
+  64-period count is below 0.005%. A circuit fix (PGC from a low-impedance buffer, or the inverters' low rail
+  apart from the switches' gate line) is open (docs/design-review.md, R4-1).
+
+## 17. The d_cosim run cannot share an ngspice session with the characterisation
+- Seen: with a d_cosim instance (Icarus) in the circuit, any second analysis in the session (an op before the
+  transient, or a resume after a stop) printed "This VVP simulation has already run and can not be reused", and the
+  second run's data stopped where the first ended (scratch decks in build/, ngspice-45).
+- Cause: d_cosim's Icarus library runs one simulation per process.
+- Fix: the count (benches/count.sp) is an ngspice process of its own. The design review's DR1 asks for one mismatch
+  draw for the model and the transistors; the kit draws each device in parse order from the header's seed, so
+  the count deck carries the characterisation deck's macro, sources, loads and fixture in the same order, with the
+  trim bits from bridges instead of sources (no kit device). Both decks print the same two devices' draws
+  (cmp_vl's input device M1: delvto and factuo; the DAC's fixed units: delvto) and the trim bench fails unless
+  they are equal. Within the characterisation's own session, alter and reset keep the draw: the DC table taken
+  with a reset before each code and the one taken with alter alone were equal to the last digit (typ, sample 1).
+
+## 18. The model: what the period equation leaves out, and how well the model follows the transistors
+- Seen: a first model that took the time RAMP spends above VH and below VL as fixed (the code-16 values) and scaled
+  the charge and discharge times by the DAC law missed the transistors by up to 0.24% at typ and 0.80% at fast
+  (code 2, from code 16; ramp bench runs of the CI run before the model existed, nominal); the excursion times move
+  with the slopes (above VH: 2.7, 3.6, 4.0 ns at codes 2, 16, 29, typ) because a comparator's offset is a voltage
+  and its delay a time.
+- Fix: the model (model/rowramp_model.sv) takes each comparator as a trip level (the tap, its kickback at the
+  crossing and the comparator's offset) and a delay to the steering phase plus a changeover time, fitted at two
+  codes (8 and 24) from transients of the macro with real switching; the charge current at every code is a DC
+  table from the same session. At typ, sample 1: the model's fit at codes 8 and 24 within 0.008%, and its
+  frequency at codes 14 and 16 within 0.006% and 0.009% of that sample's transistor runs (the CI run's trim bench,
+  same header); the count at the searched code 14 read 3184 tck against the model's 3184.25.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
