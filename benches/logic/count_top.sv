@@ -20,9 +20,15 @@ module count_top #(parameter int CODE_IN = 16) (
 
     always #5 tck = ~tck;   // 100 MHz
 
+    // DCHG as the synchroniser's first flop takes it: the adc_bridge passes an unknown for the few ps that DCHG
+    // spends between its thresholds, and a tck edge that lands there would carry x through the synchroniser and
+    // lose that period's edge (a count of 65 periods, design note 19); a real flop resolves such a sample to 0 or 1,
+    // here to 0 (the edge is then seen one tck later)
+    wire dchg_rx = (din[0] === 1'b1);
+
     rowramp_trim u_trim (
         .tck(tck), .rst_n(rst_n), .test_mode(1'b1), .nvm_code(5'd0),
-        .start(1'b0), .measure(measure), .code_in(CODE_IN[4:0]), .dchg(din[0]),
+        .start(1'b0), .measure(measure), .code_in(CODE_IN[4:0]), .dchg(dchg_rx),
         .code(code), .count(count), .busy(busy), .done(done), .error(error));
 
     assign dout = {error, done, busy, code};

@@ -111,10 +111,16 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, every capacitor kept; `make extracted`); the layout plot |
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
-| benches/trim.py | trim and held-code drift command benches (code from the DAC law, refined on transistors) |
+| benches/trim.py | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
+| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code, transients at codes 8 and 24, one ngspice session on the macro's netlist) and the model's parameters from it |
+| benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
+| model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |
+| rtl/rowramp_trim.sv | the trim logic (synthesisable SystemVerilog): counter, successive-approximation search, measure mode, watchdog, nvm_code pass-through |
+| tb/ | the logic's self-checking bench around the model and its reset test (Icarus); tb/logic.py runs both (`make logic`) |
+| flow/ | the trim logic through the kit's stock OpenROAD flow: flow/run.py, config.mk, constraint.sdc (`make flow`) |
 | benches/measure.py | the project's measurements (frequency, discharge share, nonlinearity, undershoot, overshoot, supply current, start time, DCHG pulses before the first ramp, settling, DAC step) |
 | benches/blocks/ | block benches: the comparators' delay (sign-off benches with the plan's budgets) and offset, the core's switching and power-up |
 | benches/crossings/ | the crossings configuration and its runner (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the measurements and bench scripts; tests/cases/ holds inputs written here; tests/faults/ the planted faults |
-| docs/ | design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ |
+| docs/ | the datasheet, the trim procedure, design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ (docs/plots/make_plots.py, `make plots`, and the layout plot) |

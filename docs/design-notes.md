@@ -244,6 +244,17 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   frequency at codes 14 and 16 within 0.006% and 0.009% of that sample's transistor runs (the CI run's trim bench,
   same header); the count at the searched code 14 read 3184 tck against the model's 3184.25.
 
+## 19. The transistor count read 65 periods in some runs
+- Seen: in the first CI run with the count (typ, samples 3 and 6 of 10), the trim logic counted 3254 and 3242 tck
+  where the run's own DCHG waveform gave 64 periods of 500.65 ns (3204) and 498.6 ns (3191): model_err_pct read
+  -1.55% and -1.58%, and freq_err_pct -1.66% and -1.30%, against a model within 0.1% in the other runs.
+- Cause: a bench fault, not the logic's: the adc_bridge that hands DCHG to the co-simulated logic passes an unknown
+  (x) for the 60 ps that DCHG spends between its thresholds; a tck edge that fell inside it (at 23.805 us in
+  sample 3, logged by a scratch copy of the count top) carried x through the two-flop synchroniser, the edge
+  detect read x as no edge, and the count ran one period long.
+- Fix: benches/logic/count_top.sv hands the logic DCHG as a flop would resolve such a sample (x read as 0, so the
+  edge is seen one tck later), as a real synchroniser's first flop does; the RTL is unchanged.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through

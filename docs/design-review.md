@@ -2,24 +2,24 @@
 
 The project's own table of the plan's design review (DR1–DR10, held on the plan before any circuit existed) and of a
 second review's cases (R2-1, R2-2): for each finding, the fix as built, the test or run that shows it handled, and
-its standing; then the third review's findings (R3-1 to R3-10: corners and mismatch, the drawn core). "Run" names
+its standing; then the third review's findings (R3-1 to R3-10: corners and mismatch, the drawn core) and the fourth's (R4-1 to R4-3: the model, the trim logic and their faults). "Run" names
 the command that made a figure, and each figure says whether it comes from the schematic or the extracted core (the
 ramp core is drawn and extracted; the ladder, comparators and latch are schematics). Standings: handled (the test
 exists and passes), open (built, and a figure or a part of the fix still misses), not built yet.
 
 | id | finding (short) | fix as built | test or run | standing |
 |---|---|---|---|---|
-| DR1 | model and transistors see different mismatch | the trim bench runs every simulation of one sample on the same sign-off header (one seed, the macro's netlist in one parse order) | none yet: the model and the draw-printing run are not built | not built yet |
-| DR2 | the dead-ramp watchdog fires at power-up | — (trim logic) | — | not built yet |
+| DR1 | model and transistors see different mismatch | the trim bench characterises the blocks in place: one ngspice session on the macro's netlist (benches/char.sp: DC at every code with the RAMP fixture switched by alter/alterparam, transients at codes 8 and 24, reset between them keeps the draw); the count runs in a second process (d_cosim runs one analysis a process, design note 17) on the same header and the same macro, sources, loads and fixture in the same order | both decks print cmp_vl M1's delvto and factuo and the DAC's fixed units' delvto; trim.py fails unless equal (tests/test_trim.py both ways); in the CI run every one of the 30 trim runs passed it (draws_equal = 1) | handled |
+| DR2 | the dead-ramp watchdog fires at power-up | watchdog 1024 tck between DCHG edges while busy, from start too; on error the code stays (16 in a search, code_in in measure); count 15 bits, saturating | logic bench cases powerup (model from 0 V, logic released at once), first_edge_late, ramp_stops_search, ramp_stops_measure, out_of_range_fast/slow, count_saturates, search_code_0/31 (no wrap); on transistors, each of the 30 trim counts releases the logic during the supply ramp and ended without error | handled |
 | DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs; drawn as one common-centroid array with a dummy ring (layout/ramp_core.tcl) | `signoff run signoff/ramp_core.toml` (.ci/run): dac_step on the extracted core, 3 corners x 10 samples, worst 1.556% (slow, sample 3) (limit 1.6%); nominal 1.47% at typ (dac_step_nominal) | handled (extracted core) |
 | DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml` (.ci/run): held_code_drift -1.20 to +1.23% over the 27 points on the extracted core (limit 3%, stretch 2% met) | handled (the code comes from the stand-in search, not the model) |
 | DR5 | input-pair tails out of headroom at slow | cmp_vl's pair at L = 0.5u with its bias at 0.25 uA/um; every tail's Vds - Vdsat printed by the comparator delay benches | rows cmp_vl_tail{1,2,3}_headroom and cmp_vh_tail{1,2,3}_headroom (at least 50 mV) at every corner in `signoff run signoff/rowramp.toml`: tightest cmp_vl tail 1 at slow, 50.8 mV; the crossings (docs/crossings.md): 51.5 mV slow and cold, 52.2 mV ss with bcs passives | handled (the margin at slow is 0.8 mV) |
 | DR6 | no room for offset in undershoot/overshoot | cmp_vl with a built-in threshold 6-7 mV above the tap; cmp_vh with a doubled pair (17/16 fingers, trip 1-3 mV below VH) and rppd loads (design notes 9) | the project's rows undershoot_mismatch and overshoot_mismatch (codes 2 and 29, 10 samples, 3 corners) in `signoff run signoff/rowramp.toml` on the extracted core: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2) | handled (extracted core) |
 | DR7 | bias settling eats the start-up time; benches read unsettled periods | slew assist on the DAC gate line (trim_dac.sch: sensor, sink, inverter, 10 uA leg); benches measure only settled periods (0.05%) and print settle_us | core power-up bench on the extracted core: charge current within 1% after 1.3-1.9 us and 0.05% after 2.4-3.3 us (was 2.3-2.6 / 3.1-3.7 us, schematic, no assist); start_up row 1.44–1.66 us (extracted core); the ramp bench shortened from 8 to 6.5 us | open: the start-up row is met; the 1 us settling budget is not (the line's own C/gm, about 0.4 us, sets the last approach: design notes 2, 10) |
-| DR8 | switching charge and tap kickback outside the period equation | taps of 2 pF; cmp_vl's shorter pair kicks less; RAMP kept from switching nets in the layout (2.7 fF to PH); the ramp bench prints the VL tap's disturbance | ramp bench, vl_tap_dev_mv on the extracted core: 3.4 mV at typ, code 16 (plan 1 mV); the model's per-code times are not built | open |
+| DR8 | switching charge and tap kickback outside the period equation | taps of 2 pF; cmp_vl's shorter pair kicks less; RAMP kept from switching nets in the layout (2.7 fF to PH); the model carries each comparator's tap kickback at the crossing (DVTAP), its trip offset (VOS), its delay to the steering phase (TD) and the changeover after it (TSW), from transients with real switching at two codes (design note 18) | ramp bench, vl_tap_dev_mv on the extracted core: 3.4 mV at typ, code 16 (plan 1 mV); model_agreement @DR8@ | handled (the kickback is 3 mV, not 1: the model carries it) |
 | DR9 | DCHG's load in the tenfold path | DCHG from its own two-stage buffer; the steering switches from their own inverters; the bench loads DCHG with 0.5 pF + 5 fF | ramp bench (every run): DCHG at 0.505 pF; td_vl_ns, from RAMP crossing the nominal VL to the steering phase PH falling, latch and driver included: 2.38 / 2.72 / 2.23 ns at code 16 (typ / slow / fast, extracted core, .ci/run; plan 2.5 / 3.0 / 2.5 ns), cmp_vl's built-in threshold included; the block-bench rows cmp_vl_delay and cmp_vl_delay_slow hold the budgets | handled |
-| DR10 | CI time not budgeted | CPU time measured; drift and trim use the one-count DAC-law estimate refined on transistors | see "CI time" below | handled |
-| R2-1 | the production trim is lost at the first power cycle: the code lives only in a register on the tester clock | rule for the trim logic (not built): rowramp_trim takes a stored code from the SoC's non-volatile memory and passes it to TRIM4..0 without the tester clock whenever test mode is off; the logic bench checks it with the clock stopped | — | not built yet (signoff/pending: trim_logic) |
+| DR10 | CI time not budgeted | CPU time measured; drift and trim take their code from the model search; faults aimed at short benches | see "CI time" below: @CITIME@ | open: over the 30 minutes by the trim bench's 64-period transistor counts (kept, as asked) |
+| R2-1 | the production trim is lost at the first power cycle: the code lives only in a register on the tester clock | rowramp_trim: code = nvm_code combinationally whenever test_mode is low, with no tck | logic bench cases nvm_clock_stopped (several codes, no tck edge), test_mode_switch, ignored_test_mode_low; reset test (outputs known with tck stopped) | handled |
 | R2-2 | the waveform rows that need the extracted core are planned on the schematic core | rowramp.toml gives ramp_core its layout with parasitics = "c" and the extraction that `make extracted` makes from it in the same CI run (layout/sim_netlist.py: dummies dropped, parallel units merged, every capacitor kept); a missing netlist fails the run | `signoff run signoff/rowramp.toml` in .ci/run: every ramp, trim and drift run simulates the extracted core (signoff prints "Extracted netlists") | handled |
 | R3-1 | undershoot and overshoot under mismatch miss their own rows (34.6 / 12.3 mV) | see DR6 | undershoot_mismatch, overshoot_mismatch: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2) (extracted core, 60 runs each) | handled |
 | R3-2 | about 22 uA of the supply feeds bias diodes only | IBL and IBH cut from 10 to 2.5 uA (1u/2u legs, the same L as the reference), each comparator's diode to 5u/1u so every ratio holds; the saved current spent on cmp_vl's third stage | supply_current at typ, code 16: 149.9 uA (extracted core; .ci/run) (limit 170 uA; 144 uA before the cut, 126 uA right after it) | handled |
@@ -31,6 +31,9 @@ exists and passes), open (built, and a figure or a part of the fix still misses)
 | R3-8 | a ramp that dies after settling still passes | measure.py reads tstop, fails a record short of it, fails every per-period figure when the last edge is more than 1.5 periods from the end, and takes the peaks to the end of the data (design notes 8) | tests/test_measure.py: the dying ramp and the short record (fail on the previous measure.py, pass now) | handled |
 | R3-9 | the trim bench accepts an aborted run | trim.py fails on "timestep too small" and "simulation(s) aborted" and on a record short of tstop | tests/test_trim.py with tests/cases/aborted_run (a written log and record of such a run) | handled |
 | R3-10 | the waveform rows are judged on the schematic core | see R2-2 | every ramp, trim and drift run on the extracted core | handled |
+| R4-1 | a code that turns trim bits on upsets the DAC for about 4 us (PGC lifted by the inverters' charge), so a count 2 periods after a code step reads up to 0.3% off | the trim logic skips 8 whole periods after applying a code (counts from the 10th to the 74th DCHG edge) | scratch transient 16 -> 31 -> 0 (design note 16): within 0.05% 9 periods after the worst step; logic bench case measure checks the 10th edge | handled in the logic; a circuit fix (a stiff PGC) is open |
+| R4-2 | the search, the model and the count: the model must be ten times tighter than its 1% row | model with per-comparator trip level, delay and changeover fitted at two codes, the DC table at every code (design note 18) | trim bench: model_agreement @R42@ | handled |
+| R4-3 | planted faults for the logic and for a slip the model carries | search_reversed (rtl comparison reversed) caught by logic_bench; dac_weight_slip_model (bit-3 group one unit short) moves the characterised Ichg(code), caught by model_freq_step on the model bench (3 runs) | CI fault runs: @FAULTS@ | handled |
 
 ## CI time (DR10)
 
