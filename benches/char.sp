@@ -15,9 +15,9 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 *     that turns bits on upsets the DAC for about 4 us (design note 16). Written to char_c1.dat and char_c2.dat.
 .param code=16
 .param trise=200n
-* the two codes of the transients (bracketing the codes that the trim lands on, 7 to 22), and the run length of
+* the two codes of the transients (bracketing the codes that the trim lands on, 5 to 23), and the run length of
 * benches/ramp.sp (the bias settles, then at least three settled periods)
-.param c1=8 c2=24 tstop=6.5u
+.param c1=4 c2=24 tstop=6.5u
 .param rfix=1e12 vfix=0.38
 .csparam vdd_p={vdd}
 .csparam vref_p={vref}

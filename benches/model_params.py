@@ -8,22 +8,25 @@ parameter file of model/rowramp_model.sv to OUT (default DIR/model.params), then
 what it measured. Unreadable or incomplete input: nothing written, one line on stderr, exit 1.
 
 Definitions (each transient: the settled periods of benches/measure.py, DCHG edges at vdd/2; per period, then the
-mean over the measured periods):
+mean over the measured periods). RAMP need not reach the taps themselves (the VH comparator may trip below VH,
+design note 3), so the parts are timed at two levels inside the window, LH = VH - 10 mV and LL = VL + 10 mV:
   VL, VH       the taps' time-weighted mean over the measured periods (vltap, vhtap)
-  t_rise       RAMP rising through VL to rising through VH        s_c = (VH - VL) / t_rise  (charging slope)
-  t_over       RAMP rising through VH to falling through VH
-  t_fall       RAMP falling through VH to falling through VL      s_d = (VH - VL) / t_fall  (discharging slope)
-  t_under      RAMP falling through VL to rising through VL       (the four parts make the period)
-  td_h, td_l   RAMP through VH (rising) to PH rising; RAMP through VL (falling) to PH falling (the steering phase;
-               PH's first rising edge after RAMP rises through VL, its first falling edge after RAMP falls through VH)
-  dvtap_h/_l   the tap at that crossing minus its mean (the input pair's kickback, DR8)
+  t_rise       RAMP rising through LL to rising through LH        s_c = (LH - LL) / t_rise  (charging slope)
+  t_over       RAMP rising through LH to falling through LH
+  t_fall       RAMP falling through LH to falling through LL      s_d = (LH - LL) / t_fall  (discharging slope)
+  t_under      RAMP falling through LL to rising through LL       (the four parts make the period)
+  td_h, td_l   RAMP through LH (rising) to PH rising; RAMP through LL (falling) to PH falling (the steering phase;
+               PH's first rising edge after RAMP rises through LL, its first falling edge after RAMP falls
+               through LH)
+  dvtap_h/_l   the tap at that PH edge minus its mean (the input pair's kickback as the comparator trips, DR8)
 The model (rowramp_model.sv) turns at Vtop = VH + X_H + s_c*TDX_H and Vbot = VL + X_L - s_d*TDX_L, X the trip
-level's distance above the tap and TDX the time from the trip to the turn, so that
-  t_over  = (TDX_H + X_H / s_c) * (1 + s_c / s_d)
-  t_under = (TDX_L - X_L / s_d) * (1 + s_d / s_c)
-Each is a straight line in 1/slope; the two codes give TDX and X exactly. Then
+level's distance above the tap and TDX the time from the trip to the turn; the time above LH and below LL are
+  t_over  = (Vtop - LH) * (1/s_c + 1/s_d),   so  t_over / (1/s_c + 1/s_d) - (VH - LH) = X_H + s_c * TDX_H
+  t_under = (LL - Vbot) * (1/s_c + 1/s_d),   so  t_under / (1/s_c + 1/s_d) - (LL - VL) = -X_L + s_d * TDX_L
+Each is a straight line in the slope; the two codes give TDX and X exactly. Then
   DVTAP = mean of the measured kickbacks,   VOS = X - DVTAP
-  TD    = mean over the codes of the delay from the trip to PH (td_h - X_H/s_c, td_l + X_L/s_d)
+  TD    = mean over the codes of the delay from the trip to PH: td_h - (VH + X_H - LH)/s_c and
+          td_l - (LL - VL - X_L)/s_d
   TSW   = TDX - TD (RAMP runs on after PH while the switches change over: the switching charge, DR8)
   C_RAMP = mean over the codes of Ichg(code) / s_c,   KDCHG = mean of s_d / s_c
   ICHG_k = Ichg(k) from dac.dat, the whole table (the sum of the bits' weights misses the DAC's slight
@@ -42,6 +45,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as M  # noqa: E402
 
 PARAMS_NEEDED = ("vdd", "vref", "iref", "tstop", "c1", "c2")
+INSET = 10e-3          # V: the timing levels LH = VH - INSET and LL = VL + INSET
 CHAR_FILES = ("char_c1.dat", "char_c2.dat")
 
 
@@ -63,7 +67,7 @@ def _mean_level(t, v, t0, t1):
 
 def period_parts(d, vdd):
     """The measured periods' parts (see the module's text), each the mean over the measured periods, as a dict
-    of floats in SI units: vl, vh, t_rise, t_over, t_fall, t_under, period, td_h, td_l, dvtap_h, dvtap_l."""
+    of floats in SI units: vl, vh, ll, lh, t_rise, t_over, t_fall, t_under, period, td_h, td_l, dvtap_h, dvtap_l."""
     t, ramp, ph = d["time"], d["ramp"], d["ph"]
     rising, falling = M.crossings(t, d["dchg"], vdd / 2)
     if len(rising) < 2:
@@ -75,27 +79,27 @@ def period_parts(d, vdd):
         raise ParamError(str(e)) from None
     vl = _mean_level(t, d["vltap"], rise[0], rise[-1])
     vh = _mean_level(t, d["vhtap"], rise[0], rise[-1])
-    if not vh > vl:
-        raise ParamError(f"VH tap {vh} not above VL tap {vl}")
-    l_up, l_dn = M.crossings(t, ramp, vl)
-    h_up, h_dn = M.crossings(t, ramp, vh)
+    ll, lh = vl + INSET, vh - INSET
+    if not lh > ll:
+        raise ParamError(f"VH tap {vh} not above VL tap {vl} by more than {2 * INSET} V")
+    l_up, l_dn = M.crossings(t, ramp, ll)
+    h_up, h_dn = M.crossings(t, ramp, lh)
     ph_up, ph_dn = M.crossings(t, ph, vdd / 2)
     parts = {k: [] for k in ("t_rise", "t_over", "t_fall", "t_under", "period", "td_h", "td_l",
                              "dvtap_h", "dvtap_l")}
-    # one period from RAMP rising through VL (after a measured period's start) to the next time it does; the last
+    # one period from RAMP rising through LL (after a measured period's start) to the next time it does; the last
     # measured period's would end after its own end, so each starts in the period before
     if len(rise) < 3:
         raise ParamError(f"{len(rise) - 1} measured period(s): two are needed")
     for k in range(len(rise) - 2):
         a = _first_after(l_up, rise[k])
-        b = a is not None and _first_after(h_up, a)
-        c = b is not None and b is not False and _first_after(h_dn, b)
-        e = c is not None and c is not False and _first_after(l_dn, c)
-        f = e is not None and e is not False and _first_after(l_up, e)
-        if any(x is None or x is False for x in (a, b, c, e, f)) or f > rise[k + 1] + (rise[k + 1] - rise[k]):
-            raise ParamError(f"RAMP does not pass VL, VH, VH, VL, VL in turn after {rise[k] * 1e6:.4f} us")
-        # PH rises once on the way up (the VH comparator may trip a little before VH, design note 3) and falls
-        # once on the way down
+        b = None if a is None else _first_after(h_up, a)
+        c = None if b is None else _first_after(h_dn, b)
+        e = None if c is None else _first_after(l_dn, c)
+        f = None if e is None else _first_after(l_up, e)
+        if f is None or f > rise[k + 1] + (rise[k + 1] - rise[k]):
+            raise ParamError(f"RAMP does not pass LL, LH, LH, LL, LL in turn after {rise[k] * 1e6:.4f} us")
+        # PH rises once on the way up and falls once on the way down
         p_up, p_dn = _first_after(ph_up, a), _first_after(ph_dn, c)
         if p_up is None or p_up > e or p_dn is None or p_dn > f + (f - a):
             raise ParamError(f"the steering phase PH does not switch once each way, period at {rise[k] * 1e6:.4f} us")
@@ -106,10 +110,10 @@ def period_parts(d, vdd):
         parts["period"].append(f - a)
         parts["td_h"].append(p_up - b)
         parts["td_l"].append(p_dn - e)
-        parts["dvtap_h"].append(float(np.interp(b, t, d["vhtap"])) - vh)
-        parts["dvtap_l"].append(float(np.interp(e, t, d["vltap"])) - vl)
+        parts["dvtap_h"].append(float(np.interp(p_up, t, d["vhtap"])) - vh)
+        parts["dvtap_l"].append(float(np.interp(p_dn, t, d["vltap"])) - vl)
     out = {k: float(np.mean(v)) for k, v in parts.items()}
-    out["vl"], out["vh"] = vl, vh
+    out.update(vl=vl, vh=vh, ll=ll, lh=lh)
     return out
 
 
@@ -123,20 +127,21 @@ def fit(parts, ichg):
         raise ParamError("the two codes are the same")
     rows = []
     for c, p in ((c1, p1), (c2, p2)):
-        dv = p["vh"] - p["vl"]
+        dv = p["lh"] - p["ll"]
         sc, sd = dv / p["t_rise"], dv / p["t_fall"]
-        rows.append(dict(code=c, sc=sc, sd=sd, y_h=p["t_over"] / (1 + sc / sd), y_l=p["t_under"] / (1 + sd / sc),
-                         **p))
+        k = 1 / sc + 1 / sd
+        # X_H + s_c TDX_H and -X_L + s_d TDX_L (the module's text)
+        rows.append(dict(code=c, sc=sc, sd=sd, y_h=p["t_over"] / k - (p["vh"] - p["lh"]),
+                         y_l=p["t_under"] / k - (p["ll"] - p["vl"]), **p))
     r1, r2 = rows
-    # t_over / (1 + sc/sd) = TDX_H + X_H * (1/sc);  t_under / (1 + sd/sc) = TDX_L - X_L * (1/sd)
-    x_h = (r1["y_h"] - r2["y_h"]) / (1 / r1["sc"] - 1 / r2["sc"])
-    tdx_h = r1["y_h"] - x_h / r1["sc"]
-    x_l = -(r1["y_l"] - r2["y_l"]) / (1 / r1["sd"] - 1 / r2["sd"])
-    tdx_l = r1["y_l"] + x_l / r1["sd"]
+    tdx_h = (r1["y_h"] - r2["y_h"]) / (r1["sc"] - r2["sc"])
+    x_h = r1["y_h"] - r1["sc"] * tdx_h
+    tdx_l = (r1["y_l"] - r2["y_l"]) / (r1["sd"] - r2["sd"])
+    x_l = -(r1["y_l"] - r1["sd"] * tdx_l)
     dvtap_h = float(np.mean([r["dvtap_h"] for r in rows]))
     dvtap_l = float(np.mean([r["dvtap_l"] for r in rows]))
-    td_h = float(np.mean([r["td_h"] - x_h / r["sc"] for r in rows]))
-    td_l = float(np.mean([r["td_l"] + x_l / r["sd"] for r in rows]))
+    td_h = float(np.mean([r["td_h"] - (r["vh"] + x_h - r["lh"]) / r["sc"] for r in rows]))
+    td_l = float(np.mean([r["td_l"] - (r["ll"] - r["vl"] - x_l) / r["sd"] for r in rows]))
     params = {
         "C_RAMP": float(np.mean([ichg[r["code"]] / r["sc"] for r in rows])),
         "KDCHG": float(np.mean([r["sd"] / r["sc"] for r in rows])),

@@ -75,8 +75,30 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
 
 ## Layout and the trim logic
 
-@LAYOUT@
+- The ramp core (trim DAC, mirrors, capacitor) is drawn in Magic (layout/ramp_core.tcl): 273 × 412 µm, the DAC's 227
+  unit sources in one common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common
+  centroid, the charge pair interdigitated, four capacitor units in a 2 × 2 array. DRC and LVS clean, extracted with
+  capacitance only (signoff/ramp_core.toml: SIGNOFF PASS). The ladder, comparators and latch are schematic cells
+  (xschem/) not yet drawn.
+- RAMP carries 31 fF of extracted wiring, 2.7 fF of it to the steering phase PH.
+
+![ramp core layout](plots/ramp_core.png)
+
+- The trim logic rowramp_trim (rtl/rowramp_trim.sv) goes through the kit's stock OpenROAD flow on the
+  ihp-sg13g2 standard cells (flow/run.py): @FLOWFIG@
 
 ## Known limits
 
-@LIMITS@
+- **Bias settling after power-up**: the DAC's gate line settles to 0.05% 2.4–3.3 µs after the supply (extracted core,
+  core power-up bench; design notes 2 and 10), against a 1 µs plan; start-up (the end of the first discharge) is
+  still within 1.4–1.9 µs and the first periods run up to about 1% fast.
+- **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
+  8 periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
+  short and 70% long for about 4 µs.
+- **Thin margins** (CI figures, extracted core): the DAC step @DACSTEP@ against 1.6%; the discharge share at fast,
+  code 2, @DIS@ against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
+- **The model** (model/rowramp_model.sv) is characterised at 27 °C and 1.20 V (the search point); it does not model
+  bias settling (its first DCHG edge comes at about 0.9 µs, the macro's at 1.4–1.9 µs) nor supply or temperature
+  drift. Its use is the trim search and an SoC's top-level simulation at that point.
+- **Not checked**: antenna rules, latch-up spacing and metal density of the core; noise and jitter (ngspice has no
+  periodic noise analysis; no estimate is given here).

@@ -239,7 +239,7 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   and its delay a time.
 - Fix: the model (model/rowramp_model.sv) takes each comparator as a trip level (the tap, its kickback at the
   crossing and the comparator's offset) and a delay to the steering phase plus a changeover time, fitted at two
-  codes (8 and 24) from transients of the macro with real switching; the charge current at every code is a DC
+  codes (4 and 24, first 8 and 24) from transients of the macro with real switching; the charge current at every code is a DC
   table from the same session. At typ, sample 1: the model's fit at codes 8 and 24 within 0.008%, and its
   frequency at codes 14 and 16 within 0.006% and 0.009% of that sample's transistor runs (the CI run's trim bench,
   same header); the count at the searched code 14 read 3184 tck against the model's 3184.25.
@@ -254,6 +254,17 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   detect read x as no edge, and the count ran one period long.
 - Fix: benches/logic/count_top.sv hands the logic DCHG as a flop would resolve such a sample (x read as 0, so the
   edge is seen one tck later), as a real synchroniser's first flop does; the RTL is unchanged.
+
+## 20. The characterisation failed where RAMP never reached VH
+- Seen: in the same CI run, 9 of the 30 trim runs stopped with "RAMP does not pass VL, VH, VH, VL, VL in turn"
+  (benches/model_params.py): in those samples the VH comparator trips so far below VH (its offset, design note 3)
+  that RAMP's peak stayed 0.1-1 mV under the VH tap (0.69875 V against 0.69973 V, typ sample 5, code 8).
+- Fix: the parts of the period are timed at levels 10 mV inside the window (VH - 10 mV, VL + 10 mV), which RAMP
+  always crosses, and the fit takes the turn's distance from the tap from there (benches/model_params.py's text).
+  The same 21 runs that had passed gave model errors within 0.11% with either fit.
+- Also: the model's error was largest where the fast corner's codes (5-11) lay below the lower characterised code
+  (8), -0.11% at code 5: the characterisation now runs at codes 4 and 24, which bracket every code the trim landed
+  on (5 to 23).
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
