@@ -276,8 +276,12 @@ def plot_freq(model, trans, path, source):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7.5, ncol=2, loc="upper left")
     title = "Frequency against trim code, nominal: lines the model, circles the transistors"
-    fig.suptitle(f"{title}\nmodel: the real-number model; transistors: {EXTRACTED}", fontsize=9)
-    fig.subplots_adjust(left=0.09, right=0.98, top=0.89, bottom=0.17)
+    # the model is characterised at the search point; the ramp bench runs each corner at its own supply and
+    # temperature, so at slow and fast the circles sit off the lines by the corner's drift, not by model error
+    fig.suptitle(f"{title}\nmodel: each corner's process at 27 C, 1.20 V (the search point); transistors (extracted "
+                 f"core) at each\ncorner's own supply and temperature (typ 1.20 V 27 C, slow 1.08 V -40 C, fast 1.32 V "
+                 f"85 C)", fontsize=8)
+    fig.subplots_adjust(left=0.09, right=0.98, top=0.86, bottom=0.17)
     save(plt, fig, path, title, source)
 
 

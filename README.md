@@ -30,13 +30,18 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
 
 ## Results
 
+The datasheet is docs/datasheet.md (pins, conditions, the electrical characteristics with the source of each
+figure, the main curves); the tester's procedure is docs/trim-procedure.md.
+
 Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
-on a clean clone (2026-12-23, 8 cores, 24 minutes; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives
+on a clean clone (2026-12-23, commit 9f314ff, 8 cores; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives
 wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The ramp core (trim
 DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted (capacitance only); the ladder,
 comparators and latch are schematics with estimated wire loads. So "extracted core" below means: the core from its
-layout, the rest from the schematic. Verdicts: ramp_core **SIGNOFF PASS**; rowramp SIGNOFF OPEN, with only the model,
-the trim logic and its flow open (signoff/pending).
+layout, the rest from the schematic. "model" is the real-number model (model/rowramp_model.sv) with its parameters
+from the in-place characterisation of the same corner and sample. Verdicts: ramp_core **SIGNOFF PASS**; rowramp
+**SIGNOFF PASS**: every locked row of the specification and every project row met, nothing pending in
+sign-off (signoff/pending held only the datasheet, then being written from this run).
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
@@ -50,21 +55,27 @@ the trim logic and its flow open (signoff/pending).
 | range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.098 MHz | slow, sample 3 of 10 | met (extracted core) |
 | supply_current at code 16 | ≤ 170 µA | 149.9 µA | typ | met (extracted core) |
 | start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
-| trimmed_freq at 27 °C, 1.20 V | ±1.0% | −0.57 to +0.71% | fast sample 8 | met with the DAC-law code estimate refined on transistors (extracted core); the model search is not built (pending) |
-| held_code_drift, 9 points of supply and temperature | ±3% | −1.20 to +1.23% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
-| model_agreement | ±1% | — | | not built (pending) |
+| trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.59 to +0.72% | fast, sample 8 | met (extracted core; code from the model) |
+| model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.104 to +0.050% | fast, sample 6 (code 5) | met (model against extracted core) |
+| held_code_drift, the model-searched code held at 9 points of supply and temperature | ±3% | −1.20 to +1.23% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
 | dac_step (ramp_core), 10 samples a corner | ≤ 1.6% | ≤ 1.556% | slow, sample 3 | met (extracted core, every unit its own device) |
-| logic_bench, logic_reset, flow_* | | — | | not built (pending) |
+| logic_bench: failed checks of the trim logic's bench around the model | 0 | 0 | 160 checks in 26 cases | met |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| flow_setup_slow / flow_hold_slow (5% derate) | ≥ 0 ns | 4.64 / 0.121 ns | the kit's slow stdcell corner | met (flow) |
+| flow_setup_fast / flow_hold_fast (5% derate) | ≥ 0 ns | 5.91 / 0.134 ns | the kit's fast stdcell corner | met (flow) |
+| flow_routed: violations after detailed routing | 0 | 0 | | met (flow) |
 
-The project's own rows, all met in the same runs (extracted core, or the comparators' schematic block benches):
+The project's own rows, all met in the same runs (extracted core, the model, or the comparators' schematic block
+benches): the model's largest frequency step between codes 1.407–1.420% of f(16) (limit 1.6%, model_freq_step);
 undershoot / overshoot under mismatch, codes 2 and 29, 3 corners × 10 samples: ≤ 22.3 mV (fast code 29, sample 7) /
 ≤ 6.2 mV (fast code 29, sample 2) against 30 / 10 mV; DCHG pulses before the first ramp: 0 in every run (code 16 at
 each corner, and the 60 mismatch runs); the DAC's slew assist off at the end of each run (its enable ≤ 6.7 µV, limit
 0.1 V); cmp_vh's delay from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's
 delay to the steering gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom
-Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ. Planted faults,
-each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns), a missing via in the core (lvs), one unit
-short in the DAC's 8-group (dac_step_nominal).
+Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ. Planted faults: each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns),
+the search's comparison reversed in the RTL (logic_bench: 39 failed checks), one unit short in the DAC's 8-group
+(dac_step_nominal in ramp_core; and, through the in-place characterisation, the model's step model_freq_step:
+2.76–2.78% at the three corners), a missing via in the core (lvs).
 
 At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%, nonlinearity 0.30%, undershoot
 14.4 mV, overshoot 2.5 mV, supply current 149.9 µA, start 1.60 µs, periods settled to 0.05% after 3.7 µs, the VL tap
@@ -89,11 +100,15 @@ Two commands on a fresh machine of this project's kind (the chip tools, the IHP 
                    # macro at the typical corner (code 16, from a supply ramp), printing its figures
     make test      # the tests of the project's measurements and bench scripts (python3 -m pytest -q tests)
 
-`make test` installs numpy and pytest with pip if they are missing. CI (.ci/run) runs
+`make test` installs numpy, pytest and matplotlib with pip if they are missing. CI (.ci/run) runs
 the tests, builds everything from source (`make netlist layout extracted`: the xschem netlists, the core's GDS from
 its Magic script, and its extraction) and then `signoff run` whole on each configuration in signoff/, and prints
 signoff/pending. `make crossings` runs the crossings of the specification's ranges once, outside CI, and writes
-docs/crossings.md; `make layout-plot` redraws docs/plots/ramp_core.png.
+docs/crossings.md; `make layout-plot` redraws docs/plots/ramp_core.png. `make logic` runs the trim logic's bench
+and reset test, `make flow` the logic through the kit's stock OpenROAD flow, and `make plots` redraws the
+datasheet's curves from the last `make signoff`. The tools beyond ngspice, xschem, Magic and KLayout: Icarus
+Verilog (the logic's benches, the model search and the d_cosim count), Yosys and OpenROAD with the flow scripts in
+$FLOW_HOME.
 
 The project needs `signoff`, this machine's tested sign-off command (`signoff help`): it runs the benches at the
 typical, slow and fast corners with fixed-seed mismatch where the specification asks, and holds each figure to the
