@@ -77,13 +77,13 @@ Every figure below names its source:
 | supply current | typ, code 16 | | 149.9 µA | | ≤ 170 µA | CI, extracted core |
 | start-up: supply at 90% to the end of the first discharge | code 16, all corners | 1.44 µs | 1.60 µs | 1.66 µs | ≤ 3 µs | CI, extracted core |
 | DCHG pulses before the first ramp | from power-up, all runs | | 0 | | 0 | CI, extracted core |
-| periods settled to 0.05% after | typ, code 16 | | 3.7 µs | | | CI, extracted core |
+| periods within 0.05% of the one before, from | typ, code 16 | | 3.7 µs | | | CI, extracted core |
 | trim DAC step, share of the code-16 current | 3 corners × 10 samples | | 1.47% (typ, nominal) | 1.556% | ≤ 1.6% | CI (ramp_core), extracted core, every unit its own device |
 | model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.104% | | +0.050% | ±1% | CI, model against extracted core |
 | model's largest frequency step between codes, share of f(16) | 3 corners | 1.407% | | 1.420% | ≤ 1.6% (project row) | CI, model |
 | VL comparator delay to the steering phase | block bench, typ / slow / fast | 2.14 ns | 2.32 ns | 2.66 ns | 2.5 / 3.0 / 2.5 ns | CI, schematic |
 | VH comparator delay from its trip level | block bench, typ / slow / fast | 4.18 ns | 4.21 ns | 4.48 ns | 6 / 7 / 7 ns | CI, schematic |
-| VL tap disturbance at the crossing | typ, code 16 | | 3.4 mV | | | CI, extracted core |
+| VL tap's largest excursion over a period (comparator kickback) | typ, code 16 | | 3.4 mV | | | CI, extracted core |
 
 ## Curves
 
@@ -129,7 +129,7 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   unit sources in one common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common
   centroid, the charge pair interdigitated, four capacitor units in a 2 × 2 array. DRC and LVS clean, extracted with
   capacitance only (signoff/ramp_core.toml: SIGNOFF PASS). The ladder, comparators and latch are schematic cells
-  (xschem/) not yet drawn.
+  (xschem/) with estimated wire loads: the specification asks for the core alone to be drawn.
 - RAMP carries 31 fF of extracted wiring, 2.7 fF of it to the steering phase PH.
 
 ![ramp core layout](plots/ramp_core.png)

@@ -9,7 +9,7 @@ exists and passes), open (built, and a figure or a part of the fix still misses)
 
 | id | finding (short) | fix as built | test or run | standing |
 |---|---|---|---|---|
-| DR1 | model and transistors see different mismatch | the trim bench characterises the blocks in place: one ngspice session on the macro's netlist (benches/char.sp: DC at every code with the RAMP fixture switched by alter/alterparam, transients at codes 8 and 24, reset between them keeps the draw); the count runs in a second process (d_cosim runs one analysis a process, design note 17) on the same header and the same macro, sources, loads and fixture in the same order | both decks print cmp_vl M1's delvto and factuo and the DAC's fixed units' delvto; trim.py fails unless equal (tests/test_trim.py both ways); in the CI run every one of the 30 trim runs passed it (draws_equal = 1) | handled |
+| DR1 | model and transistors see different mismatch | the trim bench characterises the blocks in place: one ngspice session on the macro's netlist (benches/char.sp: DC at every code with the RAMP fixture switched by alter/alterparam, transients at codes 4 and 24, reset between them keeps the draw); the count runs in a second process (d_cosim runs one analysis a process, design note 17) on the same header and the same macro, sources, loads and fixture in the same order | both decks print cmp_vl M1's delvto and factuo and the DAC's fixed units' delvto; trim.py fails unless equal (tests/test_trim.py both ways); in the CI run every one of the 30 trim runs passed it (draws_equal = 1) | handled |
 | DR2 | the dead-ramp watchdog fires at power-up | watchdog 1024 tck between DCHG edges while busy, from start too; on error the code stays (16 in a search, code_in in measure); count 15 bits, saturating | logic bench cases powerup (model from 0 V, logic released at once), first_edge_late, ramp_stops_search, ramp_stops_measure, out_of_range_fast/slow, count_saturates, search_code_0/31 (no wrap); on transistors, each of the 30 trim counts releases the logic during the supply ramp and ended without error | handled |
 | DR3 | the DAC step fails 1.6% under mismatch | 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs; drawn as one common-centroid array with a dummy ring (layout/ramp_core.tcl) | `signoff run signoff/ramp_core.toml` (.ci/run): dac_step on the extracted core, 3 corners x 10 samples, worst 1.556% (slow, sample 3) (limit 1.6%); nominal 1.47% at typ (dac_step_nominal) | handled (extracted core) |
 | DR4 | held-code drift carries the trim residual | drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points | `signoff run signoff/rowramp.toml` (.ci/run): held_code_drift -1.20 to +1.23% over the 27 points on the extracted core (limit 3%, stretch 2% met) | handled (the code comes from the stand-in search, not the model) |

@@ -26,7 +26,7 @@ specification, and the last section says which runs showed them.
    is ignored.
 4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 8 periods after the first
    DCHG edge (the DAC settles after a code step, design note 16) and counts tck over the next 64 periods: 74
-   periods, about 37 µs at 2 MHz. A search takes about 230 µs (search_us of the model search, 204–230 µs). Give up
+   periods, about 37 µs at 2 MHz. A search takes 180–230 µs (178–228 µs in the trim bench's model searches, CI). Give up
    after 1 ms and treat it as an error.
 5. **Read code[4:0] and count[14:0].** count is the kept code's count of tck over 64 periods.
 6. **Check the count** against the window below; a count outside it is a reject.
