@@ -6,16 +6,13 @@ unconstrained one (INF), one with check_setup findings and one whose Liberty is 
 The flow itself is not run here (flow/run.py runs it, about 3 minutes).
 Expected failures (xfail): none.
 """
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from project import ROOT, load  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "flow"
-_spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-flow = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(flow)
+flow = load("flow_run", "flow/run.py")
 
 
 def text(name):

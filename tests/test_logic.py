@@ -13,18 +13,15 @@ the absolute paths in them cut to paths in the project):
 The simulations themselves are not run here (the sign-off benches run them); a compile error is, on a broken file.
 Expected failures (xfail): none.
 """
-import importlib.util
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from project import ROOT, load  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "logic"
-_spec = importlib.util.spec_from_file_location("logic", ROOT / "tb" / "logic.py")
-logic = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(logic)
+logic = load("logic", "tb/logic.py")
 
 
 def text(name):

@@ -7,18 +7,15 @@ the record's period. Then: the two codes in either order, a trip offset's sign, 
 charge current, and missing or garbled files, which must fail.
 Expected failures (xfail): none.
 """
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from project import ROOT, load  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
-_spec = importlib.util.spec_from_file_location("model_params", ROOT / "benches" / "model_params.py")
-P = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(P)
+P = load("model_params", "benches/model_params.py")
 
 NS = 1e-9
 TRUE = dict(C_RAMP=3.3e-12, KDCHG=8.7, VL=0.3997, VH=0.6997, X_L=4.0e-3, X_H=-2.0e-3,

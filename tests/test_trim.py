@@ -7,7 +7,6 @@ The transistor runs, the model search and the characterisation themselves are no
 characterisation's measurement is tested in tests/test_model_params.py).
 Expected failures (xfail): none.
 """
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -15,10 +14,8 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-_spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
-trim = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(trim)
+from project import ROOT, load  # noqa: E402
+trim = load("trim", "benches/trim.py")
 
 
 # ---------------------------------------------------------------- the count and the draws

@@ -41,7 +41,8 @@ comparators and latch are schematics with estimated wire loads. So "extracted co
 layout, the rest from the schematic. "model" is the real-number model (model/rowramp_model.sv) with its parameters
 from the in-place characterisation of the same corner and sample. Verdicts: ramp_core **SIGNOFF PASS**; rowramp
 **SIGNOFF PASS**: every locked row of the specification and every project row met, nothing pending in
-sign-off (signoff/pending held only the datasheet, then being written from this run).
+sign-off (signoff/pending held only the datasheet, then being written from this run). `signoff run --release` on both
+configurations, on the commit that added the datasheet: SIGNOFF PASS, with the same figures.
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|

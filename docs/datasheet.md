@@ -150,14 +150,16 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
 
 - **Bias settling after power-up**: the DAC's gate line settles to 0.05% 2.4–3.3 µs after the supply (extracted core,
   core power-up bench; design notes 2 and 10), against a 1 µs plan; start-up (the end of the first discharge) is
-  still within 1.4–1.9 µs and the first periods run up to about 1% fast.
+  still within 1.44–1.66 µs (CI), and the first periods run short: 0.7% at typ, code 16, settling to 0.05% by the
+  fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
 - **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
   8 periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
   short and 70% long for about 4 µs.
 - **Thin margins** (CI figures, extracted core): the DAC step 1.556% (slow, sample 3) against 1.6%; the discharge share at fast,
   code 2, 11.11% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
 - **The model** (model/rowramp_model.sv) is characterised at 27 °C and 1.20 V (the search point); it does not model
-  bias settling (its first DCHG edge comes at about 0.9 µs, the macro's at 1.4–1.9 µs) nor supply or temperature
+  bias settling (its first DCHG edge comes at about 0.9 µs in the logic bench's powerup case, the macro
+  ends its first discharge 1.44–1.66 µs after the supply in the CI ramp bench) nor supply or temperature
   drift. Its use is the trim search and an SoC's top-level simulation at that point.
 - **Not checked**: antenna rules, latch-up spacing and metal density of the core; noise and jitter (ngspice has no
   periodic noise analysis; no estimate is given here).

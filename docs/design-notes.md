@@ -234,15 +234,23 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 ## 18. The model: what the period equation leaves out, and how well the model follows the transistors
 - Seen: a first model that took the time RAMP spends above VH and below VL as fixed (the code-16 values) and scaled
   the charge and discharge times by the DAC law missed the transistors by up to 0.24% at typ and 0.80% at fast
-  (code 2, from code 16; ramp bench runs of the CI run before the model existed, nominal); the excursion times move
-  with the slopes (above VH: 2.7, 3.6, 4.0 ns at codes 2, 16, 29, typ) because a comparator's offset is a voltage
-  and its delay a time.
+  (code 2, from code 16; a scratch analysis of the ramp bench's nominal runs in the previous CI run, extracted
+  core); the excursion times move with the slopes (above VH: 2.7, 3.6, 4.0 ns at codes 2, 16, 29, typ) because a
+  comparator's offset is a voltage and its delay a time.
 - Fix: the model (model/rowramp_model.sv) takes each comparator as a trip level (the tap, its kickback at the
   crossing and the comparator's offset) and a delay to the steering phase plus a changeover time, fitted at two
-  codes (4 and 24, first 8 and 24) from transients of the macro with real switching; the charge current at every code is a DC
-  table from the same session. At typ, sample 1: the model's fit at codes 8 and 24 within 0.008%, and its
-  frequency at codes 14 and 16 within 0.006% and 0.009% of that sample's transistor runs (the CI run's trim bench,
-  same header); the count at the searched code 14 read 3184 tck against the model's 3184.25.
+  codes from transients of the macro with real switching; the charge current at every code is a DC table from
+  the same session.
+- First check (the first version of the fit: codes 8 and 24, parts timed at the taps; a hand run of the trim
+  command on the previous CI run's typ sample-1 header and netlist, extracted core): the fit at codes 8 and 24
+  within 0.008%; the model's frequency at codes 14 and 16 within 0.006% and 0.009% of that sample's ramp-bench
+  runs in the previous CI run's trim bench; the count at the searched code 14 read 3185 tck against the model's
+  3184.25.
+- As built (codes 4 and 24, parts timed 10 mV inside the window, note 20): the model's period within -0.104% to
+  +0.050% of the count's at the searched code, 3 corners x 10 samples (CI run on 9f314ff, model against the
+  extracted core). A trip offset and a delay are fitted from two slopes and trade against each other: VOS_L 6.7 mV
+  and TD_H 3.1 ns in the first fit (typ sample 1), 3.2 mV and 5.7 ns in the final one (typ nominal, the CI run's
+  model bench), while both fits gave the periods within 0.1%: only their sum at a slope is well set.
 
 ## 19. The transistor count read 65 periods in some runs
 - Seen: in the first CI run with the count (typ, samples 3 and 6 of 10), the trim logic counted 3254 and 3242 tck
@@ -265,6 +273,23 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 - Also: the model's error was largest where the fast corner's codes (5-11) lay below the lower characterised code
   (8), -0.11% at code 5: the characterisation now runs at codes 4 and 24, which bracket every code the trim landed
   on (5 to 23).
+
+## 21. The model hung, or did not compile, in Icarus
+- Seen (scratch benches of model/rowramp_model.sv, Icarus 13): an associative array of the names read (bit
+  seen[string]) did not compile; a case statement on a string took its first item whatever the string (seen by the
+  logic bench's writer in a small test); and the event loop hung at one instant, growing past 17 GB, when a
+  delay of 0.3 ns was taken as "interrupted" because $realtime - start fell short of it by rounding.
+- Fix: names are looked up by string comparison into a bit array; the loop's wait is a fork of the delay, which
+  sets a flag when it completes, and the input events, so no time is compared. A line with text after its value now
+  stops the model too (it was read and the rest ignored).
+
+## 22. The trim logic's flow: an overfull core and a clock tree over the fanout limit
+- Seen (flow/run.py, scratch runs): placement stopped with the first core at 114% (about 820 cells, 13,186 um2
+  placed); with CTS_BUF_DISTANCE = 100 the clock root drove 16 buffers against the library's fanout limit of 8;
+  routing took about three times as long on the platform's own tracks, which are off the cells' grid.
+- Fix: a 220 um die with a 180 um core (the power ring wants 100 um or more); CTS_CLUSTER_SIZE = 8 and
+  CTS_BUF_DISTANCE = 50; tracks at 0.48 um x and 0.42 um y on Metal1-5 (flow/make_tracks.tcl). The CI run on
+  9f314ff: routed with 0 violations, setup and hold slack positive at both corners (README).
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF

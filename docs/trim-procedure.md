@@ -55,7 +55,7 @@ specification, and the last section says which runs showed them.
 - error rises when no DCHG edge arrives within 1024 tck (10.24 µs) while busy: the ramp is not running. The code
   then stays at 16 (in a search) or at code_in (in measure), and done stays low.
 - Causes: no supply, VREF or IREF at the macro; an open or short in the macro; tck far too fast (the watchdog
-  counts tck). The watchdog does not fire at power-up: the first DCHG edge comes 1.4–1.9 µs after the supply, and
+  counts tck). The watchdog does not fire at power-up: the first discharge ends 1.44–1.66 µs after the supply (start_up, CI), and
   a die whose frequency is inside its trim range has periods of 0.4–0.7 µs.
 - What to do: check the supplies, references and tck, then reset and start again once. A second error is a
   reject; do not write the code.
