@@ -53,7 +53,8 @@ proc place {cell x y} {
 
 # ---------------------------------------------------------------- nets: channel tracks and Metal4 spines
 set QUIET {RAMP}   ;# nets whose tracks keep an empty track on each side (RAMP: no switching neighbour)
-set TRACKS {}      ;# list of {net y xmin}: one Metal3 track each
+set JUMP {T0 T1 T2 T3 T4}  ;# nets with gates and no diffusion: each row's track is bridged on Metal5 (antenna)
+set TRACKS {}      ;# list of {net y xmin xmax}: one Metal3 track each
 set SPINES {}      ;# net -> list of track y (the spine runs over them)
 set XMAX 0         ;# rightmost drawn wiring of the rows: the spines start right of it
 proc used {x} {if {$x > $::XMAX} {set ::XMAX $x}}
@@ -129,9 +130,10 @@ proc row {x0 y0 devs} {
         rect metal2 [expr {$x - 0.1}] $ys [expr {$x + 0.1}] [expr {$yt_n + 0.15}]
         via 2 $x $yt_n 0
         if {![info exists xmin($n)] || $x < $xmin($n)} {set xmin($n) $x}
+        if {![info exists xmax($n)] || $x > $xmax($n)} {set xmax($n) $x}
     }
     foreach n $nets {
-        if {[info exists xmin($n)]} {lappend ::TRACKS [list $n $ty($n) $xmin($n)]}
+        if {[info exists xmin($n)]} {lappend ::TRACKS [list $n $ty($n) $xmin($n) $xmax($n)]}
     }
     used $xend
     puts "row at y = [format %.2f $y0]: [llength $devs] devices, nets $nets"
@@ -388,12 +390,28 @@ set ytop $y
 set SPX0 [expr {$XMAX + 2.0}]
 set order {}
 foreach t $TRACKS {if {[lsearch -exact $order [lindex $t 0]] < 0} {lappend order [lindex $t 0]}}
-# RAMP's spine is the last, 1.2 um further right of VSS's, next to the capacitor: no switching neighbour
-set order [concat [lsearch -all -inline -not -regexp $order {^(VSS|RAMP)$}] VSS RAMP]
+# RAMP's spine is the last, 1.2 um further right of VSS's, next to the capacitor: no switching neighbour. ND (switched
+# every period) is left of VSS's with an empty track on its other side, away from PB.
+set order [concat [lsearch -all -inline -not -regexp $order {^(ND|VSS|RAMP)$}] ND VSS RAMP]
 set i 0
-foreach n $order {set spx($n) [expr {$SPX0 + 0.6 * $i + ($n eq "RAMP" ? 1.2 : 0)}]; incr i}
+foreach n $order {
+    if {$n eq "ND"} {incr i}
+    set spx($n) [expr {$SPX0 + 0.6 * $i + ($n eq "RAMP" ? 1.2 : 0)}]; incr i
+}
 foreach t $TRACKS {
-    lassign $t n ty xm
+    lassign $t n ty xm xj
+    if {[lsearch -exact $JUMP $n] >= 0} {
+        # the gates' Metal3 ends beside the row's last gate; the rest of the track joins it over Metal5
+        if {$xj + 4.0 > $spx($n)} {error "no room for the Metal5 bridge of $n at y = $ty"}
+        rect metal3 [expr {$xm - 0.15}] [expr {$ty - 0.15}] [expr {$xj + 0.75}] [expr {$ty + 0.15}]
+        foreach {a b} [list [expr {$xj + 0.6}] [expr {$xj + 1.2}] [expr {$xj + 3.6}] [expr {$xj + 3.0}]] {
+            via 3 $a $ty 0
+            rect metal4 [expr {min($a, $b) - 0.15}] [expr {$ty - 0.15}] [expr {max($a, $b) + 0.15}] [expr {$ty + 0.15}]
+            via 4 $b $ty 0
+        }
+        rect metal5 [expr {$xj + 1.05}] [expr {$ty - 0.15}] [expr {$xj + 3.15}] [expr {$ty + 0.15}]
+        set xm [expr {$xj + 3.6}]
+    }
     rect metal3 [expr {$xm - 0.15}] [expr {$ty - 0.15}] [expr {$spx($n) + 0.15}] [expr {$ty + 0.15}]
     via 3 $spx($n) $ty 0
     dict lappend SPINES $n $ty
@@ -409,7 +427,7 @@ foreach n $order {
     set sy1($n) [expr {max([lindex $ys end] + 0.15, $sy0($n) + 1.0)}]
     rect metal4 [expr {$spx($n) - 0.15}] $sy0($n) [expr {$spx($n) + 0.15}] $sy1($n)
 }
-set SPX1 [expr {$SPX0 + 0.6 * [llength $order] + 1.2}]
+set SPX1 [expr {$spx(RAMP) + 0.6}]
 
 # ---------------------------------------------------------------- 6. ramp capacitor: 4 x cap_cmim 22.4u x 22.4u
 # A 2 x 2 array: the four equal units share one centre. Bottom plates (Metal5) joined by Metal5 straps and taken
