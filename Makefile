@@ -8,6 +8,7 @@
 #   make logic     the trim logic's self-checking bench and reset test (Icarus), as the logic bench runs them
 #   make flow      the trim logic through the kit's stock OpenROAD flow (build/flow), as the flow bench runs it
 #   make plots     the datasheet's plots (docs/plots/*.png) from the last `make signoff` (build/signoff)
+#   make antenna   the kit's antenna deck on each drawn cell (reports in build/antenna/CELL); fails on any violation
 SHELL   := /bin/bash
 # the kit is fixed: this machine sets PDK for another kit, which must not reach xschem or ngspice here
 override PDK := ihp-sg13g2
@@ -84,6 +85,40 @@ layout:
 extracted: layout netlist
 	signoff extract signoff/ramp_core.toml ramp_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/sim_netlist.py build/extracted/ramp_core.spice build/layout/ramp_core.sim.spice
+
+# The kit's antenna deck (antenna rules only) on each drawn cell in ANTENNA_CELLS, its report and log in
+# build/antenna/CELL/. Fails on a violation, a missing GDS, a deck that did not run or a report that can't be read.
+ANTENNA_CELLS := ramp_core
+ANTENNA_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+define ANTENNA_READ
+import sys, xml.etree.ElementTree as ET
+rdb, cell, rc = sys.argv[1], sys.argv[2], int(sys.argv[3])
+try:
+    root = ET.parse(rdb).getroot()
+except (OSError, ET.ParseError) as e:
+    sys.exit(f"antenna {cell}: no readable report ({e}); deck exit {rc}")
+rules = [c.findtext("name") for c in root.iter("category")]
+if root.tag != "report-database" or root.findtext("top-cell") != cell or "Ant.b_Metal1" not in rules:
+    sys.exit(f"antenna {cell}: {rdb} is not the antenna deck's report on {cell}")
+hits = {}
+for it in root.iter("item"):
+    r = (it.findtext("category") or "?").strip("'")
+    hits[r] = hits.get(r, 0) + 1
+if hits:
+    sys.exit(f"antenna {cell}: FAIL, " + ", ".join(f"{r} x{n}" for r, n in sorted(hits.items())))
+if rc != 0:
+    sys.exit(f"antenna {cell}: the deck exited {rc} with an empty report")
+print(f"antenna {cell}: clean ({len(rules)} rules)")
+endef
+export ANTENNA_READ
+.PHONY: antenna
+antenna: layout
+	@fail=0; for c in $(ANTENNA_CELLS); do d=build/antenna/$$c; rm -rf $$d; mkdir -p $$d; \
+	  if [ ! -s build/layout/$$c.gds ]; then echo "antenna $$c: no build/layout/$$c.gds"; fail=1; continue; fi; \
+	  $(PYTHON) $(ANTENNA_DRC) --path=build/layout/$$c.gds --topcell=$$c --antenna_only --run_dir=$$d --mp=1 \
+	    > $$d/deck.log 2>&1; rc=$$?; \
+	  $(PYTHON) -c "$$ANTENNA_READ" $$d/$${c}_$${c}_antenna.lyrdb $$c $$rc || fail=1; \
+	done; exit $$fail
 
 layout-plot: layout
 	@mkdir -p docs/plots
