@@ -20,6 +20,11 @@
 // Scaling: currents follow IREF / IREF_CHAR and the taps follow VREF / VREF_CHAR; offsets, steps and delays are
 // those characterised. The model runs while VDD is above half of VDD_CHAR; below it RAMP and DCHG are held low and a
 // supply that comes back starts the first ramp from VSS (bias settling after power-up is not modelled).
+// Inputs the equations can't run on stop the model instead of making a fast clock: an unknown or floating TRIM bit,
+// IREF or VREF at or below zero or not finite, or a code at which the parameters are not physical (a charge or
+// discharge slope at or below zero, the trough at or above the peak) make DCHG 1'bx and hold RAMP where it is. When
+// the inputs are good again the model resumes from the held RAMP in the phase it stopped in: DCHG back to that
+// phase's level, a ramp re-aimed at the new slope, a delay with the time it had left.
 // Plain IEEE 1800 SystemVerilog (real ports, fork/join_any, disable): no simulator-specific construct.
 `timescale 1ns / 1fs
 
@@ -183,10 +188,31 @@ module rowramp_model (
         return p == RISE || p == RISE_TD || p == RISE_SW;
     endfunction
 
-    // a new segment from where RAMP is now, at the slope of the present inputs
+    // DCHG's level in a phase: high from the top's steering edge to the bottom's
+    function automatic logic dchg_of(input phase_t p);
+        return p == RISE_SW || p == FALL || p == FALL_TD;
+    endfunction
+
+    function automatic bit finite(input real x);
+        return x - x == 0.0;   // false for NaN and +-inf
+    endfunction
+
+    // inputs and parameters the equations run on: a known code, positive finite references, both slopes positive
+    // and the trough below the peak (a NaN anywhere fails a comparison)
+    function automatic bit runnable();
+        real sc, sd;
+        if ($isunknown(TRIM) || !(IREF > 0.0 && finite(IREF)) || !(VREF > 0.0 && finite(VREF))) return 0;
+        sc = slope_c(TRIM, IREF);
+        sd = slope_d(TRIM, IREF);
+        if (!(sc > 0.0 && finite(sc) && sd > 0.0 && finite(sd))) return 0;
+        return trip_h(VREF) > trip_l(VREF)
+               && trip_h(VREF) + sc * (TD_H + TSW_H) > trip_l(VREF) - sd * (TD_L + TSW_L);
+    endfunction
+
+    // a new segment from where RAMP is now, at the slope of the present inputs (none while they are not runnable)
     task automatic segment(input phase_t p, input real dv, input real delay_s);
         v0 = vnow() + dv; t0 = $realtime; phase = p;
-        slope = rising(p) ? slope_c(TRIM, IREF) : -slope_d(TRIM, IREF);
+        slope = !runnable() ? 0.0 : rising(p) ? slope_c(TRIM, IREF) : -slope_d(TRIM, IREF);
         t_left = delay_s;
     endtask
 
@@ -198,6 +224,14 @@ module rowramp_model (
                 phase = OFF; DCHG = 1'b0; v0 = 0.0; slope = 0.0; t0 = $realtime;
                 @(VDD or VSS);
                 if (powered()) begin v0 = 0.0; t0 = $realtime; segment(RISE, 0.0, 0.0); end
+                continue;
+            end
+            if (!runnable()) begin
+                // held: RAMP stays, DCHG unknown, until an input changes
+                segment(phase, 0.0, t_left);
+                DCHG = 1'bx;
+                @(TRIM or IREF or VREF or VDD or VSS);
+                if (powered() && runnable()) begin DCHG = dchg_of(phase); segment(phase, 0.0, t_left); end
                 continue;
             end
             case (phase)
