@@ -33,7 +33,7 @@ BENCH_CASES = (
     "search_code_31", "out_of_range_fast", "out_of_range_slow", "reset_mid_search", "start_while_busy",
     "ramp_stops_search", "ramp_stops_measure", "test_mode_switch", "tie_keeps_lower_r0", "tie_keeps_lower_r10",
     "nearer_upper_r10", "tie_keeps_lower_r11", "nearer_upper_r11",
-    "ignored_test_mode_low", "count_saturates",
+    "ignored_test_mode_low", "count_saturates", "trim_unknown", "iref_zero", "vref_zero",
 )
 RESET_CHECKS = (
     "stopped_reset_test_mode_high", "stopped_reset_test_mode_low", "stopped_reset_nvm_changed",

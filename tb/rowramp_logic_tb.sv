@@ -6,6 +6,8 @@
 // end marker. The reference figures come from the model alone: its DCHG edges are time-stamped here, and a code's
 // period is measured with the code applied through the product path (test_mode low, nvm_code), not the search.
 // A synthetic DCHG with exact periods stands in for the model where a case needs exact counts (the tie rule).
+// The model's DCHG is unknown while its inputs are bad (trim_unknown, iref_zero, vref_zero); the logic then sees the
+// level DCHG had before, as a flop sees a pin that has stopped moving.
 // Run with tb/logic.py (it compiles, runs and reads this log); the parameter file is +rowramp_params=PATH.
 `timescale 1ns/1fs
 
@@ -28,8 +30,15 @@ module rowramp_logic_tb;
   wire  [14:0] count;
   wire  busy, done, error;
   logic dchg_syn, use_syn;
+  // DCHG's last known level: an unknown (the model stopped) keeps the level before it
+  logic dchg_lvl = 1'b0;
+  integer n_dchg_ev = 0;
+  always @(DCHG) begin
+    n_dchg_ev = n_dchg_ev + 1;
+    if (DCHG === 1'b0 || DCHG === 1'b1) dchg_lvl = DCHG;
+  end
   // a ramp whose DCHG is held: no edges reach the logic; use_syn swaps the model for the synthetic DCHG below
-  wire  dchg = dchg_hold ? 1'b0 : (use_syn ? dchg_syn : DCHG);
+  wire  dchg = dchg_hold ? 1'b0 : (use_syn ? dchg_syn : dchg_lvl);
 
   rowramp_model model (.VDD(VDD), .VSS(VSS), .VREF(VREF), .IREF(IREF), .TRIM(code), .RAMP(RAMP), .DCHG(DCHG));
 
@@ -71,7 +80,7 @@ module rowramp_logic_tb;
   // time stamps of the model's rising DCHG edges, and a few event counters
   real    edge_t [0:EDGE_MAX-1];
   integer n_edges = 0, n_tck = 0, n_error_rise = 0, n_busy_fall = 0;
-  always @(posedge DCHG) if (DCHG === 1'b1) begin
+  always @(posedge dchg_lvl) if (dchg_lvl === 1'b1) begin
     if (n_edges < EDGE_MAX) edge_t[n_edges] = $realtime;
     n_edges = n_edges + 1;
   end
@@ -206,7 +215,7 @@ module rowramp_logic_tb;
 
   // The model's 64 periods that the logic counted in an operation from t_apply (code applied) to t_end (busy low):
   // they end at the last edge before t_end; skipped_edges says how many edges came after t_apply up to the first
-  // of them (3: the partial period and two whole ones skipped).
+  // of them (10: the partial period and nine whole ones skipped).
   integer skipped_edges;
   function automatic real model_count_between(input real t_apply, input real t_end);
     integer k, j;
@@ -239,6 +248,42 @@ module rowramp_logic_tb;
     check(code === want_code[4:0], $sformatf("search lands on code %0d; got %0d", want_code, code));
     check(!$isunknown(count) && abs_r(count - want_count) <= tol,
           $sformatf("count of the kept code %.2f +-%.0f; got %0d", want_count, tol, count));
+  endtask
+
+  // the model stopped on a bad input: DCHG unknown with no change and RAMP unmoved for dur_ns
+  task automatic check_held(input real dur_ns, input string what);
+    real    r0;
+    integer ev0, e0;
+    bit     x0;
+    #1;
+    r0 = RAMP; ev0 = n_dchg_ev; e0 = n_edges; x0 = (DCHG === 1'bx);
+    #(dur_ns);
+    check(x0 && DCHG === 1'bx && n_dchg_ev == ev0 && n_edges == e0 && RAMP == r0,
+          $sformatf("%s: DCHG x with no change for %.0f us, RAMP held at %.4f V; got DCHG %b, %0d changes, RAMP %.4f V",
+                    what, dur_ns * 1.0e-3, r0, DCHG, n_dchg_ev - ev0, RAMP));
+  endtask
+
+  // an operation started on a stopped model: the watchdog ends it with error 1024 to 1030 TCK after busy rose,
+  // not with done; a search puts the code back to 16, a count keeps code_in
+  task automatic check_stopped_op(input bit is_search, input string what);
+    integer e0;
+    string  op;
+    if (is_search) op = "search"; else op = "count";
+    fork
+      run_op(is_search, 100.0e3);
+      begin
+        #100;                                     // the operation has applied its code
+        e0 = n_edges;
+        check_held(5.0e3, $sformatf("%s, during the %s", what, op));
+      end
+    join
+    check(op_started && op_ended && error === 1'b1 && done === 1'b0 && busy === 1'b0 && n_edges == e0,
+          $sformatf("%s: the %s ends with error, not done; got error %b done %b busy %b, %0d edges", what, op,
+                    error, done, busy, n_edges - e0));
+    check(t_op_end - t_op_start >= WD_TCK * TCK_NS && t_op_end - t_op_start <= (WD_TCK + 6) * TCK_NS,
+          $sformatf("%s: error 1024 to 1030 TCK after the start; got %.1f", what, (t_op_end - t_op_start) / TCK_NS));
+    if (is_search) check(code === 5'd16, $sformatf("%s: code back to 16; got %0d", what, code));
+    else           check(code === code_in, $sformatf("%s: code stays at code_in %b; got %b", what, code_in, code));
   endtask
 
   // ---------------------------------------------------------------- the cases
@@ -597,6 +642,73 @@ module rowramp_logic_tb;
           $sformatf("done 1, error 0; got done %b error %b", done, error));
     check(count === 15'd32767, $sformatf("count 32767 (64 periods are %.0f tck); got %0d",
                                          64.0 * period / TCK_NS, count));
+
+    // ---- TRIM unknown (the memory not loaded yet, a floating bit, a count on an undriven code_in): the model
+    // stops with DCHG x; a count ends with error; a known code runs it again at its old period
+    begin_case("trim_unknown");
+    IREF = iref_code[16];
+    model_period(16, 16, period, ok);
+    nvm_code = 5'bxxxxx;
+    check_held(20.0e3, "nvm_code unknown, test_mode low");
+    nvm_code = 5'b1z000;
+    check_held(5.0e3, "nvm_code 1z000");
+    model_period(16, 16, p_k, ok);
+    check(ok && abs_r(p_k - period) <= 1.0e-3 * period,
+          $sformatf("nvm_code 16 again: the model runs at its period %.3f ns +-0.1%%; got %.3f ns", period, p_k));
+    test_mode = 1'b1;
+    code_in = 5'bxxxxx;
+    check_stopped_op(1'b0, "code_in unknown");
+    code_in = 5'd16;
+    run_op(1'b0, 100.0e3);
+    check(op_started && op_ended && done === 1'b1 && error === 1'b0 && abs_r(count - 64.0 * period / TCK_NS) <= 1.0,
+          $sformatf("code_in 16 again: count done, %.2f +-1; got done %b error %b count %0d",
+                    64.0 * period / TCK_NS, done, error, count));
+
+    // ---- IREF at or below zero or not a number: the model stops; a search and a count end with error; the
+    // search at the current of search_code_16 then lands on 16 again
+    begin_case("iref_zero");
+    IREF = iref_code[16];
+    model_period(16, 64, period, ok);
+    test_mode = 1'b1;
+    IREF = 0.0;
+    check_held(10.0e3, "IREF 0");
+    check_stopped_op(1'b1, "IREF 0");
+    code_in = 5'd16;
+    check_stopped_op(1'b0, "IREF 0");
+    IREF = -IREF_NOM;
+    check_held(5.0e3, "IREF -10 uA");
+    IREF = $bitstoreal(64'h7ff8_0000_0000_0000);
+    check_held(5.0e3, "IREF NaN");
+    IREF = $bitstoreal(64'h7ff0_0000_0000_0000);
+    check_held(5.0e3, "IREF +inf");
+    IREF = iref_code[16];
+    wait_edges(4, 20.0e3, ok);
+    check(ok, "IREF back: the model runs again");
+    run_op(1'b1, SEARCH_TMO_NS);
+    check_search(16, 64.0 * period / TCK_NS);
+
+    // ---- VREF at zero, and a VREF so low that the VL trip lies at or above the VH trip (the trough at or above
+    // the peak): the model stops; a search and a count end with error; VREF back, a count as before
+    begin_case("vref_zero");
+    IREF = iref_code[16];
+    model_period(16, 16, period, ok);
+    test_mode = 1'b1;
+    VREF = 0.0;
+    check_held(10.0e3, "VREF 0");
+    check_stopped_op(1'b1, "VREF 0");
+    code_in = 5'd16;
+    check_stopped_op(1'b0, "VREF 0");
+    VREF = 0.01;
+    check(model.trip_l(VREF) >= model.trip_h(VREF),
+          $sformatf("VREF 10 mV: VL trip %.4f V at or above VH trip %.4f V", model.trip_l(VREF), model.trip_h(VREF)));
+    check_held(5.0e3, "VREF 10 mV");
+    VREF = 0.80;
+    wait_edges(4, 20.0e3, ok);
+    check(ok, "VREF back: the model runs again");
+    run_op(1'b0, 100.0e3);
+    check(op_started && op_ended && done === 1'b1 && error === 1'b0 && abs_r(count - 64.0 * period / TCK_NS) <= 1.0,
+          $sformatf("count at 16: done, %.2f +-1; got done %b error %b count %0d",
+                    64.0 * period / TCK_NS, done, error, count));
 
     // ---- summary
     foreach (failed_cases[i]) $display("failed case: %s", failed_cases[i]);

@@ -2,10 +2,11 @@
 missing, cut, voided or garbled log that must fail), and its exit on a run that cannot be judged.
 
 tests/cases/logic/ holds logs of real runs (Icarus 13, model/rowramp_model.sv with tests/cases/model/typ.params;
-the absolute paths in them cut to paths in the project):
-  bench_pass.log               the bench on rtl/rowramp_trim.sv: 160 checks, failures = 0
-  bench_search_reversed.log    the bench on a copy of the RTL with the search's comparison reversed (cnt < 3200):
-                               39 failed checks in 18 cases
+the absolute paths in them cut to paths in the project); the three bench logs were run again on the current RTL
+and model after the cases trim_unknown, iref_zero and vref_zero were added (the model stopping on bad inputs):
+  bench_pass.log               the bench on rtl/rowramp_trim.sv: 199 checks, failures = 0
+  bench_search_reversed.log    the bench on a copy of the RTL with tests/faults/search_reversed.patch applied
+                               (cnt < 3200): 41 failed checks in 19 cases
   bench_params_garbled.log     the bench with a copy of typ.params holding "VOS_L zero": the model's $fatal
   reset_pass.log               the reset test on rtl/rowramp_trim.sv: unknown_outputs = 0
   reset_count_not_reset.log    the reset test on a copy of the RTL whose count register has no reset: 15 unknown
@@ -32,7 +33,7 @@ REVERSED_CASES = [
     "powerup", "search_code_0", "search_code_1", "search_code_2", "search_code_16", "search_code_29",
     "search_code_30", "search_code_31", "out_of_range_fast", "out_of_range_slow", "reset_mid_search",
     "ramp_stops_search", "test_mode_switch", "tie_keeps_lower_r0", "tie_keeps_lower_r10", "nearer_upper_r10",
-    "tie_keeps_lower_r11", "nearer_upper_r11",
+    "tie_keeps_lower_r11", "nearer_upper_r11", "iref_zero",
 ]
 
 
@@ -44,7 +45,7 @@ def test_bench_pass_log():
 
 def test_bench_reversed_search_log():
     failures, cases, lines = logic.parse_bench_log(text("bench_search_reversed.log"))
-    assert failures == 39 and len(lines) == 39
+    assert failures == 41 and len(lines) == 41
     assert cases == REVERSED_CASES
     assert "FAIL search_code_16: search lands on code 16; got 1" in lines
     assert "FAIL tie_keeps_lower_r10: search lands on code 10; got 31" in lines
@@ -80,16 +81,38 @@ def cut_case(t, name):
     (lambda t: t.replace("PASS ", "VVP ERROR: %cmp/u operand width mismatch\nPASS ", 1), "simulation failed"),
     (lambda t: t.replace("CASE measure\n", "FATAL: tb.sv:1: time guard\nCASE measure\n"), "simulation failed"),
     (lambda t: cut_case(t, "count_saturates"), "missing ['count_saturates']"),
+    (lambda t: cut_case(t, "vref_zero"), "missing ['vref_zero']"),                 # the last case
     (lambda t: "".join(ln for ln in t.splitlines(True) if not ln.startswith("PASS ignored_test_mode_low")),
      "cases without a check: ['ignored_test_mode_low']"),
     (lambda t: t.replace("failures = 0\n", "CASE extra_case\nPASS extra_case: one\nfailures = 0\n"),
      "unexpected ['extra_case']"),
 ], ids=["none", "empty", "cut", "no_end", "count_mismatch", "summary_text", "no_summary", "two_summaries",
-        "two_ends", "garbled_check", "check_outside_case", "vvp_error", "fatal", "case_missing", "case_unchecked",
-        "case_extra"])
+        "two_ends", "garbled_check", "check_outside_case", "vvp_error", "fatal", "case_missing", "last_case_missing",
+        "case_unchecked", "case_extra"])
 def test_bench_log_that_cannot_be_judged(mutate, said):
     with pytest.raises(logic.LogError, match=re.escape(said)):
         logic.parse_bench_log(mutate(text("bench_pass.log")))
+
+
+def test_bench_stopped_model_cases():
+    # each bad input stops the model (DCHG x, RAMP held) and ends an operation with error, not done
+    t = text("bench_pass.log")
+    for case, ops in (("trim_unknown", ("count",)), ("iref_zero", ("search", "count")),
+                      ("vref_zero", ("search", "count"))):
+        lines = [ln for ln in t.splitlines() if ln.startswith(f"PASS {case}: ")]
+        assert any("DCHG x with no change" in ln for ln in lines)
+        for op in ops:
+            assert any(f"the {op} ends with error, not done; got error 1 done 0 busy 0, 0 edges" in ln for ln in lines)
+        assert any("again" in ln or "back" in ln for ln in lines)
+
+
+def test_bench_a_miss_in_a_stopped_model_case_is_counted():
+    t = text("bench_pass.log")
+    ln = "PASS iref_zero: IREF 0: the search ends with error, not done; got error 1 done 0 busy 0, 0 edges"
+    assert t.count(ln + "\n") == 1
+    bad = t.replace(ln, "FAIL" + ln[4:], 1)
+    bad = bad.replace("failures = 0\n", "failed case: iref_zero\nfailures = 1\n")
+    assert logic.parse_bench_log(bad) == (1, ["iref_zero"], ["FAIL" + ln[4:]])
 
 
 def test_bench_log_failed_case_list_must_agree():
@@ -97,7 +120,7 @@ def test_bench_log_failed_case_list_must_agree():
     with pytest.raises(logic.LogError, match="failed cases listed"):
         logic.parse_bench_log(t.replace("failed case: powerup\n", ""))
     with pytest.raises(logic.LogError, match="FAIL lines"):
-        logic.parse_bench_log(t.replace("failures = 39", "failures = 38"))
+        logic.parse_bench_log(t.replace("failures = 41", "failures = 40"))
 
 
 def test_bench_log_from_a_model_fatal():
@@ -141,7 +164,7 @@ def test_main_prints_figures_from_runs(tmp_path, monkeypatch, capsys):
     assert logic.main(["logic.py"]) == 0
     out = capsys.readouterr().out.splitlines()
     figures = [ln for ln in out if "=" in ln]
-    assert figures == ["failures = 39", "unknown_outputs = 0"]          # a FAIL line never reads as a figure
+    assert figures == ["failures = 41", "unknown_outputs = 0"]          # a FAIL line never reads as a figure
     assert "failed case: powerup" in out and "FAIL search_code_16: search lands on code 16; got 1" in out
 
 
