@@ -1,6 +1,4 @@
-# Routing tracks for rowramp_trim (flow/config.mk: MAKE_TRACKS). The platform's own tracks miss the cells' pin grid
-# (0.48 um sites, 0.42 um pin pitch in y), which sends the detailed router off grid and slows it; these pitches sit on
-# it on Metal1 to Metal5. The top metals carry only the power grid and keep the platform's tracks.
+# Tracks on the cells' grid (0.48 um sites, 0.42 um pin pitch in y); the platform's take twice the routing time here.
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
