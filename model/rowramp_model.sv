@@ -21,10 +21,11 @@
 // those characterised. The model runs while VDD is above half of VDD_CHAR; below it RAMP and DCHG are held low and a
 // supply that comes back starts the first ramp from VSS (bias settling after power-up is not modelled).
 // Inputs the equations can't run on stop the model instead of making a fast clock: an unknown or floating TRIM bit,
-// IREF or VREF at or below zero or not finite, or a code at which the parameters are not physical (a charge or
-// discharge slope at or below zero, the trough at or above the peak) make DCHG 1'bx and hold RAMP where it is. When
-// the inputs are good again the model resumes from the held RAMP in the phase it stopped in: DCHG back to that
-// phase's level, a ramp re-aimed at the new slope, a delay with the time it had left.
+// IREF or VREF at or below zero or not finite, or a code and VREF at which the parameters are not physical (a charge
+// or discharge slope at or below zero, the VL trip at or above the VH trip, the trough at or above the peak) make
+// DCHG 1'bx and hold RAMP where it is (a low supply still holds both low). When the inputs are good again the model
+// resumes from the held RAMP in the phase it stopped in: DCHG back to that phase's level, a ramp re-aimed at the new
+// slope, a delay with the time it had left.
 // Plain IEEE 1800 SystemVerilog (real ports, fork/join_any, disable): no simulator-specific construct.
 `timescale 1ns / 1fs
 
