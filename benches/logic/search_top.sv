@@ -20,9 +20,14 @@ module search_top;
 
     rowramp_model u_macro (.VDD(vdd), .VSS(0.0), .VREF(vref), .IREF(iref), .TRIM(code), .RAMP(ramp), .DCHG(dchg));
 
+    // a stopped model's unknown DCHG reaches the logic as its last level (a pin that has stopped moving), so the
+    // watchdog ends the search with error; an x in the synchroniser would keep it from firing in simulation
+    logic dchg_lvl = 1'b0;
+    always @(dchg) if (dchg === 1'b0 || dchg === 1'b1) dchg_lvl = dchg;
+
     rowramp_trim u_trim (
         .tck(tck), .rst_n(rst_n), .test_mode(1'b1), .nvm_code(5'd0), .start(start), .measure(1'b0),
-        .code_in(5'd0), .dchg(dchg), .code(code), .count(count), .busy(busy), .done(done), .error(error));
+        .code_in(5'd0), .dchg(dchg_lvl), .code(code), .count(count), .busy(busy), .done(done), .error(error));
 
     initial begin
         wait (u_macro.loaded);
