@@ -4,10 +4,10 @@
 #   make test      the measurement and bench-script tests
 #   make layout    the drawn core's GDS (build/layout); make extracted: its extraction for the macro benches
 #   make signoff   `signoff run` whole on each configuration in signoff/ (what CI runs after the tests)
-#   make crossings the crossings of the specification's ranges, once, outside CI: writes docs/crossings.md
+#   make crossings the crossings of the specification's ranges, once, outside CI: writes doc/crossings.md
 #   make logic     the trim logic's self-checking bench and reset test (Icarus), as the logic bench runs them
 #   make flow      the trim logic through the kit's stock OpenROAD flow (build/flow), as the flow bench runs it
-#   make plots     the datasheet's plots (docs/plots/*.png) from the last `make signoff` (build/signoff)
+#   make plots     the datasheet's plots (doc/plots/*.png) from the last `make signoff` (build/signoff)
 #   make antenna   the kit's antenna deck on each drawn cell (reports in build/antenna/CELL); fails on any violation
 SHELL   := /bin/bash
 # the kit is fixed: this machine sets PDK for another kit, which must not reach xschem or ngspice here
@@ -55,7 +55,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 plots:
-	$(PYTHON) docs/plots/make_plots.py build/signoff docs/plots
+	$(PYTHON) doc/plots/make_plots.py build/signoff doc/plots
 
 # run once before the corners count as closed (not part of CI); JOBS cores at a time
 JOBS ?= 4
@@ -65,7 +65,7 @@ crossings: netlist extracted
 # The drawn core: layout/ramp_core.tcl in Magic (the kit's device generators), then layout/res_marks.py adds the
 # rhigh marker layers that Magic's GDS leaves out -> build/layout/ramp_core.gds (always rebuilt; about 2 s).
 #   make layout        the core's GDS, the file signoff/ramp_core.toml names
-#   make layout-plot   docs/plots/ramp_core.png from that GDS
+#   make layout-plot   doc/plots/ramp_core.png from that GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout layout-plot
@@ -87,42 +87,22 @@ extracted: layout netlist
 	$(PYTHON) layout/sim_netlist.py build/extracted/ramp_core.spice build/layout/ramp_core.sim.spice
 
 # The kit's antenna deck (antenna rules only) on each drawn cell in ANTENNA_CELLS, its report and log in
-# build/antenna/CELL/. Fails on a violation, a missing GDS, a deck that did not run or a report that can't be read.
+# build/antenna/CELL/, judged by layout/antenna.py. Fails on a violation, a missing GDS, a deck that did not run or a
+# report that can't be read.
 ANTENNA_CELLS := ramp_core
 ANTENNA_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-define ANTENNA_READ
-import sys, xml.etree.ElementTree as ET
-rdb, cell, rc = sys.argv[1], sys.argv[2], int(sys.argv[3])
-try:
-    root = ET.parse(rdb).getroot()
-except (OSError, ET.ParseError) as e:
-    sys.exit(f"antenna {cell}: no readable report ({e}); deck exit {rc}")
-rules = [c.findtext("name") for c in root.iter("category")]
-if root.tag != "report-database" or root.findtext("top-cell") != cell or "Ant.b_Metal1" not in rules:
-    sys.exit(f"antenna {cell}: {rdb} is not the antenna deck's report on {cell}")
-hits = {}
-for it in root.iter("item"):
-    r = (it.findtext("category") or "?").strip("'")
-    hits[r] = hits.get(r, 0) + 1
-if hits:
-    sys.exit(f"antenna {cell}: FAIL, " + ", ".join(f"{r} x{n}" for r, n in sorted(hits.items())))
-if rc != 0:
-    sys.exit(f"antenna {cell}: the deck exited {rc} with an empty report")
-print(f"antenna {cell}: clean ({len(rules)} rules)")
-endef
-export ANTENNA_READ
 .PHONY: antenna
 antenna: layout
 	@fail=0; for c in $(ANTENNA_CELLS); do d=build/antenna/$$c; rm -rf $$d; mkdir -p $$d; \
 	  if [ ! -s build/layout/$$c.gds ]; then echo "antenna $$c: no build/layout/$$c.gds"; fail=1; continue; fi; \
 	  $(PYTHON) $(ANTENNA_DRC) --path=build/layout/$$c.gds --topcell=$$c --antenna_only --run_dir=$$d --mp=1 \
 	    > $$d/deck.log 2>&1; rc=$$?; \
-	  $(PYTHON) -c "$$ANTENNA_READ" $$d/$${c}_$${c}_antenna.lyrdb $$c $$rc || fail=1; \
+	  $(PYTHON) layout/antenna.py $$d/$${c}_$${c}_antenna.lyrdb $$c $$rc || fail=1; \
 	done; exit $$fail
 
 layout-plot: layout
-	@mkdir -p docs/plots
-	$(KLAYOUT_PY) layout/plot_layout.py build/layout/ramp_core.gds docs/plots/ramp_core.png
+	@mkdir -p doc/plots
+	$(KLAYOUT_PY) layout/plot_layout.py build/layout/ramp_core.gds doc/plots/ramp_core.png
 
 clean:
 	rm -rf build

@@ -8,11 +8,15 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 *     the count deck prints the same two.
 *  1. DC, codes 0..31: the charge current Ichg(code). RAMP is held at 0.38 V, below VL, by the fixture vfix/rfix
 *     (rfix = 1 Ohm here, 1 TOhm otherwise), so the VL comparator holds the latch in the charging phase and the
-*     current into vfix is the charge current. The code is set by altering the trim bits' DC values (no reset, no
-*     model reload). Written to dac.dat as "<code> <A>".
+*     current into vfix is the charge current. One DC sweep of the code source vcode, which sets the trim bits:
+*     each point starts from the one before, where a separate operating point a code gmin-stepped for about
+*     0.6 s (in some samples the sweep's points gmin-step all the same, design note 23). Written to dac.dat as
+*     "<code> <A>".
 *  2. Two transients from a supply ramp, as benches/ramp.sp, at codes c1 and c2: the period and its parts, the
 *     comparators' delays at two real slopes and the switching (DR8). A code is not stepped inside one run: a code
 *     that turns bits on upsets the DAC for about 4 us (design note 16). Written to char_c1.dat and char_c2.dat.
+*  3. The two devices' draws again, after the last analysis (DR28): nothing in this session re-parses the circuit
+*     (alter only, no reset), and benches/trim.py checks that both prints agree.
 .param code=16
 .param trise=200n
 * the two codes of the transients (bracketing the codes that the trim lands on, 5 to 23), and the run length of
@@ -26,8 +30,6 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 .csparam c1_p={c1}
 .csparam c2_p={c2}
 .csparam trise_p={trise}
-* bit k of a code
-.func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 
 * supply, references and trim bits as in benches/ramp.sp: DC values for the operating points, the supply ramp for
 * the transient
@@ -38,12 +40,14 @@ vvref vrefs 0 dc {vref} pwl(0 0 10n 0 {10n+trise} {vref})
 rvref vrefs vref 100
 iiref 0 iref dc {iref} pwl(0 0 10n 0 {10n+trise} {iref})
 riref iref 0 100meg
-* trim bits from a CMOS driver (1 kOhm), at the code: rising with the supply in the transient
-vt4 t4s 0 dc {vdd*bit(code,4)} pwl(0 0 10n 0 {10n+trise} {vdd*bit(code,4)})
-vt3 t3s 0 dc {vdd*bit(code,3)} pwl(0 0 10n 0 {10n+trise} {vdd*bit(code,3)})
-vt2 t2s 0 dc {vdd*bit(code,2)} pwl(0 0 10n 0 {10n+trise} {vdd*bit(code,2)})
-vt1 t1s 0 dc {vdd*bit(code,1)} pwl(0 0 10n 0 {10n+trise} {vdd*bit(code,1)})
-vt0 t0s 0 dc {vdd*bit(code,0)} pwl(0 0 10n 0 {10n+trise} {vdd*bit(code,0)})
+* trim bits from a CMOS driver (1 kOhm), at the code vcode: each bit at the supply's level (rising with it in the
+* transient); bit k of the code is floor(c/2^k) - 2*floor(c/2^(k+1)), with a quarter code of guard
+vcode vcode 0 dc {code}
+bt4 t4s 0 v = v(vsup)*(floor((v(vcode)+0.25)/16) - 2*floor((v(vcode)+0.25)/32))
+bt3 t3s 0 v = v(vsup)*(floor((v(vcode)+0.25)/8) - 2*floor((v(vcode)+0.25)/16))
+bt2 t2s 0 v = v(vsup)*(floor((v(vcode)+0.25)/4) - 2*floor((v(vcode)+0.25)/8))
+bt1 t1s 0 v = v(vsup)*(floor((v(vcode)+0.25)/2) - 2*floor((v(vcode)+0.25)/4))
+bt0 t0s 0 v = v(vsup)*(floor((v(vcode)+0.25)/1) - 2*floor((v(vcode)+0.25)/2))
 rt4 t4s t4 1k
 rt3 t3s t3 1k
 rt2 t2s t2 1k
@@ -59,11 +63,11 @@ vfix fixs 0 {vfix}
 rfix ramp fixs {rfix}
 
 .include $ROOT/spice/rowramp.spice
-* integration as in benches/ramp.sp (design note 4)
-.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
+* integration as in benches/ramp.sp (design notes 4 and 23)
+.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-15
 
 .control
-shell rm -f dac.dat char_c1.dat char_c2.dat params.txt draws.txt
+shell rm -f dac.dat char_c1.dat char_c2.dat params.txt draws.txt draws_end.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -74,32 +78,18 @@ let d3 = @n.xdut.xcore.x2.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
-* 1. Ichg(code), DC
-alterparam rfix = 1
-reset
-let c = 0
-while c < 32
-  let v4 = $&vdd_p * (floor(c/16) - 2*floor(c/32))
-  let v3 = $&vdd_p * (floor(c/8) - 2*floor(c/16))
-  let v2 = $&vdd_p * (floor(c/4) - 2*floor(c/8))
-  let v1 = $&vdd_p * (floor(c/2) - 2*floor(c/4))
-  let v0 = $&vdd_p * (c - 2*floor(c/2))
-  alter vt4 dc = $&v4
-  alter vt3 dc = $&v3
-  alter vt2 dc = $&v2
-  alter vt1 dc = $&v1
-  alter vt0 dc = $&v0
-  op
-  let ich = i(vfix)
-  echo $&c $&ich >> dac.dat
-  let c = c + 1
-end
+* 1. Ichg(code), DC: one sweep of the code
+alter rfix = 1
+dc vcode 0 31 1
+let ich = i(vfix)
+unset wr_vecnames
+wrdata dac.dat ich
+set wr_vecnames
 * 2. the transients at c1 and c2
-alterparam rfix = 1e12
-alterparam code = $&c1_p
-reset
+alter rfix = 1e12
+alter vcode dc = $&c1_p
 save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph)
-tran 0.5n $&tstop_p 0 1n
+tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
 let dchg = v(dchg)
@@ -108,10 +98,9 @@ let vltap = v(xdut.vl)
 let vhtap = v(xdut.vh)
 let ph = v(xdut.ph)
 wrdata char_c1.dat vdd_v ramp dchg idd vltap vhtap ph
-alterparam code = $&c2_p
-reset
+alter vcode dc = $&c2_p
 save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph)
-tran 0.5n $&tstop_p 0 1n
+tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
 let dchg = v(dchg)
@@ -127,5 +116,12 @@ echo "trise = $&trise_p" >> params.txt
 echo "tstop = $&tstop_p" >> params.txt
 echo "c1 = $&c1_p" >> params.txt
 echo "c2 = $&c2_p" >> params.txt
+* 3. the draws after the last analysis (DR28)
+let d1 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[delvto]
+let d2 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[factuo]
+let d3 = @n.xdut.xcore.x2.nsg13_lv_pmos[delvto]
+echo "cmp_vl_m1_delvto = $&d1" > draws_end.txt
+echo "cmp_vl_m1_factuo = $&d2" >> draws_end.txt
+echo "dac_fixed_delvto = $&d3" >> draws_end.txt
 .endc
 .end

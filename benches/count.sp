@@ -39,15 +39,15 @@ cdchg dchg 0 505f
 vfix fixs 0 {vfix}
 rfix ramp fixs {rfix}
 
-* the trim logic: DCHG into its synchroniser through an adc_bridge at vdd/2; its code, busy, done and error out
+* the trim logic: DCHG into its synchroniser through an adc_bridge at vdd/2; its code out (the result in count.txt)
 adchg [dchg] [dchgd] dchgrx
 .model dchgrx adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
-atrimlogic [dchgd] [err done busy code4 code3 code2 code1 code0] trimlogic
+atrimlogic [dchgd] [code4 code3 code2 code1 code0] trimlogic
 .model trimlogic d_cosim simulation="ivlng" sim_args=["count_top.vvp"]
 
 .include $ROOT/spice/rowramp.spice
-* integration as in benches/ramp.sp (design note 4)
-.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
+* integration as in benches/ramp.sp (design notes 4 and 23)
+.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-15
 
 .control
 shell rm -f count.dat params.txt draws.txt
@@ -62,7 +62,7 @@ echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
 save v(vdd) v(ramp) v(dchg)
-tran 0.5n $&tstop_p 0 1n
+tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
 let dchg = v(dchg)

@@ -46,12 +46,11 @@ cramp ramp 0 50f
 cdchg dchg 0 505f
 
 .include $ROOT/spice/rowramp.spice
-* integration: gear, tight relative tolerance for period accuracy; chgtol 1e-16 C makes the step control follow the
-* small charges of the comparators' internal nets, and rshunt = 10 GOhm from every node to ground regularises the
-* kit resistor models' internal nodes: without them 1 to 5 of the 69 runs of this bench stopped with "Timestep too
-* small" as a comparator switched (docs/design-notes.md). rshunt moves no current by more than 0.7 V / 10 GOhm =
-* 70 pA: 0.003% of Ichg, 0.05% of one DAC unit.
-.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-16
+* integration (design notes 4 and 23): gear, reltol 1e-4, steps of at most 5 ns; chgtol 1e-15 C keeps the
+* step control on the comparators' small internal charges, and rshunt = 10 GOhm from every node to ground
+* regularises the kit resistor models' internal nodes (without them runs stopped with "Timestep too small" as a
+* comparator switched). rshunt moves no current by more than 0.7 V / 10 GOhm = 70 pA: 0.003% of Ichg.
+.option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-15
 
 * saved: supply, ramp, DCHG, supply current, the ladder taps, the steering phase PH (the discharge switch's gate),
 * from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), and the enable EN
@@ -59,7 +58,7 @@ cdchg dchg 0 505f
 * xdac/en is named xdac_en; a --schematic run of this deck needs xdac.en)
 .control
 save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.xcore.xdac_en)
-tran 0.5n $&tstop_p 0 1n
+tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
 let dchg = v(dchg)

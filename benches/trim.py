@@ -21,7 +21,9 @@ folder) set. The search is at 27 C and 1.20 V whatever the row's point (architec
      drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods).
      model: nothing more; the model's frequency at every code (model_freq_cK_mhz), the largest step between
      adjacent codes as a share of the frequency at code 16 (model_step_pct: the trimmed error can reach half of
-     it), and the model's fit at the two characterised codes (model_fit_err_pct: the model's period against the
+     it), the trimmed error's budget at the worst code that a 3-sigma sample can land on (trim_budget_pct, at
+     trim_budget_code: half the local step, the model's error and one count), and the model's fit at the two
+     characterised codes (model_fit_err_pct: the model's period against the
      characterisation's, the larger of the two).
 A run fails (exit 1, one line on stderr) when ngspice exits non-zero or its log says the run failed (log_failure):
 ngspice exits 0 after a .control section whatever happened in it, and an aborted transient leaves its partial data
@@ -41,10 +43,11 @@ SEARCH_VDD = 1.20
 
 TCK_HZ = 100e6            # the tester clock of the trim logic
 COUNT_PERIODS = 64        # periods in one count
-# the count deck's run: the logic starts at 0.25 us; the first DCHG edge comes within 2 us of the supply; the RTL
-# skips to the 10th edge and counts to the 74th: the run is 2 us + 80 model periods
+# the count deck's run: the logic applies the code at 15 ns, as the supply starts to rise; the first DCHG edge comes within 2 us of the supply (start_up:
+# at most 1.66 us); the RTL skips to the 10th edge and counts to the 74th: the run is 2 us + 76 model periods, two
+# periods to spare (a count that has not come by then fails the bench)
 COUNT_START_S = 2e-6
-COUNT_RUN_PERIODS = 80
+COUNT_RUN_PERIODS = 76
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ramp.sp"
@@ -162,14 +165,13 @@ def read_figures(path):
 
 
 def compare_draws(a, b):
-    """DR1: the characterisation's and the count's draws of the same devices must be equal (both dicts hold
-    DRAW_NAMES)."""
+    """DR1: two prints of the same devices' draws (the characterisation's and the count's, or the
+    characterisation's first and last) must be equal (both dicts hold DRAW_NAMES)."""
     for name in DRAW_NAMES:
         if name not in a or name not in b:
             raise BenchError(f"draw {name} not printed by both runs")
         if a[name] != b[name]:
-            raise BenchError(f"the count's mismatch draw differs from the characterisation's: {name} "
-                             f"{b[name]!r} against {a[name]!r}")
+            raise BenchError(f"the mismatch draws differ: {name} {b[name]!r} against {a[name]!r}")
 
 
 def count_figures(count, code, model_period_s, target_mhz=TARGET_MHZ):
@@ -200,13 +202,16 @@ def icarus(folder, out, sources, defines=()):
 
 
 def characterise(work, header, netlist):
-    """benches/char.sp at 27 C, 1.20 V in work/char, then the model's parameters; (params file, figures)."""
+    """benches/char.sp at 27 C, 1.20 V in work/char, then the model's parameters; (params file, figures). The draws
+    that the deck prints before its first analysis and after its last must be equal (DR28)."""
     folder = work / "char"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "char.sp"
     deck.write_text(build_deck(header, netlist, UNTRIMMED, CHAR_DECK.read_text(), SEARCH_TEMP, SEARCH_VDD))
     rc = simulate(folder, deck)
     check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    # DR28: the draws printed before the first analysis and after the last must agree
+    compare_draws(read_figures(folder / "draws.txt"), read_figures(folder / "draws_end.txt"))
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "model_params.py"), str(folder)],
                        capture_output=True, text=True)
     if r.returncode != 0:
@@ -279,6 +284,38 @@ def step_pct(freqs):
     return max(abs(freqs[c + 1] - freqs[c]) for c in range(31)) / freqs[UNTRIMMED] * 100
 
 
+# The trimmed error's budget at the codes a corner and a 3-sigma sample can land on: half the local step (the search
+# keeps the nearer of two codes), the model's disagreement with the transistors and one count. Sample spread of the
+# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows (slow, code 2:
+# 3.4%, 10 samples, extracted core); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
+SIGMA_F_PCT = 3.4
+MODEL_ERR_PCT = 0.104
+COUNT_PCT = 100.0 / 3200
+
+
+def landing_codes(freqs, sigma_pct, target_mhz=TARGET_MHZ):
+    """The codes c at which the search can end for a sample whose frequencies are s * freqs, with s within
+    1 +- 3 sigma: the target lies between s*f(c) and s*f(c+1) (c = 0..30, frequencies rising with the code)."""
+    if len(freqs) != 32 or not all(f > 0 for f in freqs):
+        raise BenchError("a frequency table of 32 positive values is needed")
+    if any(freqs[c + 1] <= freqs[c] for c in range(31)):
+        raise BenchError("the frequency table does not rise with the code")
+    if not 0 <= sigma_pct < 33:
+        raise BenchError(f"sample spread {sigma_pct!r}% is not usable")
+    lo, hi = 1 - 3 * sigma_pct / 100, 1 + 3 * sigma_pct / 100
+    return [c for c in range(31) if lo * freqs[c] <= target_mhz and hi * freqs[c + 1] >= target_mhz]
+
+
+def trim_budget_pct(freqs, sigma_pct=SIGMA_F_PCT, model_err_pct=MODEL_ERR_PCT, count_pct=COUNT_PCT):
+    """(worst trimmed error in %, its code): the largest, over the landing codes, of half the local step
+    (f(c+1)/f(c) - 1)/2 plus the model's error and one count."""
+    codes = landing_codes(freqs, sigma_pct)
+    if not codes:
+        raise BenchError("no code can land on the target (the range does not reach it)")
+    worst = max(codes, key=lambda c: freqs[c + 1] / freqs[c])
+    return (freqs[worst + 1] / freqs[worst] - 1) / 2 * 100 + model_err_pct + count_pct, worst
+
+
 def fit_err_pct(char_figs, found):
     """The larger (by magnitude) of the model's period errors at the characterised codes, in %: the model's
     period (the search's table) against the characterisation's measured one (char_period_cK_ns)."""
@@ -313,6 +350,8 @@ def main(argv):
             lines += [f"model_freq_mhz = {found['model_freq_mhz']:.6f}",
                       f"model_freq_err_pct = {(found['model_freq_mhz'] - TARGET_MHZ) / TARGET_MHZ * 100:.4f}",
                       f"model_step_pct = {step_pct(freqs):.4f}"]
+            budget, budget_code = trim_budget_pct(freqs)
+            lines += [f"trim_budget_pct = {budget:.4f}", f"trim_budget_code = {budget_code}"]
             lines += [f"model_freq_c{c}_mhz = {f:.6f}" for c, f in enumerate(freqs)]
             lines += [f"{k} = {v:.6g}" for k, v in char_figs.items()
                       if not k.startswith(("char_period", "model_period", "model_fit"))]

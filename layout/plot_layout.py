@@ -1,6 +1,6 @@
-"""Generates docs/plots/ramp_core.png, the plot of the drawn core, from the GDS that `make layout` builds.
+"""Generates doc/plots/ramp_core.png, the plot of the drawn core, from the GDS that `make layout` builds.
 
-Usage (make layout-plot): $PYTHON_EXE layout/plot_layout.py build/layout/ramp_core.gds docs/plots/ramp_core.png
+Usage (make layout-plot): $PYTHON_EXE layout/plot_layout.py build/layout/ramp_core.gds doc/plots/ramp_core.png
 Needs KLayout's Python module (klayout.lay); draws with the kit's layer colours, the whole cell, no labels.
 """
 import os

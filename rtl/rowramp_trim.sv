@@ -4,7 +4,7 @@
 // TRIM4..0 (code). On the tester (test_mode high, tck 100 MHz) it counts tck cycles over 64 ramp periods and runs a
 // 5-bit successive-approximation search for the code nearest 2.00 MHz:
 //   - a count: apply the code, skip the partial period to the first DCHG edge and nine whole periods (the trim
-//     DAC's bias settles after a code that turns bits on, about 4 us: docs/design-notes.md, note 16), then count
+//     DAC's bias settles after a code that turns bits on, about 4 us: doc/design-notes.md, note 16), then count
 //     tck from the 10th to the 74th edge; the count saturates at 32767;
 //   - SAR, MSB first: r = the largest code whose count is >= 3200 (64 periods at 2.00 MHz; the frequency rises
 //     with the code), 0 if none;

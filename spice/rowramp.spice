@@ -1,5 +1,5 @@
 * rowramp: the macro, composed of its leaf cells (xschem: ladder, ramp_core, cmp_vl, cmp_vh, ramp_latch).
-* Ports as in docs/datasheet: supplies, bench reference voltage and current, the 5-bit trim (TRIM4 = MSB),
+* Ports as in doc/datasheet: supplies, bench reference voltage and current, the 5-bit trim (TRIM4 = MSB),
 * the ramp and the discharge flag (the converter's clock).
 .subckt rowramp VDD VSS VREF IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RAMP DCHG
 * VL = VREF*4/8 and VH = VREF*7/8, each tap decoupled by 2 pF inside the ladder

@@ -1,5 +1,6 @@
 """Tests of benches/trim.py: the figures of a count (known answers, signs, bad input), the DR1 draw check, the
-command's wiring with its steps replaced by stand-ins, the deck assembly on text, and the failure of a run whose
+command's wiring with its steps replaced by stand-ins, the characterisation's check of its draws before and after its
+analyses (DR28), the deck assembly on text, and the failure of a run whose
 ngspice log says it aborted or whose record stops short of tstop (tests/cases/aborted_run, described below;
 ngspice itself is replaced by a stand-in that writes those files).
 
@@ -113,6 +114,55 @@ def test_main_trim_prints_the_count_figures(tmp_path, monkeypatch, capsys):
     assert "model_fit_err_pct = -0.0081" in lines
 
 
+def dac_law(scale=1.0, n0=52):
+    """A frequency table that follows the DAC law f(c) = scale * 2.00 MHz * (n0 + c) / (n0 + 16)."""
+    return [scale * 2.0 * (n0 + c) / (n0 + 16) for c in range(32)]
+
+
+def test_landing_codes_known_answers():
+    # f(16) = 2.00 MHz exactly: with no spread the search ends between 16 and 17 (and at 15, whose upper
+    # neighbour is the target itself)
+    assert trim.landing_codes(dac_law(), 0) == [15, 16]
+    # 3 sigma = 6%: 0.94 f(c) <= 2 gives 52 + c <= 72.3, 1.06 f(c+1) >= 2 gives 52 + c + 1 >= 64.2
+    assert trim.landing_codes(dac_law(), 2.0) == list(range(12, 21))
+    # a table 10% fast lands about 6.8 codes lower
+    assert trim.landing_codes(dac_law(1.10), 0) == [9]
+
+
+def test_trim_budget_known_answer_and_worst_code():
+    # f(16) = 2.00 MHz, no spread, no other term: the worst landing code is 15 (the larger step of 15 and 16):
+    # (68/67 - 1)/2 = 0.7463%
+    budget, code = trim.trim_budget_pct(dac_law(), 0, 0, 0)
+    assert code == 15 and budget == pytest.approx(100 / 67 / 2, rel=1e-9)
+    # the other terms add: 0.104% + 1/32 %
+    assert trim.trim_budget_pct(dac_law(), 0)[0] == pytest.approx(100 / 67 / 2 + 0.104 + 100 / 3200, rel=1e-9)
+    # a table 30% fast lands at code 0, where the step is 1/52: above 0.9%
+    budget, code = trim.trim_budget_pct(dac_law(1.3), 0, 0, 0)
+    assert code == 0 and budget == pytest.approx(100 / 52 / 2, rel=1e-9) and budget > 0.9
+
+
+def test_trim_budget_picks_the_larger_step_in_either_order():
+    # the landing codes are 15 and 16; either one's step made the larger
+    a = dac_law()
+    a[15] = 1.96                  # step 15->16 2.04%
+    b = dac_law()
+    b[17] = 2.05                  # step 16->17 2.5%
+    assert trim.trim_budget_pct(a, 0, 0, 0) == (pytest.approx((2.0 / 1.96 - 1) / 2 * 100, rel=1e-9), 15)
+    assert trim.trim_budget_pct(b, 0, 0, 0) == (pytest.approx(1.25, rel=1e-9), 16)
+
+
+@pytest.mark.parametrize("freqs, sigma", [
+    ([2.0] * 31, 1.0),                          # not 32 codes
+    (dac_law()[:31] + [-1.0], 1.0),             # a negative frequency
+    (dac_law()[::-1], 1.0),                     # falling with the code
+    (dac_law(), -1.0),                          # a negative spread
+    (dac_law(3.0), 1.0),                        # the range does not reach 2.00 MHz
+])
+def test_trim_budget_rejects_bad_input(freqs, sigma):
+    with pytest.raises(trim.BenchError):
+        trim.trim_budget_pct(freqs, sigma)
+
+
 def test_step_pct_known_answer_and_bad_table():
     freqs = [1.5 + 0.03 * c for c in range(32)]
     freqs[20] += 0.02                                       # steps 0.05 then 0.01 around code 20
@@ -134,6 +184,29 @@ def test_main_trim_fails_on_other_draws_or_a_watchdog_error(tmp_path, monkeypatc
     assert trim.main(["trim.py", "trim"]) == 1
     out = capsys.readouterr()
     assert out.out == "" and out.err.startswith("trim.py: ") and len(out.err.splitlines()) == 1
+
+
+@pytest.mark.parametrize("end_draws, said", [
+    (None, "model parameters not made"),                        # equal: the check passes, the fit comes next
+    ({"cmp_vl_m1_factuo": 1.001}, "mismatch draws differ"),     # a re-draw after the first print
+    ("missing", "missing"),                                      # no print after the last analysis
+])
+def test_characterise_checks_the_draws_after_the_last_analysis(tmp_path, monkeypatch, end_draws, said):
+    """DR28: the characterisation fails unless its draws before the first analysis and after the last agree."""
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+
+    def simulate(folder, deck):
+        (folder / "run.log").write_text("ngspice stand-in\n")
+        (folder / "draws.txt").write_text("".join(f"{k} = {v!r}\n" for k, v in DRAWS.items()))
+        if end_draws != "missing":
+            end = dict(DRAWS, **(end_draws or {}))
+            (folder / "draws_end.txt").write_text("".join(f"{k} = {v!r}\n" for k, v in end.items()))
+        return 0
+    monkeypatch.setattr(trim, "simulate", simulate)
+    with pytest.raises(trim.BenchError, match=said):
+        trim.characterise(tmp_path / "work", header, netlist)
 
 
 DECK = """title line

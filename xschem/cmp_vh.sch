@@ -18,7 +18,7 @@ stage trips where the mirror stage is balanced, at every corner.
 Pair bodies at VSS (plain substrate NMOS; also halves the kickback onto the VH tap).
 CW1..CW12: estimated wire load, 2 fF on every internal net.
 About 28 uA at rest at typ including IB's 2.5 uA (cmp_vh_delay, idd_ua; the plan had 18 uA): stage 1 got 6 uA more for speed at a higher, steadier gain.
-Simulated on the schematic (benches/blocks/cmp_vh_delay.sp, cmp_vh_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
+Simulated on the schematic (benches/blocks/cmp_vh_delay.sp, cmp_vh_offset.sp): figures in doc/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 2800 30 0 0 {name=l28 lab=o1p}
 T {R1B: stage-1 load, the same as R1A. Both preamps' loads sit in an n-well tied to VDD (body VDD): this keeps the
 resistor-to-body voltage inside the range of the kit's resistor model (r3_cmc warns above vmax when the
 body is VSS) and shields the loads from substrate noise; with the ramp bench's integration settings it
-stopped the transient runs' timestep failures (docs/design-notes.md, 4)} 2740 70 0 0 0.2 0.2 {}
+stopped the transient runs' timestep failures (doc/design-notes.md, 4)} 2740 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MT2 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 20 530 0 0 {name=l30 lab=VSS}

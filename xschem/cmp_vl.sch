@@ -17,7 +17,7 @@ MP7's exactly when the mirror stage balances, at every corner.
 Currents: IB 2.5, stage 1 30, stage 2 10, stage 3 30 uA: about 70 uA at rest at typ (cmp_vl_delay, idd_ua; the plan had
 55 uA; the current cut from the bias legs pays for stage 3's 15 uA more: its slewing set much of the delay).
 CW1..CW12: estimated wire load, 2 fF on every internal net.
-Simulated on the schematic (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): figures in docs/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
+Simulated on the schematic (benches/blocks/cmp_vl_delay.sp, 6.4 V/us; cmp_vl_offset.sp): figures in doc/design-notes.md, 6.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -250 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=RAMP}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=VSS}
 T {R1B: stage-1 load, the same as R1A. Both preamps' loads sit in an n-well tied to VDD (body VDD): this keeps the
 resistor-to-body voltage inside the range of the kit's resistor model (r3_cmc warns above vmax when the
 body is VSS) and shields the loads from substrate noise; with the ramp bench's integration settings it
-stopped the transient runs' timestep failures (docs/design-notes.md, 4)} 1940 70 0 0 0.2 0.2 {}
+stopped the transient runs' timestep failures (doc/design-notes.md, 4)} 1940 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MT2 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 2420 -30 0 0 {name=l22 lab=VDD}

@@ -8,8 +8,10 @@ T {ladder: VL = VREF*4/8, VH = VREF*7/8 from eight equal rppd units.
 Unit: rppd w=1u l=76u, about 19.7 kOhm (260 Ohm/sq); 8 units = 158 kOhm, 5.1 uA from 0.80 V.
 w=1u keeps the width term of the ratio small against l=76u (ratio error 3 sigma < 0.2%).
 A shorted dummy unit at each end gives the end units the same neighbours as the inner ones.
-Each tap has 2.0 pF of cap_cmim (36.5 um square) to VSS: at least 20x the gate capacitance of the
-comparator input pair it feeds, so a crossing moves the tap by less than 1 mV.} 0 -420 0 0 0.3 0.3 {}
+Each tap has 2.0 pF of cap_cmim (36.5 um square) to VSS: a few times (not 20x) the gate capacitance that the
+comparator's input pair swings at a crossing, so a crossing kicks the VL tap by 2.5-4.3 mV and the VH tap by
+1.1-2.4 mV (ramp bench, extracted core, three corners, codes 2 and 29, mismatch included); the row vl_tap_kick
+holds the VL kick at 5 mV, and the model carries both (DVTAP_L, DVTAP_H).} 0 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VREF}
 C {opin.sym} -200 -150 0 0 {name=p2 lab=VH}
 C {opin.sym} -200 -100 0 0 {name=p3 lab=VL}
@@ -53,4 +55,4 @@ C {lab_pin.sym} 1100 30 0 0 {name=l24 lab=VSS}
 T {RDT: dummy, both ends on VREF: the top unit R8 sees a neighbour like the inner ones} -60 70 0 0 0.2 0.2 {}
 T {R8..R1: 1u x 76u rppd, ~19.7 kOhm each: 158 kOhm loads VREF with 5.1 uA; long and 1 um wide for ratio matching} 40 110 0 0 0.2 0.2 {}
 T {RDB: dummy, both ends on VSS, as RDT} 840 70 0 0 0.2 0.2 {}
-T {CVH, CVL: 2.0 pF cap_cmim, >= 20x the input pair's gate capacitance (tap move at a crossing)} 940 70 0 0 0.2 0.2 {}
+T {CVH, CVL: 2.0 pF cap_cmim, the tap's kick at a crossing 2.5-4.3 mV (VL), held by row vl_tap_kick} 940 70 0 0 0.2 0.2 {}

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Runs the crossings (benches/crossings/crossings.toml) once and writes docs/crossings.md.
+"""Runs the crossings (benches/crossings/crossings.toml) once and writes doc/crossings.md.
 
     python3 benches/crossings/run.py [-j CORES]
 
 Each block's shortest bench and the macro's ramp bench (codes 2 and 29) run at the four crossing corners by
 `signoff sim`; the document records each case's command and the figures it printed, and a case that printed no
 figures, or whose command failed, is written down as a failure with the tail of its output. The document is
-generated: edit this script, not docs/crossings.md.
+generated: edit this script, not doc/crossings.md.
 """
 import argparse
 import datetime
@@ -30,7 +30,7 @@ CASES = [
     ("cmp_vh_delay", [], "VH comparator: delay, supply current, tail headroom"),
     ("ramp", ["--at", "code=2,29"], "whole macro from power-up, codes 2 and 29"),
 ]
-OUT = ROOT / "docs" / "crossings.md"
+OUT = ROOT / "doc" / "crossings.md"
 
 
 def run_case(bench, extra, corner, cores):
@@ -53,7 +53,7 @@ def main():
            "and the macro's ramp bench at codes 2 and 29, run once outside CI at the crossings of the specification's",
            "ranges that the three sign-off corners do not hold, on the schematic netlists (build/xschem) and the",
            "extracted core (build/layout/ramp_core.sim.spice), with no mismatch. Figures are as `signoff sim` printed them; the judgement against the rows is in",
-           "docs/design-review.md (crossings).", "",
+           "doc/design_review.rst (crossings).", "",
            f"Run on {datetime.date.today().isoformat()}.", "", "## Corners", ""]
     doc += [f"- `{c}`: {d}" for c, d in CORNERS.items()]
     failures = 0

@@ -1,0 +1,288 @@
+=============================
+rowramp -- design-review table
+=============================
+
+The project's own table of its design reviews: DR1-DR10 (held on the plan before any circuit existed), the second
+review's cases (R2-1, R2-2), the third's (R3-1 to R3-10: corners and mismatch, the drawn core), the fourth's (R4-1 to
+R4-3: the model, the trim logic and their faults), and the review of the built design and the next-phase plan
+(DR11-DR29). For each: the failing case, its severity (high: a row or an integrator's use can fail; medium: a margin
+or a claim is wrong; low: a comment or a figure), the fix or the reason for none, the test or run that covers it, and
+its standing. Severities of DR1-R4-3 are assigned here; those of DR11-DR29 are the review's. "Run" names the command
+that made a figure, and each figure says whether it comes from the schematic or the extracted core (the ramp core is
+drawn and extracted; the ladder, comparators and latch are schematics). Standings: handled (the test exists and
+passes), open (a figure or a part of the fix still misses), not built yet (a later step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 26 14
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - standing
+   * - DR1
+     - model and transistors see different mismatch
+     - high
+     - the trim bench characterises the blocks in place: one ngspice session on the macro's netlist (benches/char.sp: one DC sweep of the code with the RAMP fixture switched by alter, transients at codes 4 and 24; alter only, no reset, so one draw throughout); the count runs in a second process (d_cosim runs one analysis a process, design note 17) on the same header and the same macro, sources, loads and fixture in the same order
+     - both decks print cmp_vl M1's delvto and factuo and the DAC's fixed units' delvto, the characterisation before its first and after its last analysis (DR28); trim.py fails unless all agree (tests/test_trim.py both ways); in the CI run every one of the 30 trim runs passed it (draws_equal = 1)
+     - handled
+   * - DR2
+     - the dead-ramp watchdog fires at power-up
+     - high
+     - watchdog 1024 tck between DCHG edges while busy, from start too; on error the code stays (16 in a search, code_in in measure); count 15 bits, saturating
+     - logic bench cases powerup (model from 0 V, logic released at once), first_edge_late, ramp_stops_search, ramp_stops_measure, out_of_range_fast/slow, count_saturates, search_code_0/31 (no wrap); on transistors, each of the 30 trim counts releases the logic during the supply ramp and ended without error
+     - handled
+   * - DR3
+     - the DAC step fails 1.6% under mismatch
+     - high
+     - 52 fixed units, binary groups of separate 2u/18u PMOS units (sigma about 0.44% a unit), cascoded legs; drawn as one common-centroid array with a dummy ring (layout/ramp_core.tcl)
+     - signoff run signoff/ramp_core.toml (.ci/run): dac_step on the extracted core, 3 corners x 10 samples, worst 1.556% (slow, sample 3) (limit 1.6%); nominal 1.47% at typ (dac_step_nominal)
+     - handled (extracted core)
+   * - DR4
+     - held-code drift carries the trim residual
+     - medium
+     - drift bench: code from the search at 27 C, 1.20 V, held at each of the 9 points
+     - signoff run signoff/rowramp.toml (.ci/run): held_code_drift -1.20 to +1.23% over the 27 points on the extracted core (limit 3%, stretch 2% met)
+     - handled (the code comes from the model search)
+   * - DR5
+     - input-pair tails out of headroom at slow
+     - medium
+     - cmp_vl's pair at L = 0.5u with its bias at 0.25 uA/um; every tail's Vds - Vdsat printed by the comparator delay benches
+     - rows cmp_vl_tail{1,2,3}_headroom and cmp_vh_tail{1,2,3}_headroom (at least 50 mV) at every corner in signoff run signoff/rowramp.toml: tightest cmp_vl tail 1 at slow, 50.8 mV; the crossings (doc/crossings.md): 51.5 mV slow and cold, 52.2 mV ss with bcs passives
+     - handled (the margin at slow is 0.8 mV)
+   * - DR6
+     - no room for offset in undershoot/overshoot
+     - high
+     - cmp_vl with a built-in threshold 6-7 mV above the tap; cmp_vh with a doubled pair (17/16 fingers, trip 1-3 mV below VH) and rppd loads (design notes 9)
+     - the project's rows undershoot_mismatch and overshoot_mismatch (codes 2 and 29, 10 samples, 3 corners) in signoff run signoff/rowramp.toml on the extracted core: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2)
+     - handled (extracted core)
+   * - DR7
+     - bias settling eats the start-up time; benches read unsettled periods
+     - medium
+     - slew assist on the DAC gate line (trim_dac.sch: sensor, sink, inverter, 10 uA leg); benches measure only settled periods (0.05%) and print settle_us
+     - core power-up bench on the extracted core: charge current within 1% after 1.3-1.9 us and 0.05% after 2.4-3.3 us (was 2.3-2.6 / 3.1-3.7 us, schematic, no assist); start_up row 1.44–1.66 us (extracted core); the ramp bench shortened from 8 to 6.5 us
+     - open: the start-up row is met; the 1 us settling budget is not (the line's own C/gm, about 0.4 us, sets the last approach: design notes 2, 10)
+   * - DR8
+     - switching charge and tap kickback outside the period equation
+     - medium
+     - taps of 2 pF; cmp_vl's shorter pair kicks less; RAMP kept from switching nets in the layout (2.7 fF to PH); the model carries each comparator's tap kickback at the crossing (DVTAP), its trip offset (VOS), its delay to the steering phase (TD) and the changeover after it (TSW), from transients with real switching at two codes (design note 18)
+     - ramp bench, vl_tap_dev_mv on the extracted core: 3.4 mV at typ, code 16 (plan 1 mV); model_agreement (the period the equation plus these terms gives, against the 64-period count at the searched code): −0.104 to +0.050%, 3 corners × 10 samples (CI, model against extracted core)
+     - handled (the kickback is 3 mV, not 1: the model carries it)
+   * - DR9
+     - DCHG's load in the tenfold path
+     - medium
+     - DCHG from its own two-stage buffer; the steering switches from their own inverters; the bench loads DCHG with 0.5 pF + 5 fF
+     - ramp bench (every run): DCHG at 0.505 pF; td_vl_ns, from RAMP crossing the nominal VL to the steering phase PH falling, latch and driver included: 2.38 / 2.72 / 2.23 ns at code 16 (typ / slow / fast, extracted core, .ci/run; plan 2.5 / 3.0 / 2.5 ns), cmp_vl's built-in threshold included; the block-bench rows cmp_vl_delay and cmp_vl_delay_slow hold the budgets
+     - handled
+   * - DR10
+     - CI time not budgeted
+     - medium
+     - CPU time measured; drift and trim take their code from the model search; faults aimed at short benches
+     - see "CI time" below
+     - see DR21
+   * - R2-1
+     - the production trim is lost at the first power cycle: the code lives only in a register on the tester clock
+     - high
+     - rowramp_trim: code = nvm_code combinationally whenever test_mode is low, with no tck
+     - logic bench cases nvm_clock_stopped (several codes, no tck edge), test_mode_switch, ignored_test_mode_low; reset test (outputs known with tck stopped)
+     - handled
+   * - R2-2
+     - the waveform rows that need the extracted core are planned on the schematic core
+     - medium
+     - rowramp.toml gives ramp_core its layout with parasitics = "c" and the extraction that make extracted makes from it in the same CI run (layout/sim_netlist.py: dummies dropped, parallel units merged, every capacitor kept); a missing netlist fails the run
+     - signoff run signoff/rowramp.toml in .ci/run: every ramp, trim and drift run simulates the extracted core (signoff prints "Extracted netlists")
+     - handled
+   * - R3-1
+     - undershoot and overshoot under mismatch miss their own rows (34.6 / 12.3 mV)
+     - high
+     - see DR6
+     - undershoot_mismatch, overshoot_mismatch: at most 22.3 mV (fast code 29, sample 7) / 6.2 mV (fast code 29, sample 2) (extracted core, 60 runs each)
+     - handled
+   * - R3-2
+     - about 22 uA of the supply feeds bias diodes only
+     - low
+     - IBL and IBH cut from 10 to 2.5 uA (1u/2u legs, the same L as the reference), each comparator's diode to 5u/1u so every ratio holds; the saved current spent on cmp_vl's third stage
+     - supply_current at typ, code 16: 149.9 uA (extracted core; .ci/run) (limit 170 uA; 144 uA before the cut, 126 uA right after it)
+     - handled
+   * - R3-3
+     - cmp_vl's first tail has 12 mV of headroom at slow
+     - medium
+     - see DR5
+     - the tail headroom rows, every corner
+     - handled
+   * - R3-4
+     - DCHG pulses before the first ramp
+     - high
+     - the latch's arming pair holds Q low until the first real reset; QB's pull-up skewed (design notes 11); measurement early_dchg_pulses (pulses before the first discharge from the top)
+     - rows no_dchg_before_first_ramp (code 16, 3 corners) and no_dchg_before_first_ramp_mismatch (codes 2 and 29, 10 samples, 3 corners): 0 in every run
+     - handled (with the bench's 0.2 us supply ramp; a 5 us ramp gives real cycles at the rising reference, design notes 11)
+   * - R3-5
+     - the gate line settles in 4 us, so benches run 8 us
+     - low
+     - see DR7
+     - ramp bench 6.5 us
+     - open (see DR7)
+   * - R3-6
+     - crossings not run
+     - medium
+     - benches/crossings (make crossings): each block's shortest bench and the ramp bench at codes 2 and 29, at ss cold with typical passives, ff hot at 1.08 V, ss with bcs passives, ff with wcs passives, on the extracted core
+     - doc/crossings.md (generated; 20 cases, none failed to run): every ramp row holds (frequency at code 2 at most 1.818 MHz, at code 29 at least 2.368 MHz, discharge 9.97-10.95%, undershoot at most 21.8 mV, overshoot at most 4.5 mV, nonlinearity at most 0.39%); cmp_vl delay at most 2.70 ns (slow budget 3.0 ns) and 2.25 ns fast and hot (budget 2.5 ns); tail headroom at least 51.5 mV; DAC step at most 1.50%
+     - handled: no block stopped working or missed a row, so no case became a row
+   * - R3-7
+     - loops and start-up not said
+     - low
+     - design notes, "Loops and start-up": no feedback amplifier, no self-biased block; the slew assist is a one-way loop
+     - row slew_assist_off (its enable at the end of every run, 3 corners): at most 6.7 uV (limit 0.1 V); start_up
+     - handled
+   * - R3-8
+     - a ramp that dies after settling still passes
+     - medium
+     - measure.py reads tstop, fails a record short of it, fails every per-period figure when the last edge is more than 1.5 periods from the end, and takes the peaks to the end of the data (design notes 8)
+     - tests/test_measure.py: the dying ramp and the short record (fail on the previous measure.py, pass now)
+     - handled
+   * - R3-9
+     - the trim bench accepts an aborted run
+     - medium
+     - trim.py fails on "timestep too small" and "simulation(s) aborted" and on a record short of tstop
+     - tests/test_trim.py with tests/cases/aborted_run (a written log and record of such a run)
+     - handled
+   * - R3-10
+     - the waveform rows are judged on the schematic core
+     - medium
+     - see R2-2
+     - every ramp, trim and drift run on the extracted core
+     - handled
+   * - R4-1
+     - a code that turns trim bits on upsets the DAC for about 4 us (PGC lifted by the inverters' charge), so a count 2 periods after a code step reads up to 0.3% off
+     - medium
+     - the trim logic skips 9 whole periods after applying a code (counts from the 10th to the 74th DCHG edge)
+     - scratch transient 16 -> 31 -> 0 (design note 16): within 0.05% 9 periods after the worst step; logic bench case measure checks the 10th edge
+     - handled in the logic; the circuit fix is DR16
+   * - R4-2
+     - the search, the model and the count: the model must be ten times tighter than its 1% row
+     - high
+     - model with per-comparator trip level, delay and changeover fitted at two codes, the DC table at every code (design note 18)
+     - trim bench: model_agreement −0.104 to +0.050%, 3 corners × 10 samples; the model's fit at its own codes within 0.08% (CI)
+     - handled
+   * - R4-3
+     - planted faults for the logic and for a slip the model carries
+     - medium
+     - search_reversed (rtl comparison reversed) caught by logic_bench; dac_weight_slip_model (bit-3 group one unit short) moves the characterised Ichg(code), caught by model_freq_step on the model bench (3 runs)
+     - CI fault runs: search_reversed caught by logic_bench (39 failed checks then; 41 in the bench's own run on a patched copy after three cases were added); dac_weight_slip_model caught by model_freq_step (2.76–2.78% against 1.6%, all 3 corners)
+     - handled
+   * - DR11
+     - cascode bias lines do not follow the corners: at fast, code 29, N0C and MNRC 75-108 mV below Vdsat; N2C out of saturation below 0.45 V; at slow every bottom mirror device 9-30 mV below Vdsat (NCD, NCAS from rhigh dividers on VDD)
+     - high
+     - @DR11FIX@
+     - @DR11TEST@
+     - @DR11STAND@
+   * - DR12
+     - steering switches run as saturated cascodes (SWC up to 0.395 V, SWD 0.336 V at slow, code 29); keep-alive levels not where the comments say
+     - medium
+     - @DR12FIX@
+     - @DR12TEST@
+     - @DR12STAND@
+   * - DR13
+     - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
+     - medium
+     - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread (the charge mirror) and a tighter model would. Not yet changed
+     - row trim_budget (model bench, three corners; benches/trim.py trim_budget_pct with tests/test_trim.py): the worst half step at the codes a corner and a 3-sigma sample can land on, plus the model's error and one count, at most 0.9%
+     - open: the row stands in signoff/pending with its figure
+   * - DR14
+     - the model turns an unknown or unbiased macro into a fast clock (TRIM = x, IREF = 0, VREF = 0: DCHG toggles every 5-12 ns, a search ends done)
+     - high
+     - model/rowramp_model.sv stops on an unknown trim bit, a bias at or below zero or not finite, or a non-physical slope or trip order: DCHG = x and RAMP held until an input changes, then resumes (design note 26)
+     - logic bench cases trim_unknown, iref_zero, vref_zero (python3 tb/logic.py: 29 cases, 199 checks, 0 failures; the old model fails 28 checks of them); the model search's output unchanged to the last digit on good parameters
+     - handled
+   * - DR15
+     - the core breaks the kit's antenna rule: Ant.b on Metal3 to TopMetal2, T0-T4 run about 190 um to small gates (ratios 250-932 against 200)
+     - high
+     - each trim-bit row's Metal3 track ends beside its last gate and joins the rest over a short Metal5 bridge (layout/ramp_core.tcl); no new device (design note 24)
+     - make antenna in .ci/run, the kit's deck on every drawn cell, judged by layout/antenna.py (tests/test_antenna.py); worst ratio now 98 (PH/PHB), 69 on the trim bits
+     - handled
+   * - DR16
+     - the local loops are not shown stable; a code that turns bits on upsets the DAC for 4 us
+     - medium
+     - @DR16FIX@
+     - @DR16TEST@
+     - @DR16STAND@
+   * - DR17
+     - the VL tap kick is 3-4x what was planned
+     - low
+     - the ladder's comment corrected (xschem/ladder.sch: 2.5-4.3 mV on VL, 1.1-2.4 mV on VH) and the figure held by a row; the model carries it (DVTAP_L)
+     - row vl_tap_kick (ramp bench, codes 2 and 29, 10 samples, three corners, extracted core): at most 5 mV
+     - handled
+   * - DR18
+     - the core cannot be placed (no ring, pins inside a spine bundle, no boundary, LEF or OBS)
+     - high
+     - the top cell of a later step (architecture, next phase, step 5)
+     - none yet
+     - not built yet
+   * - DR19
+     - ND routed across the core beside PB (9.1 fF)
+     - medium
+     - ND's spine between VSS's and an empty track, 24 um from PB (design note 25)
+     - extraction (make extracted): C(ND-PB) 0.17 fF (was 9.10), C(ND) 212 fF (was 197)
+     - handled; ND's tracks still run beside NCAS's in the cascode rows (82 fF)
+   * - DR20
+     - the merged simulation netlist overstates a group's spread (dw, dl drawn once per instance)
+     - low
+     - @DR20FIX@
+     - reading only (no failing case: pessimistic, never a false pass)
+     - @DR20STAND@
+   * - DR21
+     - CI cannot land on a smaller machine: 19,300-21,084 CPU-s
+     - high
+     - integration settings, DC sweeps, the count's code before power-up (design note 23)
+     - /usr/bin/time on the clean-clone .ci/run; "CI time" below
+     - @DR21STAND@
+   * - DR22
+     - PH and PHB both high while the latch is unarmed
+     - low
+     - not changed yet
+     - none yet: the rows no_dchg_before_first_ramp and start_up cover only what leaves the macro
+     - open
+   * - DR23
+     - the review table lacks severity and lives where the specification does not name it
+     - low
+     - this table (doc/design_review.rst), severities assigned here for DR1-R4-3; the other documents moved to doc/
+     - the before-stop check of the standing documents
+     - handled
+   * - DR24
+     - dither by whole trim codes pushes the spurs out of the frequency plan's window
+     - high
+     - a later step (spread-spectrum dither)
+     - none yet
+     - not built yet
+   * - DR25
+     - an 8 dB figure near 20 kHz modulation cannot be reached
+     - medium
+     - a later step (spread-spectrum dither)
+     - none yet
+     - not built yet
+   * - DR26
+     - power-down as planned draws about 20 uA
+     - medium
+     - a later step (power-down)
+     - none yet
+     - not built yet
+   * - DR27
+     - the trim logic is blind to EN and dither
+     - medium
+     - a later step (power-down and dither)
+     - none yet
+     - not built yet
+   * - DR28
+     - the model-draw check is printed before later resets
+     - low
+     - the characterisation alters only (no reset) and prints the draws again after its last analysis
+     - benches/trim.py fails unless both prints agree (tests/test_trim.py: equal, differing and missing)
+     - handled
+   * - DR29
+     - the flow replaces the platform's routing tracks
+     - low
+     - kept, with its measured reason in flow/make_tracks.tcl and the README: one run each (2 threads), the platform's tracks 329 s wall and 540 CPU-s, these 158 s and 231 CPU-s, both with 0 violations and positive slack at both corners
+     - the routed GDS through the kit's KLayout DRC once (run_drc.py, 151 s): every rule clean but the 9 minimum-density rules (no fill in the block: Activ 19.4% against 35%, Metal1-5 0.6-16.4% against 35%, TopMetal 13% against 25%)
+     - handled; fill is open for integration

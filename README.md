@@ -30,8 +30,8 @@ sub-nanosecond response. Supply 1.08–1.32 V, −40 to 85 °C.
 
 ## Results
 
-The datasheet is docs/datasheet.md (pins, conditions, the electrical characteristics with the source of each
-figure, the main curves); the tester's procedure is docs/trim-procedure.md.
+The datasheet is doc/datasheet.md (pins, conditions, the electrical characteristics with the source of each
+figure, the main curves); the tester's procedure is doc/trim-procedure.md.
 
 Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
 on a clean clone (2026-12-23, commit 9f314ff, 8 cores; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives
@@ -83,14 +83,14 @@ At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%
 moved 3.4 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 2.38 ns (VL, its
 built-in threshold included) and 2.07 ns (VH, from the nominal VH; it trips 1–3 mV below it) (the same .ci/run).
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors)
-hold every ramp row: docs/crossings.md.
+hold every ramp row: doc/crossings.md.
 
-The drawn core (docs/plots/ramp_core.png; 273 × 412 µm, 0.113 mm²): the DAC's 227 unit sources in one
+The drawn core (doc/plots/ramp_core.png; 273 × 412 µm, 0.113 mm²): the DAC's 227 unit sources in one
 common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common centroid, the charge
 pair interdigitated, four capacitor units in a 2 × 2 array. Extracted (Magic, capacitance only), RAMP carries 31 fF of
 wiring (20.8 fF of it to VSS, 2.7 fF to PH); the gate line PG 2.8 pF on its 24 pF of gates.
 
-![ramp core layout](docs/plots/ramp_core.png)
+![ramp core layout](doc/plots/ramp_core.png)
 
 ## Set-up and use
 
@@ -105,7 +105,7 @@ Two commands on a fresh machine of this project's kind (the chip tools, the IHP 
 the tests, builds everything from source (`make netlist layout extracted`: the xschem netlists, the core's GDS from
 its Magic script, and its extraction) and then `signoff run` whole on each configuration in signoff/, and prints
 signoff/pending. `make crossings` runs the crossings of the specification's ranges once, outside CI, and writes
-docs/crossings.md; `make layout-plot` redraws docs/plots/ramp_core.png. `make logic` runs the trim logic's bench
+doc/crossings.md; `make layout-plot` redraws doc/plots/ramp_core.png. `make logic` runs the trim logic's bench
 and reset test, `make flow` the logic through the kit's stock OpenROAD flow, and `make plots` redraws the
 datasheet's curves from the last `make signoff`. The tools beyond ngspice, xschem, Magic and KLayout: Icarus
 Verilog (the logic's benches, the model search and the d_cosim count), Yosys and OpenROAD with the flow scripts in
@@ -139,4 +139,4 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | benches/crossings/ | the crossings configuration and its runner (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the measurements and bench scripts; tests/cases/ holds inputs written here; tests/faults/ the planted faults |
-| docs/ | the datasheet, the trim procedure, design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ (docs/plots/make_plots.py, `make plots`, and the layout plot) |
+| doc/ | the datasheet, the trim procedure, design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ (doc/plots/make_plots.py, `make plots`, and the layout plot) |

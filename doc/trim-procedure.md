@@ -24,7 +24,7 @@ specification, and the last section says which runs showed them.
    rising edge).
 3. **Start**: take start from low to high (one tck cycle is enough). busy rises. A start or measure edge while busy
    is ignored.
-4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 8 periods after the first
+4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 9 periods after the first
    DCHG edge (the DAC settles after a code step, design note 16) and counts tck over the next 64 periods: 74
    periods, about 37 µs at 2 MHz. A search takes 180–230 µs (178–228 µs in the trim bench's model searches, CI). Give up
    after 1 ms and treat it as an error.

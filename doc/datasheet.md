@@ -87,7 +87,7 @@ Every figure below names its source:
 
 ## Curves
 
-All from the CI run's output, drawn by docs/plots/make_plots.py (`make plots` after `make signoff`).
+All from the CI run's output, drawn by doc/plots/make_plots.py (`make plots` after `make signoff`).
 
 ![RAMP and DCHG over two periods at typ](plots/ramp_typ.png)
 
@@ -111,7 +111,7 @@ The trim DAC's step between adjacent codes, share of the code-16 charge current,
 
 ## Trim
 
-The tester's procedure, the count window (3169–3232 tck for ±1%) and what an error means: docs/trim-procedure.md.
+The tester's procedure, the count window (3169–3232 tck for ±1%) and what an error means: doc/trim-procedure.md.
 
 - The search (CI, trim bench, 3 corners × 10 samples): the trim logic searches against the model, characterised in
   place for that corner and sample; the codes found were 11–17 at typ, 17–23 at slow and 5–11 at fast. One
@@ -153,7 +153,7 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   still within 1.44–1.66 µs (CI), and the first periods run short: 0.7% at typ, code 16, settling to 0.05% by the
   fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
 - **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
-  8 periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
+  9 whole periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
   short and 70% long for about 4 µs.
 - **Thin margins** (CI figures, extracted core): the DAC step 1.556% (slow, sample 3) against 1.6%; the discharge share at fast,
   code 2, 11.11% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.

@@ -27,7 +27,7 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   which the unit current of 0.14 uA cannot have with a 2 um wide unit.
 - Standing then: the start-up row (end of the first discharge within 3 us) is met at every corner (1.6–1.9 us); the
   benches run 8 us and measure only settled periods. The architecture's "bias settled <= 1.0 us" budget is not met;
-  a slew assist on the gate line is the open fix (docs/design-review.md, DR7).
+  a slew assist on the gate line is the open fix (doc/design_review.rst, DR7).
 - Later: the slew assist is built (trim_dac.sch; note 10). It removes the slew (the charge current is within
   1% after 1.3-1.9 us instead of 2.3-2.6 us, extracted core, core power-up bench, note 10); the last approach is the line's own
   time constant (C/gm of the 72-unit diode, about 0.4 us with the extracted line's 27 pF), which a one-way assist
@@ -212,11 +212,11 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 - Effect: none on any row of the specification (the macro runs at one code from power-up, and in the product the
   code is set once, from non-volatile memory, before the converter uses DCHG); but the tester's search changes the
   code live, and a count that began 2 periods after such a step would read up to about 0.3% off.
-- Fix (in the logic): the trim logic skips 8 whole periods after applying a code, not 2, before it counts
+- Fix (in the logic): the trim logic skips 9 whole periods after applying a code (after the partial one to the first edge), not 2, before it counts
   (rtl/rowramp_trim.sv: counting runs from the 10th to the 74th DCHG edge); a count then takes 74 periods and a
   search about 230 us. The periods 9 and 10 after the worst step are within 0.12% and 0.05%, so what is left in a
   64-period count is below 0.005%. A circuit fix (PGC from a low-impedance buffer, or the inverters' low rail
-  apart from the switches' gate line) is open (docs/design-review.md, R4-1).
+  apart from the switches' gate line) is open (doc/design_review.rst, R4-1).
 
 ## 17. The d_cosim run cannot share an ngspice session with the characterisation
 - Seen: with a d_cosim instance (Icarus) in the circuit, any second analysis in the session (an op before the
@@ -286,10 +286,99 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 ## 22. The trim logic's flow: an overfull core and a clock tree over the fanout limit
 - Seen (flow/run.py, scratch runs): placement stopped with the first core at 114% (about 820 cells, 13,186 um2
   placed); with CTS_BUF_DISTANCE = 100 the clock root drove 16 buffers against the library's fanout limit of 8;
-  routing took about three times as long on the platform's own tracks, which are off the cells' grid.
+  routing took about twice as long on the platform's own tracks, which are off the cells' grid (one run each,
+  2 threads: 329 s wall and 540 CPU-s against 158 s and 231 CPU-s; both route clean with positive slack).
 - Fix: a 220 um die with a 180 um core (the power ring wants 100 um or more); CTS_CLUSTER_SIZE = 8 and
   CTS_BUF_DISTANCE = 50; tracks at 0.48 um x and 0.42 um y on Metal1-5 (flow/make_tracks.tcl). The CI run on
   9f314ff: routed with 0 violations, setup and hold slack positive at both corners (README).
+
+## 23. CI did not fit a smaller machine: where the CPU went, and what changed
+- Seen: the whole .ci/run cost about 19,300-21,000 CPU-s (doc/design_review.rst, CI time), past the 10,000 that a
+  2-core machine can spend inside CI's 120 minutes. Measured one run at a time on the previous settings (scratch
+  runs of the decks that `signoff sim` wrote, typ, 1 thread, /usr/bin/time):
+  - ramp bench, code 16: 39.3 CPU-s for 6.5 us; 84% of it in the device loads (PSP through OSDI), 12,651 timepoints,
+    of which about half steps under 50 ps at the comparators' edges, and steps of at most 1 ns everywhere else;
+  - the count (d_cosim): 125 CPU-s for the first 12 us. The tester clock is not the cost, as had been thought: the
+    same run with a 10 MHz clock took 125.4 s. Any XSPICE instance is: the deck with the co-simulated logic and its
+    bridges removed took 76 s, and with only the adc_bridge left 103 s (+50% timepoints; 41 against 61 s with the
+    settings below). Even one digital inverter connected to nothing costs the same (68 s): with any event-driven
+    instance in the circuit, ngspice-45 takes about four times as many steps under 10 ps at the comparators' edges.
+    The bridge is needed to hand DCHG to the logic, so that cost stays;
+  - the characterisation's DC table: 32 operating points, each of which failed plain Newton and gmin-stepped (about
+    930 iterations, 0.6 s a point); not the extraction's floating nets (tying them down changed nothing): the
+    schematic core gmin-steps just the same.
+- Fix, in three parts:
+  - integration: gear, reltol 1e-4, chgtol 1e-15, steps of at most 5 ns (was chgtol 1e-16 and 1 ns), in the ramp,
+    characterisation and count decks. Against the old settings at typ, code 16 (ramp bench, extracted core; reference
+    run at reltol 1e-5, chgtol 1e-17, steps of 0.25 ns: 2.04738 MHz, undershoot 14.401 mV): old 2.04740 MHz,
+    14.396 mV, 39.3 CPU-s; new 2.04752 MHz (+0.006%), 14.379 mV (-0.017 mV), 23.3 CPU-s; limits 0.02% and 0.2 mV.
+    The whole ramp bench (69 runs) then met every row with the figures of the previous CI run within 0.01 MHz and
+    0.1 mV (`signoff sim signoff/rowramp.toml ramp`, 1,328 CPU-s against 2,112). Tried and not kept: trapezoidal
+    with 5 ns steps (19.6 CPU-s, exact at typ) gave 486 ns periods where every other setting gives 530.5 ns at fast,
+    code 2, sample 8: a numerical mode, not the circuit; reltol 2e-4 (16.1 CPU-s, +0.012%) stopped with "timestep
+    too small" in 3 of 96 runs (the whole ramp bench and the drift bench's held-code runs); chgtol 1e-14 stopped the
+    same way at typ; maxord 1 cost three times as much;
+  - DC tables by one DC sweep of a code source (benches/char.sp, benches/dac.sp): the trim bits are behavioural
+    bench drivers of the code (bench sources through 1 kOhm, as before), so each point starts from the one before:
+    1.3 s for 32 codes against 20 s, the same currents to 5 digits (dac bench, typ, schematic core). Not in every
+    sample: over the trim bench's 29 characterisations the sweep took 2-84 s (mean 19 s), and in the slow ones every
+    point still gmin-stepped, from its neighbour too and with up to 500 Newton iterations allowed; sweeping in
+    eighths of a code with the bits moving gradually did not help (typ, sample 3). Not run down; a suspect is a
+    node that rests in a high-gain region at DC (the slew assist's sense inverter);
+  - the count: the logic applies the code at 15 ns, before the supply has risen (it used to at 255 ns, after it), and
+    co-simulates only the code as output (busy, done and error stay in Icarus and reach count.txt). With the new
+    settings, a step that ngspice rejected right after the logic changed an output sent the co-simulation's time
+    backwards ("Error: time reversal ... in Icarus Shim VPI", at 255 ns and, after the first change, at the end
+    of the count); with no output changing after 15 ns it did not happen again. The run stops 2 us + 76 model
+    periods after the start (was 80). The count is unchanged: 3216 tck at typ (previous CI run: 3216).
+- Also: the characterisation now alters, never resets, so its draws are printed before its first and after its last
+  analysis, and the trim bench fails unless they agree (DR28; tests/test_trim.py).
+- CPU by bench before and after: doc/design_review.rst, "CI time".
+
+## 24. The trim bits broke the kit's antenna rule
+- Seen: the kit's antenna deck on the core reported Ant.b on Metal3 up to TopMetal2 at 17 gates, cumulative ratios
+  250-932 against 200: the trim-bit nets T0-T4 run about 190 um of Metal3 and a Metal4 spine to the steering
+  inverters' and dump switches' gates, with no diffusion on the net.
+- Fix: each row's Metal3 track on a trim bit now ends 0.75 um past its last gate, and the rest of the track joins it
+  over a short Metal5 bridge, so the long metal reaches no gate until Metal5 is etched. Worst ratio on those nets
+  69 (dump-switch row), worst anywhere 98 (PH/PHB at the charge switches), via ratio 2.2 against 20; no new device,
+  no schematic change. Antenna diodes were tried and not kept: the kit's LVS counts dantenna as a device, so each
+  would have to be in the schematic too. `make antenna` runs the deck on every drawn cell in CI
+  (layout/antenna.py judges the report; tests/test_antenna.py).
+
+## 25. ND ran beside PB
+- Seen: ND (the discharge mirror's output, switched onto RAMP every period, 0.3 V swing) ran its Metal4 spine 54 um
+  at 0.3 um beside PB, the charge pair's gate line: 9.1 fF between them (Magic extraction, capacitance only).
+- Fix: ND's spine sits between VSS's and an empty track, 24 um from PB: C(ND-PB) 0.17 fF; C(ND) in all rose from
+  197 to 212 fF (its tracks run 24 um further), ND-RAMP 2.0 to 3.0 fF, ND-PHB 2.6 to 4.7 fF. The DAC step is
+  unchanged (1.468% at typ); the nonlinearity at fast, code 2 rose from 0.387% to 0.429% (ramp bench, the old and
+  the new extraction, the same settings), against 1%. Left: ND's tracks run the width of the cascode rows beside
+  NCAS's (82 fF).
+
+## 26. The model turned an unknown or unbiased macro into a fast clock
+- Seen: with TRIM = x, IREF <= 0 or VREF <= 0 the model's slope was 0 or its wait +-inf, DCHG toggled every 5-12 ns
+  and a search against it ended done with no error; NaN or infinite inputs left RAMP NaN for good.
+- Fix: the model stops on an unknown or high-impedance trim bit, a bias at or below zero or not finite, or a
+  non-physical slope or trip order: DCHG = x and RAMP held, until an input changes; it resumes from the held RAMP in
+  the phase it stopped in. The logic benches pass the logic DCHG's last known level, since an x through the
+  synchroniser keeps the watchdog from firing in simulation (silicon has no x). Logic-bench cases trim_unknown,
+  iref_zero and vref_zero (29 cases, 199 checks; the model search's figures are unchanged to the last digit).
+
+## 27. The trimmed row's margin (analysis)
+- The search ends at the code c nearest the target, so what it leaves is at most half the local step
+  f(c+1)/f(c) - 1 = 1/(52 + c), plus the model's error (0.104% at most in CI) and one count (1/3200 = 0.031%).
+- Where a part can land: the frequency's sample spread is 2.5-3.4% (1 sigma; the ramp bench's mismatch rows,
+  codes 2 and 29, 10 samples at each corner, extracted core), so 3 sigma is about 10%, and the corners add
+  -9% (slow) to +11% (fast) at code 16. A fast part 3 sigma high (2.27 x 1.10 = 2.50 MHz at code 16) needs code 2
+  or 3, where half the step is 1/(2 x 54) = 0.93%: with the model and the count, 1.06%. No code at or below 13
+  keeps the sum at 0.9% (it needs 52 + c >= 65).
+- What would close it: the range rows need 52 fixed units or fewer (f(31)/f(16) = 83/68 = +22.1%), so the step at
+  the low codes cannot shrink by the DAC's fixed part without losing the +22% range; centring f(16) lower moves the
+  fast parts up the table but the slow ones past code 29. What remains is the spread itself. Not yet run: which
+  devices set it (the charge current's mirror, one 2u/4u unit N1 under the reference N0, is the first suspect).
+  If the spread came down to about 1% (1 sigma) and the model agreed within 0.035%, fast parts would land at code 8
+  or above (0.83% + 0.035% + 0.031%). Not done yet: the row trim_budget (model
+  bench, three corners) prints the figure and stands in signoff/pending.
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
