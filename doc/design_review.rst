@@ -1,6 +1,6 @@
-=============================
+==============================
 rowramp -- design-review table
-=============================
+==============================
 
 The project's own table of its design reviews: DR1-DR10 (held on the plan before any circuit existed), the second
 review's cases (R2-1, R2-2), the third's (R3-1 to R3-10: corners and mismatch, the drawn core), the fourth's (R4-1 to
@@ -241,9 +241,11 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR22
      - PH and PHB both high while the latch is unarmed
      - low
-     - not changed yet
-     - none yet: the rows no_dchg_before_first_ramp and start_up cover only what leaves the macro
-     - open
+     - not changed yet: in the run beside it the phases are complementary from power-up on
+     - one scratch run of the ramp deck with PH, PHB and P2's drain saved (typ, code 16, extracted core, 2.5 us): PH
+       low and PHB at VDD from 0.1 us on; both above VDD/2 only for 0.04-0.21 ns at each steering edge (the drivers'
+       overlap), never while unarmed. Not run at slow and fast, nor with SET and RST forced high together
+     - open: the other corners, and the enable of the power-down step
    * - DR23
      - the review table lacks severity and lives where the specification does not name it
      - low

@@ -103,11 +103,21 @@ Two commands on a fresh machine of this project's kind (the chip tools, the IHP 
 
 `make test` installs numpy, pytest and matplotlib with pip if they are missing. CI (.ci/run) runs
 the tests, builds everything from source (`make netlist layout extracted`: the xschem netlists, the core's GDS from
-its Magic script, and its extraction) and then `signoff run` whole on each configuration in signoff/, and prints
-signoff/pending. `make crossings` runs the crossings of the specification's ranges once, outside CI, and writes
+its Magic script, and its extraction), runs the kit's antenna deck on every drawn cell (`make antenna`; sign-off
+does not check antennas, and a violation fails CI) and then `signoff run` whole on each configuration in signoff/,
+and prints signoff/pending. `make crossings` runs the crossings of the specification's ranges once, outside CI, and writes
 doc/crossings.md; `make layout-plot` redraws doc/plots/ramp_core.png. `make logic` runs the trim logic's bench
 and reset test, `make flow` the logic through the kit's stock OpenROAD flow, and `make plots` redraws the
-datasheet's curves from the last `make signoff`. The tools beyond ngspice, xschem, Magic and KLayout: Icarus
+datasheet's curves from the last `make signoff`.
+
+The flow replaces the platform's routing tracks on Metal1-5 with tracks on the standard cells' grid
+(flow/make_tracks.tcl: horizontal at 0.42 µm, the cells' pin pitch; vertical at 0.48 µm, the site width), where the
+platform's run Metal1 and Metal3 horizontal at 0.48 µm, Metal2 and Metal4 vertical at 0.42 µm and Metal5 vertical at
+3.48 µm. Both route with 0 violations and positive slack at both corners; on one run each (flow/run.py, 2 threads)
+the platform's tracks took 329 s wall and 540 CPU-s, these 158 s and 231 CPU-s, so they are kept for the time. The
+routed GDS went once through the kit's KLayout DRC (run_drc.py, 151 s): every rule clean except the nine minimum
+density rules, since the block has no fill (Activ 19.4% against 35%, Metal1-5 0.6-16.4% against 35%, TopMetal1/2
+13% against 25%); fill belongs to the integration. That DRC is not part of CI. The tools beyond ngspice, xschem, Magic and KLayout: Icarus
 Verilog (the logic's benches, the model search and the d_cosim count), Yosys and OpenROAD with the flow scripts in
 $FLOW_HOME.
 
@@ -124,11 +134,11 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | xschem/ | leaf cells (ladder, trim_dac, ramp_mirror, ramp_core, cmp_vl, cmp_vh, ramp_latch) and xschemrc |
 | spice/rowramp.spice | the macro: the leaves wired together, with estimated wire loads between the blocks |
 | layout/ramp_core.tcl | the core drawn in Magic on the kit's device generators: the DAC's common-centroid unit array with its dummy ring, the interdigitated mirrors, the four capacitor units; `make layout` |
-| layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, every capacitor kept; `make extracted`); the layout plot |
+| layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py, layout/antenna.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, every capacitor kept; `make extracted`); the layout plot; the reader of the kit's antenna report (`make antenna`) |
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
 | benches/trim.py | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
-| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code, transients at codes 8 and 24, one ngspice session on the macro's netlist) and the model's parameters from it |
+| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24, one ngspice session on the macro's netlist) and the model's parameters from it |
 | benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
 | model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |
 | rtl/rowramp_trim.sv | the trim logic (synthesisable SystemVerilog): counter, successive-approximation search, measure mode, watchdog, nvm_code pass-through |
@@ -139,4 +149,4 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | benches/crossings/ | the crossings configuration and its runner (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the measurements and bench scripts; tests/cases/ holds inputs written here; tests/faults/ the planted faults |
-| doc/ | the datasheet, the trim procedure, design notes (failures met, cause, fix; loops), the design-review table, the crossings (generated), plots/ (doc/plots/make_plots.py, `make plots`, and the layout plot) |
+| doc/ | the datasheet, the trim procedure, design notes (failures met, cause, fix; loops), the design-review table (doc/design_review.rst, with the CI time by bench), the crossings (generated), plots/ (doc/plots/make_plots.py, `make plots`, and the layout plot) |
