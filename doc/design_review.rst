@@ -175,15 +175,19 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR11
      - cascode bias lines do not follow the corners: at fast, code 29, N0C and MNRC 75-108 mV below Vdsat; N2C out of saturation below 0.45 V; at slow every bottom mirror device 9-30 mV below Vdsat (NCD, NCAS from rhigh dividers on VDD)
      - high
-     - @DR11FIX@
-     - @DR11TEST@
-     - @DR11STAND@
+     - not changed yet: a first attempt (NCD from a replica, no input cascodes, long mirror units) met the headroom
+       rule on every device (83 mV worst) but lost the range margin at slow and the code-step settling on the
+       extracted core, and was not kept (design note 28)
+     - the attempt's headroom bench (Vds - vdss over a settled period, codes 2 and 29, three corners) is not in this
+       tree
+     - open (one attempt recorded)
    * - DR12
      - steering switches run as saturated cascodes (SWC up to 0.395 V, SWD 0.336 V at slow, code 29); keep-alive levels not where the comments say
      - medium
-     - @DR12FIX@
-     - @DR12TEST@
-     - @DR12STAND@
+     - not changed yet: in the attempt of design note 28, SWC and SWD as transmission gates dropped 44 and 88 mV at
+       slow, code 29, and kicked RAMP by about 3 mV more
+     - none in this tree
+     - open (one attempt recorded)
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium
@@ -205,9 +209,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR16
      - the local loops are not shown stable; a code that turns bits on upsets the DAC for 4 us
      - medium
-     - @DR16FIX@
-     - @DR16TEST@
-     - @DR16STAND@
+     - not changed yet: the attempt of design note 28 (PGC on 5 uA with 4.7 pF, dump gates to PGC) settled code steps
+       within 1.75 periods on the schematic but took 4-6 periods on the extracted core (the bit inverters' long
+       outputs dump about 0.5 pC into PGC); the trim logic's 9-period skip stays
+     - the attempt's loop and code-step benches are not in this tree; the loops' stability is argued in the design
+       notes (Loops and start-up)
+     - open (one attempt recorded)
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low
@@ -229,15 +236,15 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR20
      - the merged simulation netlist overstates a group's spread (dw, dl drawn once per instance)
      - low
-     - @DR20FIX@
+     - the docstring of layout/sim_netlist.py corrected: a merged group keeps one unit's width and length draw
      - reading only (no failing case: pessimistic, never a false pass)
-     - @DR20STAND@
+     - handled
    * - DR21
      - CI cannot land on a smaller machine: 19,300-21,084 CPU-s
      - high
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
-     - @DR21STAND@
+     - open: 13,570 CPU-s measured on a clean clone (was about 19,300-21,084), 3,570 over the 10,000; the d_cosim count alone about 5,500 (design note 23)
    * - DR22
      - PH and PHB both high while the latch is unarmed
      - low
@@ -288,3 +295,87 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - kept, with its measured reason in flow/make_tracks.tcl and the README: one run each (2 threads), the platform's tracks 329 s wall and 540 CPU-s, these 158 s and 231 CPU-s, both with 0 violations and positive slack at both corners
      - the routed GDS through the kit's KLayout DRC once (run_drc.py, 151 s): every rule clean but the 9 minimum-density rules (no fill in the block: Activ 19.4% against 35%, Metal1-5 0.6-16.4% against 35%, TopMetal 13% against 25%)
      - handled; fill is open for integration
+
+CI time (DR10, DR21)
+====================
+
+Before: the .ci/run on a clean clone of commit 9f314ff, 8 cores, 44 min 56 s; the review's own measurement of the
+same run, 21,084 CPU-s in 48.5 min. After: `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean
+clone of commit 71afd51, 8 cores (another worker's two simulations shared the machine for most of the run):
+exit 0 in 32 min 22 s, 13,435 s user + 134 s system = 13,570 CPU-s. Times by bench are the sums over each bench's
+run folders of the time from a run's first file to its last (one ngspice thread a run, so at most the run's CPU plus
+what the shared machine took from it); the flow runs 2 threads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 14 14 14 14
+
+   * - bench
+     - runs
+     - before, a run
+     - before, in all
+     - after, a run
+     - after, in all
+   * - trim (characterisation; the model search in Icarus; the 64-period count with the logic in d_cosim)
+     - 30
+     - 400 s
+     - 12,007 s
+     - 286 s
+     - 8,591 s
+   * - drift (characterisation, model search, the held code, 6.5 us)
+     - 27
+     - 110 s
+     - 2,963 s
+     - 71 s
+     - 1,925 s
+   * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
+     - 69
+     - 30.6 s
+     - 2,112 s
+     - 21.9 s
+     - 1,512 s
+   * - dac (ramp_core: 3 corners x 10 samples and the nominal run, every unit its own device)
+     - 31
+     - 52.4 s
+     - 1,624 s
+     - 26.9 s
+     - 835 s
+   * - model (3 corners)
+     - 3
+     - 78 s
+     - 233 s
+     - 56 s
+     - 169 s
+   * - cmp_vl_delay, cmp_vh_delay
+     - 6
+     - 24.9 s
+     - 149 s
+     - 31 s
+     - 187 s
+   * - logic (Icarus)
+     - 1
+     - 8 s
+     - 8 s
+     - 13 s
+     - 13 s
+   * - flow (2 threads; wall)
+     - 1
+     - 110 s
+     - about 220 CPU-s
+     - 149 s
+     - about 230 CPU-s
+   * - faults (rowramp 3, ramp_core 2; wall of each configuration's fault check)
+     - 5
+     - 222 s
+     -
+     - 125 s
+     -
+
+What moved it (design note 23): gear integration with 5 ns steps and chgtol 1e-15 (the ramp bench 39 to 23 CPU-s
+at typ, the same figures within 0.006% and 0.02 mV), the DC tables by one DC sweep (the dac bench halved; the
+characterisation's DC part 2-84 s, mean 19 s, where it was 58 s), and the count with the code applied before the
+supply rises and a run 4 periods shorter. What is left: each count costs about 185 CPU-s for its 40 us, of which
+about a third is ngspice-45's extra steps with any event-driven instance in the circuit (the adc_bridge that hands
+DCHG to the logic; the tester clock itself costs nothing measurable); the characterisation, repeated in each of the
+57 trim and drift runs, about 55 s. On a 2-core machine the run would take about 113 minutes, inside CI's 120 but
+not inside the 10,000 CPU-s asked.

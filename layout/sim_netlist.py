@@ -13,9 +13,11 @@ Every capacitor, resistor and other device is kept as it is, so the wiring capac
 Why: the drawn DAC has 227 unit sources and the mirrors 30 more, each its own instance (the matching needs it and the
 DAC step row, signoff/ramp_core.toml, is judged on them one by one); simulated one by one in every macro run they
 made the ramp bench six times slower (150 s against 26 s a run at typ), past the CI time. Merged, a group is the
-schematic's device with m copies, which the kit's models treat as one device of m times the width whose mismatch is
-scaled by m (tool notes): the sum of the group's currents keeps its spread; what it loses is which unit differs,
-which only the DAC step row reads, and that row keeps the unmerged extraction.
+schematic's device with m copies. The kit's models scale the threshold and mobility draws (delvto, factuo) by
+1/sqrt(m w l), as for m separate units, but draw the width and length offsets (dw, dl) once for the instance: a
+merged group keeps one unit's width and length error (MPR, m = 72: 0.21% where 72 separate units would give
+0.05%), so its spread is overstated (pessimistic, never a false pass). What it loses besides is
+which unit differs, which only the DAC step row reads, and that row keeps the unmerged extraction.
 A line this script does not recognise, or an input with no subcircuit, is an error (exit 1).
 """
 import re

@@ -34,61 +34,66 @@ The datasheet is doc/datasheet.md (pins, conditions, the electrical characterist
 figure, the main curves); the tester's procedure is doc/trim-procedure.md.
 
 Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
-on a clean clone (2026-12-23, commit 9f314ff, 8 cores; corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives
-wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the row asks). The ramp core (trim
-DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted (capacitance only); the ladder,
-comparators and latch are schematics with estimated wire loads. So "extracted core" below means: the core from its
-layout, the rest from the schematic. "model" is the real-number model (model/rowramp_model.sv) with its parameters
-from the in-place characterisation of the same corner and sample. Verdicts: ramp_core **SIGNOFF PASS**; rowramp
-**SIGNOFF PASS**: every locked row of the specification and every project row met, nothing pending in
-sign-off (signoff/pending held only the datasheet, then being written from this run). `signoff run --release` on both
-configurations, on the commit that added the datasheet: SIGNOFF PASS, with the same figures.
+on a clean clone (2026-12-23, commit 71afd51, 8 cores, exit 0 in 32 min, 13,570 CPU-s; corners typ: tt 1.20 V 27 °C;
+slow: ss 1.08 V −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the
+row asks). The ramp core (trim DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted
+(capacitance only); the ladder, comparators and latch are schematics with estimated wire loads. So "extracted core"
+below means: the core from its layout, the rest from the schematic. "model" is the real-number model
+(model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner and sample.
+Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
+project row but one, trim_budget (the trimmed row's margin by analysis, 1.007% at fast against 0.9%), which stands in
+signoff/pending. The commits after 71afd51 change documents and one docstring only.
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
 | oscillates_typ: frequency at code 16 from power-up | 1.90–2.10 MHz | 2.047 MHz | typ | met (extracted core) |
-| oscillates_all | 1.50–2.50 MHz | 1.857–2.272 MHz | slow–fast | met (extracted core) |
-| discharge_time, codes 2 and 29 | 9–12% | 9.97–11.11% | slow code 29 – fast code 2 | met (extracted core) |
-| nonlinearity, 5–85% of the period, codes 2 and 29 | ≤ 1% | ≤ 0.387% | fast code 2 | met (extracted core) |
+| oscillates_all | 1.50–2.50 MHz | 1.857–2.273 MHz | slow–fast | met (extracted core) |
+| discharge_time, codes 2 and 29 | 9–12% | 9.95–11.13% | slow code 29 – fast code 2 | met (extracted core) |
+| nonlinearity, 5–85% of the period, codes 2 and 29 | ≤ 1% | ≤ 0.430% | fast code 2 | met (extracted core) |
 | undershoot below VL, codes 2 and 29 | ≤ 30 mV | ≤ 18.0 mV | slow code 29 | met (extracted core) |
 | overshoot above VH, codes 2 and 29 | ≤ 10 mV | ≤ 3.7 mV | slow code 29 | met (extracted core) |
-| range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.924 MHz | fast, sample 6 of 10 | met (extracted core) |
-| range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.098 MHz | slow, sample 3 of 10 | met (extracted core) |
+| range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.925 MHz | fast, sample 6 of 10 | met (extracted core) |
+| range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.097 MHz | slow, sample 3 of 10 | met (extracted core) |
 | supply_current at code 16 | ≤ 170 µA | 149.9 µA | typ | met (extracted core) |
 | start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
-| trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.59 to +0.72% | fast, sample 8 | met (extracted core; code from the model) |
-| model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.104 to +0.050% | fast, sample 6 (code 5) | met (model against extracted core) |
-| held_code_drift, the model-searched code held at 9 points of supply and temperature | ±3% | −1.20 to +1.23% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
-| dac_step (ramp_core), 10 samples a corner | ≤ 1.6% | ≤ 1.556% | slow, sample 3 | met (extracted core, every unit its own device) |
-| logic_bench: failed checks of the trim logic's bench around the model | 0 | 0 | 160 checks in 26 cases | met |
+| trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.87 to +0.69% | fast, sample 8 | met (extracted core; code from the model) |
+| model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.091 to +0.033% | fast, sample 8 | met (model against extracted core) |
+| held_code_drift, the model-searched code held at 9 points of supply and temperature | ±3% | −1.22 to +1.22% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
+| dac_step (ramp_core), 10 samples a corner | ≤ 1.6% | ≤ 1.511% | slow, sample 3 | met (extracted core, every unit its own device) |
+| logic_bench: failed checks of the trim logic's bench around the model | 0 | 0 | 199 checks in 29 cases | met |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | flow_setup_slow / flow_hold_slow (5% derate) | ≥ 0 ns | 4.64 / 0.121 ns | the kit's slow stdcell corner | met (flow) |
 | flow_setup_fast / flow_hold_fast (5% derate) | ≥ 0 ns | 5.91 / 0.134 ns | the kit's fast stdcell corner | met (flow) |
 | flow_routed: violations after detailed routing | 0 | 0 | | met (flow) |
 
-The project's own rows, all met in the same runs (extracted core, the model, or the comparators' schematic block
+The project's own rows, all met in the same runs but trim_budget (extracted core, the model, or the comparators' schematic block
 benches): the model's largest frequency step between codes 1.407–1.420% of f(16) (limit 1.6%, model_freq_step);
 undershoot / overshoot under mismatch, codes 2 and 29, 3 corners × 10 samples: ≤ 22.3 mV (fast code 29, sample 7) /
 ≤ 6.2 mV (fast code 29, sample 2) against 30 / 10 mV; DCHG pulses before the first ramp: 0 in every run (code 16 at
 each corner, and the 60 mismatch runs); the DAC's slew assist off at the end of each run (its enable ≤ 6.7 µV, limit
 0.1 V); cmp_vh's delay from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's
 delay to the steering gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom
-Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ. Planted faults: each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns),
-the search's comparison reversed in the RTL (logic_bench: 39 failed checks), one unit short in the DAC's 8-group
+Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ; the VL tap's kick at the crossing ≤ 4.24 mV (fast code 29, sample 6; limit 5 mV,
+vl_tap_kick). Not met: trim_budget, the worst trimmed error that half a step, the model's error and one count allow
+at a code where a corner and a 3-sigma sample can land, 1.007% at fast (code 2), 0.94% typ, 0.86% slow against
+0.9% (model; doc/design-notes.md note 27). Planted faults: each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns),
+the search's comparison reversed in the RTL (logic_bench: 41 failed checks), one unit short in the DAC's 8-group
 (dac_step_nominal in ramp_core; and, through the in-place characterisation, the model's step model_freq_step:
 2.76–2.78% at the three corners), a missing via in the core (lvs).
 
-At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%, nonlinearity 0.30%, undershoot
+At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%, nonlinearity 0.31%, undershoot
 14.4 mV, overshoot 2.5 mV, supply current 149.9 µA, start 1.60 µs, periods settled to 0.05% after 3.7 µs, the VL tap
 moved 3.4 mV at the crossing, and the comparators' in-circuit delays to the steering gate were 2.38 ns (VL, its
-built-in threshold included) and 2.07 ns (VH, from the nominal VH; it trips 1–3 mV below it) (the same .ci/run).
+built-in threshold included) and 2.06 ns (VH, from the nominal VH; it trips 1–3 mV below it) (the same .ci/run).
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors)
-hold every ramp row: doc/crossings.md.
+hold every ramp row: doc/crossings.md (run on the core before its antenna bridges and ND's move; not run again).
 
-The drawn core (doc/plots/ramp_core.png; 273 × 412 µm, 0.113 mm²): the DAC's 227 unit sources in one
+The drawn core (doc/plots/ramp_core.png; 274 × 412 µm, 0.113 mm²): the DAC's 227 unit sources in one
 common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common centroid, the charge
-pair interdigitated, four capacitor units in a 2 × 2 array. Extracted (Magic, capacitance only), RAMP carries 31 fF of
-wiring (20.8 fF of it to VSS, 2.7 fF to PH); the gate line PG 2.8 pF on its 24 pF of gates.
+pair interdigitated, four capacitor units in a 2 × 2 array; the trim-bit tracks reach their gates over short Metal5
+bridges, so the kit's antenna deck passes (`make antenna`, in CI), and ND's spine runs between VSS's and an empty
+track, 24 µm from PB. Extracted (Magic, capacitance only), RAMP carries 31.9 fF of wiring (21.0 fF of it to VSS,
+2.7 fF to PH); C(ND–PB) 0.17 fF; the gate line PG 2.8 pF on its 24 pF of gates (not measured again).
 
 ![ramp core layout](doc/plots/ramp_core.png)
 

@@ -15,7 +15,7 @@ stored code.
 Every figure below names its source:
 
 - **CI**: `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` in `.ci/run` on a clean clone,
-  2026-12-23, commit 9f314ff, 8 cores (the run the README gives). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
+  2026-12-23, commit 71afd51, 8 cores (the run the README gives). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
   passives bcs); 10 fixed-seed mismatch samples a corner where a row asks.
 - **extracted core**: transistors, with the ramp core (trim DAC, mirrors, capacitor) extracted from its layout
   (Magic, capacitance only) and the ladder, comparators and latch from their schematics with estimated wire loads.
@@ -65,25 +65,26 @@ Every figure below names its source:
 | parameter | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | frequency, untrimmed (code 16) | typ | | 2.047 MHz | | 1.90–2.10 MHz | CI, extracted core |
-| frequency, untrimmed (code 16) | all corners | 1.857 MHz (slow) | | 2.272 MHz (fast) | 1.50–2.50 MHz | CI, extracted core |
-| frequency at code 2 | all corners, 10 samples each | | | 1.924 MHz | ≤ 2.00 MHz | CI, extracted core |
-| frequency at code 29 | all corners, 10 samples each | 2.098 MHz | | | ≥ 2.00 MHz | CI, extracted core |
-| trimmed frequency error (search at 27 °C, 1.20 V; one count on transistors) | 3 corners × 10 samples | −0.59% | | +0.72% | ±1.0% | CI, extracted core (count in d_cosim) |
-| frequency error, trimmed code held | 3 corners × 9 supply/temperature points | −1.20% | | +1.23% | ±3% (stretch ±2%) | CI, extracted core |
-| discharge-on time, share of the period | codes 2 and 29, all corners | 9.97% | 10.43% (typ, 16) | 11.11% | 9–12% | CI, extracted core |
-| rising-ramp nonlinearity, 5–85% of the period | codes 2 and 29, all corners | | 0.30% (typ, 16) | 0.39% | ≤ 1% | CI, extracted core |
+| frequency, untrimmed (code 16) | all corners | 1.857 MHz (slow) | | 2.273 MHz (fast) | 1.50–2.50 MHz | CI, extracted core |
+| frequency at code 2 | all corners, 10 samples each | | | 1.925 MHz | ≤ 2.00 MHz | CI, extracted core |
+| frequency at code 29 | all corners, 10 samples each | 2.097 MHz | | | ≥ 2.00 MHz | CI, extracted core |
+| trimmed frequency error (search at 27 °C, 1.20 V; one count on transistors) | 3 corners × 10 samples | −0.87% | | +0.69% | ±1.0% | CI, extracted core (count in d_cosim) |
+| frequency error, trimmed code held | 3 corners × 9 supply/temperature points | −1.22% | | +1.22% | ±3% (stretch ±2%) | CI, extracted core |
+| discharge-on time, share of the period | codes 2 and 29, all corners | 9.95% | 10.43% (typ, 16) | 11.13% | 9–12% | CI, extracted core |
+| rising-ramp nonlinearity, 5–85% of the period | codes 2 and 29, all corners | | 0.31% (typ, 16) | 0.43% | ≤ 1% | CI, extracted core |
 | undershoot below VL | codes 2 and 29, all corners | | 14.4 mV (typ, 16) | 18.0 mV (22.3 mV under mismatch) | ≤ 30 mV | CI, extracted core |
 | overshoot above VH | codes 2 and 29, all corners | | 2.5 mV (typ, 16) | 3.7 mV (6.2 mV under mismatch) | ≤ 10 mV | CI, extracted core |
 | supply current | typ, code 16 | | 149.9 µA | | ≤ 170 µA | CI, extracted core |
 | start-up: supply at 90% to the end of the first discharge | code 16, all corners | 1.44 µs | 1.60 µs | 1.66 µs | ≤ 3 µs | CI, extracted core |
 | DCHG pulses before the first ramp | from power-up, all runs | | 0 | | 0 | CI, extracted core |
 | periods within 0.05% of the one before, from | typ, code 16 | | 3.7 µs | | | CI, extracted core |
-| trim DAC step, share of the code-16 current | 3 corners × 10 samples | | 1.47% (typ, nominal) | 1.556% | ≤ 1.6% | CI (ramp_core), extracted core, every unit its own device |
-| model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.104% | | +0.050% | ±1% | CI, model against extracted core |
+| trim DAC step, share of the code-16 current | 3 corners × 10 samples | | 1.47% (typ, nominal) | 1.511% | ≤ 1.6% | CI (ramp_core), extracted core, every unit its own device |
+| model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.091% | | +0.033% | ±1% | CI, model against extracted core |
 | model's largest frequency step between codes, share of f(16) | 3 corners | 1.407% | | 1.420% | ≤ 1.6% (project row) | CI, model |
 | VL comparator delay to the steering phase | block bench, typ / slow / fast | 2.14 ns | 2.32 ns | 2.66 ns | 2.5 / 3.0 / 2.5 ns | CI, schematic |
 | VH comparator delay from its trip level | block bench, typ / slow / fast | 4.18 ns | 4.21 ns | 4.48 ns | 6 / 7 / 7 ns | CI, schematic |
-| VL tap's largest excursion over a period (comparator kickback) | typ, code 16 | | 3.4 mV | | | CI, extracted core |
+| VL tap's largest excursion over a period (comparator kickback) | codes 2 and 29, all corners, 10 samples | 2.5 mV | 3.4 mV (typ, 16) | 4.24 mV | ≤ 5 mV (project row) | CI, extracted core |
+| trimmed error's budget: half the step at a code a corner and a 3-sigma sample can land on, the model's error, one count | 3 corners | 0.86% (slow) | 0.94% | 1.007% (fast) | ≤ 0.9% (project row, not met) | CI, model |
 
 ## Curves
 
@@ -116,21 +117,23 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
 - The search (CI, trim bench, 3 corners × 10 samples): the trim logic searches against the model, characterised in
   place for that corner and sample; the codes found were 11–17 at typ, 17–23 at slow and 5–11 at fast. One
   search took 178–228 µs of simulated time (5 or 6 counts of 74 periods).
-- The confirming count (measure mode at the code, the macro on transistors with the logic in d_cosim): 3177–3219
-  tck, that is −0.59% to +0.72% from 2.00 MHz; the model's period agreed with the count's within −0.104% to
-  +0.050%.
+- The confirming count (measure mode at the code, the macro on transistors with the logic in d_cosim): 3178–3228
+  tck, that is −0.87% to +0.69% from 2.00 MHz; the model's period agreed with the count's within −0.091% to
+  +0.033%.
 - The frequency step between adjacent codes is 1/(52 + code) of the frequency: 1.9% at code 0, 1.47% at 16, 1.2%
   at 31. The search lands within half a step plus the model's error, so at the low codes, where the fast corner
-  trims (5–11), that is up to about 0.9%.
+  trims (5–11), that is up to about 0.9%; with a 3-sigma sample a fast part can land at code 2, where the budget
+  (half a step, the model's error and one count) is 1.007% (design note 27; the project row trim_budget is not met).
 
 ## Layout and the trim logic
 
-- The ramp core (trim DAC, mirrors, capacitor) is drawn in Magic (layout/ramp_core.tcl): 273 × 412 µm, the DAC's 227
+- The ramp core (trim DAC, mirrors, capacitor) is drawn in Magic (layout/ramp_core.tcl): 274 × 412 µm, the DAC's 227
   unit sources in one common-centroid array inside a ring of dummies, the NMOS mirror and its cascodes about a common
   centroid, the charge pair interdigitated, four capacitor units in a 2 × 2 array. DRC and LVS clean, extracted with
   capacitance only (signoff/ramp_core.toml: SIGNOFF PASS). The ladder, comparators and latch are schematic cells
   (xschem/) with estimated wire loads: the specification asks for the core alone to be drawn.
-- RAMP carries 31 fF of extracted wiring, 2.7 fF of it to the steering phase PH.
+- RAMP carries 31.9 fF of extracted wiring, 2.7 fF of it to the steering phase PH. The trim-bit tracks reach their
+  gates over short Metal5 bridges: the kit's antenna deck passes (`make antenna`, CI).
 
 ![ramp core layout](plots/ramp_core.png)
 
@@ -138,13 +141,17 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   ihp-sg13g2 standard cells (flow/run.py): 843 cells (87 flip-flops), 12,434 µm² of cells in a
   220 × 220 µm die (the platform's power ring wants a core of at least 100 µm); routed with no violation; with a 5%
   derate, setup slack 4.64 ns at the slow library corner and 5.91 ns at the fast, hold slack 0.121 ns and 0.134 ns
-  (CI, flow). The library corners are the kit's stdcell views (slow 1.08 V 125 °C, fast 1.32 V −40 °C), not the
+  (CI, flow). The routed block once through the kit's KLayout DRC: clean but for the nine minimum-density rules (no
+  fill; README, flow). The library corners are the kit's stdcell views (slow 1.08 V 125 °C, fast 1.32 V −40 °C), not the
   macro's analog corners.
 - The model (model/rowramp_model.sv): real ports VDD, VSS, VREF, IREF, RAMP, a 5-bit TRIM vector and DCHG; plain
   IEEE 1800 SystemVerilog (Icarus compiles it). Its parameters come from a file (+rowramp_params=PATH) that the
   trim bench's characterisation writes for each corner and sample; tests/cases/model/typ.params is one such file
   (typical corner, sample 1). A comparator's trip offset and its delay are fitted from two slopes (codes 4 and 24),
-  so each alone is loosely set (their sum at a slope is what the period needs).
+  so each alone is loosely set (their sum at a slope is what the period needs). An unknown or floating TRIM bit, an
+  IREF or VREF at or below zero (or not a number), or a parameter set that gives no physical ramp stops the model:
+  DCHG = x and RAMP held until an input changes, then it resumes (the logic bench's cases trim_unknown, iref_zero,
+  vref_zero).
 
 ## Known limits
 
@@ -155,11 +162,11 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
 - **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
   9 whole periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
   short and 70% long for about 4 µs.
-- **Thin margins** (CI figures, extracted core): the DAC step 1.556% (slow, sample 3) against 1.6%; the discharge share at fast,
-  code 2, 11.11% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
+- **Thin margins** (CI figures, extracted core): the trimmed error −0.87% (fast, sample 8) against ±1%; the discharge
+  share at fast, code 2, 11.13% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
 - **The model** (model/rowramp_model.sv) is characterised at 27 °C and 1.20 V (the search point); it does not model
   bias settling (its first DCHG edge comes at about 0.9 µs in the logic bench's powerup case, the macro
   ends its first discharge 1.44–1.66 µs after the supply in the CI ramp bench) nor supply or temperature
   drift. Its use is the trim search and an SoC's top-level simulation at that point.
-- **Not checked**: antenna rules, latch-up spacing and metal density of the core; noise and jitter (ngspice has no
+- **Not checked**: latch-up spacing and metal density of the core (antenna rules are checked in CI); noise and jitter (ngspice has no
   periodic noise analysis; no estimate is given here).

@@ -380,6 +380,32 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   or above (0.83% + 0.035% + 0.031%). Not done yet: the row trim_budget (model
   bench, three corners) prints the figure and stands in signoff/pending.
 
+## 28. The bias repair, first attempt (not kept): cascodes from a replica, a stiff PGC, the switches resized
+- Tried (a branch of the work, not merged; schematic and extracted core, `signoff sim` of the ramp bench and of new
+  block benches at the three corners, nominal, no mismatch run): NCD from a replica diode of reduced W/L (0.5u/24u)
+  fed by 8 DAC units on PG (1.1 uA), shared as the ramp mirror's NCAS; PGC from a PMOS diode (1u/2u) on 5 uA with
+  4.7 pF of cap_cmim to VDD; the dump switches' gates also pulled to PGC, so each unit drain stays put across a code
+  step; the input diodes MNR and N0 without cascodes; long mirror units (8u/8u, 6u/12u); SWC and SWD as transmission
+  gates; no rhigh divider left. Headroom (Vds - vdss, PSP's saturation voltage read as @device[vdss]) over a settled
+  period, codes 2 and 29: at least 83 mV (MNR, fast) on the extracted core, every device of trim_dac and
+  ramp_mirror; the IREF-step responses of the loops settle in 1.3-1.8 us with no overshoot; SWC drops 44 mV and SWD
+  88 mV at slow, code 29; supply current 141 uA at typ.
+- Why not kept:
+  - code steps on the extracted core: PGC kicked by 107-230 mV and 4-6 periods to settle (schematic: 4-7 mV and at
+    most 1.75 periods): the ten bit inverters' outputs run about 400 um of tracks and spines each and dump about
+    0.5 pC into PGC at a step; the capacitor cannot absorb it. Next: the inverters beside their switches, or PGC from
+    a low-impedance driver (about 1 mS);
+  - the slew assist on the extracted core: PG undershoots its settled value by 13-29 mV after the assist lets go,
+    and the power-up settles in 4.0 us at fast, so at code 2 the ramp bench keeps only one settled period;
+  - without the input cascodes, the ratio errors drift with the corner: f(29) at slow fell to 2.006 MHz nominal
+    (2.098 MHz with mismatch in the CI run before), so range_high_end under mismatch would fail; the wider PH switch
+    kicks RAMP by about 3 mV (overshoot up to 7.8 mV at fast against 10 mV); the discharge share at slow fell to
+    9.04% against its 9% floor.
+- Learned: with the kit's PSP, vdss floors near 0.13 V at 85 C (about 4 kT/q) and reaches about 0.2 V in moderate
+  inversion, so a cascoded diode needs Vgs >= 2 vdss + 100 mV, which no current density gives at fast without about
+  1 V of Vgs at slow; a replica for NCAS fed from inside ramp_mirror (P3 on PB) has a zero-current state and did not
+  start; the loop NCD - PG inside trim_dac needs a start (there: a device lifting NCD while the assist runs).
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
