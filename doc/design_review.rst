@@ -302,7 +302,8 @@ CI time (DR10, DR21)
 Before: the .ci/run on a clean clone of commit 9f314ff, 8 cores, 44 min 56 s; the review's own measurement of the
 same run, 21,084 CPU-s in 48.5 min. After: `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean
 clone of commit 71afd51, 8 cores (another worker's two simulations shared the machine for most of the run):
-exit 0 in 32 min 22 s, 13,435 s user + 134 s system = 13,570 CPU-s. Times by bench are the sums over each bench's
+exit 0 in 32 min 22 s, 13,435 s user + 134 s system = 13,570 CPU-s; the same on commit c1c57c3 (documents and test
+inputs' names changed): exit 0 in 32 min 19 s, 13,754 CPU-s, the same figures. Times by bench are the sums over each bench's
 run folders of the time from a run's first file to its last (one ngspice thread a run, so at most the run's CPU plus
 what the shared machine took from it); the flow runs 2 threads.
 

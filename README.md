@@ -42,7 +42,8 @@ below means: the core from its layout, the rest from the schematic. "model" is t
 (model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner and sample.
 Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
 project row but one, trim_budget (the trimmed row's margin by analysis, 1.007% at fast against 0.9%), which stands in
-signoff/pending. The commits after 71afd51 change documents and one docstring only.
+signoff/pending. The commits after 71afd51 change documents, a docstring and the names of test inputs only; .ci/run on a clean
+clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s).
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
