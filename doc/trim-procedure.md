@@ -26,7 +26,8 @@ specification, and the last section says which runs showed them.
    is ignored.
 4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 9 periods after the first
    DCHG edge (the DAC settles after a code step, design note 16) and counts tck over the next 64 periods: 74
-   periods, about 37 µs at 2 MHz. A search takes 180–230 µs (178–228 µs in the trim bench's model searches, CI). Give up
+   periods, about 37 µs at 2 MHz. A search takes 180–230 µs (178–228 µs in the trim bench's model searches, CI
+   run on 9f314ff; the model is unchanged for good inputs since). Give up
    after 1 ms and treat it as an error.
 5. **Read code[4:0] and count[14:0].** count is the kept code's count of tck over 64 periods.
 6. **Check the count** against the window below; a count outside it is a reject.
@@ -55,7 +56,8 @@ specification, and the last section says which runs showed them.
 - error rises when no DCHG edge arrives within 1024 tck (10.24 µs) while busy: the ramp is not running. The code
   then stays at 16 (in a search) or at code_in (in measure), and done stays low.
 - Causes: no supply, VREF or IREF at the macro; an open or short in the macro; tck far too fast (the watchdog
-  counts tck). The watchdog does not fire at power-up: the first discharge ends 1.44–1.66 µs after the supply (start_up, CI), and
+  counts tck). The watchdog does not fire at power-up: the first discharge ends 1.44–1.66 µs after the supply (start_up, CI run on
+  71afd51, extracted core), and
   a die whose frequency is inside its trim range has periods of 0.4–0.7 µs.
 - What to do: check the supplies, references and tck, then reset and start again once. A second error is a
   reject; do not write the code.
