@@ -406,6 +406,39 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   1 V of Vgs at slow; a replica for NCAS fed from inside ramp_mirror (P3 on PB) has a zero-current state and did not
   start; the loop NCD - PG inside trim_dac needs a start (there: a device lifting NCD while the assist runs).
 
+## 29. CI's cost, second part: transients from a held operating point; what did not cut it
+- Seen: after note 23 the clean-clone CI run still cost 13,570 CPU-s against 10,000. Each of the 57 characterisations
+  (trim, drift; and 3 in the model bench) ran two transients of 6.5 us from a supply ramp, of which the first 3.7 us
+  only let the bias settle; each drift run simulated its held code for 6.5 us in the same way.
+- Fix: benches/char.sp runs each transient from the operating point with RAMP held at 0.38 V by the bench fixture (a
+  switch in series with vfix, 1 Ohm, opened 2 ns into the run; 1 TOhm open), so the bias starts settled and the latch
+  starts charging; each run lasts 0.2 us plus 6.5 periods of its code estimated from the DC table (3.75 pF for the
+  3 pF and its delays), and benches/model_params.py holds each record to its own tstop. The drift bench's held-code
+  run is benches/held.sp, the same start at the row's supply and temperature, 3.6 us. The count and the ramp bench
+  still start from a supply ramp (the start-up rows, and the count's power-up at its code).
+- Checked (slow, nominal, extracted core; the old deck and the new on the same header): the characterised periods
+  639.2748 / 478.7534 ns (old) against 639.2763 / 478.7659 ns (new) at codes 4 / 24 (+0.0002%, +0.0026%); the
+  model's fit error -0.0368% against -0.0362%; every fitted parameter within 0.02 ns and 0.02 mV. The held-code run
+  (slow, 85 C, 1.32 V, code 21): 2.02237 MHz from a supply ramp, 2.02233 MHz from the held operating point
+  (-0.002%); 17,210 Newton iterations and 22.6 s of analysis against 26,068 and 33.1 s.
+- Tried and not kept:
+  - trtol 10, 12, 14 and 20 in the ramp deck (default 7). At typ, code 16 (reference: reltol 1e-5, chgtol 1e-17,
+    steps of at most 0.25 ns, 2.04727 MHz, undershoot 14.407 mV) trtol 14 gave 2.04755 MHz and 14.368 mV, within
+    the 0.02% and 0.2 mV, for about 30% fewer CPU-s; but the whole ramp bench at trtol 14 (69 runs) stopped with
+    "Timestep too small" in 6 runs (slow codes 2 and 29 with mismatch, fast code 16), and trtol 20 left no two
+    successive periods within 0.05% at typ.
+  - Removing the event-driven instances' cost from the count: an adc_bridge alone in the circuit, its input on VDD
+    and its output unconnected, gives the same 70% more accepted timepoints (7,354 against 4,334 in 5 us of the
+    count deck at typ; most of them steps of 1-10 ps at the comparators' edges) as the whole co-simulation, so the
+    cost comes with any such instance in ngspice-45, not with the tester clock or DCHG's edges (a filtered DCHG on
+    the bridge's input changed nothing). The count needs the bridge.
+- Found: the characterisation's DC sweep gmin-steps at almost every code because of the core's rhigh resistors (the
+  kit's r3_cmc model): with them replaced by ideal resistors in a scratch copy (slow, nominal), 5 of 32 points
+  gmin-stepped and the sweep took 9.6 s, against 32 of 32 and 47 s; replacing only the three segments that touch
+  VDD, or tying every rhigh body to VDD, changed nothing; raising itl2 to 500, reltol 1e-3 for the sweep, gmin
+  1e-10, or sweeping in quarter codes did not help either. The rhigh dividers are the cascode bias lines that the
+  repair of DR11 replaces with IREF-fed replicas.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
