@@ -75,6 +75,9 @@ td_vl_ns      (DR9) the VL comparator's delay in the circuit, latch and switch d
 td_vh_ns      the same for VH = vref * 7/8: from RAMP's first upward crossing of VH after the period's falling edge
               to the next rising crossing of vdd/2 by PH. A comparator that trips before RAMP reaches the nominal
               level (no crossing in the phase) leaves the figure not measured.
+phase_overlap_ns the longest time, over the whole record from power-up, for which the steering phases PH and PHB
+              are both above vdd/2 (the drivers' crossover at a steering edge, or a latch holding both high while
+              unarmed), in ns; 0 if they never are. Needs the optional columns ph and phb.
 Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
 
 DAC definitions (I(c) = charge current at code c)
@@ -99,7 +102,7 @@ RUNNING_PERIODS = 1.5      # the last rising DCHG edge at most this many periods
 INL_WINDOW = (0.05, 0.85)  # share of the period after the falling edge
 INL_POINTS = 400
 RAMP_COLUMNS = ("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap")
-RAMP_OPTIONAL = ("ph",)       # the steering phase, for the in-circuit comparator delays
+RAMP_OPTIONAL = ("ph", "phb")  # the steering phases: the in-circuit comparator delays, their overlap
 
 
 class MeasureError(Exception):
@@ -396,6 +399,20 @@ def td_vl_ns(t, ramp, ph, rise, fall, vdd, vref):
     return float(np.mean(out)) * 1e9
 
 
+def phase_overlap_ns(t, ph, phb, vdd):
+    """The longest time over the whole record (power-up included) for which PH and PHB are both above vdd/2, in ns:
+    the drivers' crossover at a steering edge, or an unarmed latch holding both high (0 if they never are)."""
+    both = np.minimum(ph, phb)
+    start, end = crossings(t, both, vdd / 2)
+    if both[0] >= vdd / 2:
+        start = np.concatenate(([t[0]], start))
+    if both[-1] >= vdd / 2:
+        end = np.concatenate((end, [t[-1]]))
+    if len(start) != len(end) or np.any(end < start):
+        raise MeasureError("the overlap of PH and PHB does not pair up")
+    return float(np.max(end - start)) * 1e9 if len(start) else 0.0
+
+
 def td_vh_ns(t, ramp, ph, rise, fall, vdd, vref):
     up, _ = crossings(t, ramp, vref * 7 / 8)
     ph_rise, _ = crossings(t, ph, vdd / 2)
@@ -437,6 +454,11 @@ def ramp_figures_each(d, vdd, vref):
     def per_period(fn):
         return lambda: fn(*edges_needed())
 
+    def overlap():
+        if "phb" not in d:
+            raise MeasureError("no column phb in ramp.dat")
+        return phase_overlap_ns(t, phase(), d["phb"], vdd)
+
     makers = [
         ("freq_mhz", per_period(lambda rise, fall: freq_mhz(rise))),
         ("dis_pct", per_period(lambda rise, fall: dis_pct(rise, fall))),
@@ -455,6 +477,7 @@ def ramp_figures_each(d, vdd, vref):
         ("vh_tap_dev_mv", per_period(lambda rise, fall: tap_dev_mv(t, d["vhtap"], rise))),
         ("td_vl_ns", per_period(lambda rise, fall: td_vl_ns(t, ramp, phase(), rise, fall, vdd, vref))),
         ("td_vh_ns", per_period(lambda rise, fall: td_vh_ns(t, ramp, phase(), rise, fall, vdd, vref))),
+        ("phase_overlap_ns", overlap),
     ]
     for name, make in makers:
         try:

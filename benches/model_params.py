@@ -194,7 +194,7 @@ def characterise(folder):
         ichg = M.read_dac(folder / "dac.dat")
         data = {}
         for name, key in zip(CHAR_FILES, ("c1", "c2")):
-            d = M.read_table(folder / name, M.RAMP_COLUMNS + M.RAMP_OPTIONAL)
+            d = M.read_table(folder / name, M.RAMP_COLUMNS + ("ph",))
             M.check_record_end(d["time"], p[f"tstop_{key}"])
             data[int(round(p[key]))] = d
     except M.MeasureError as e:

@@ -53,11 +53,12 @@ cdchg dchg 0 505f
 .option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-15
 
 * saved: supply, ramp, DCHG, supply current, the ladder taps, the steering phase PH (the discharge switch's gate),
-* from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), and the enable EN
+* from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), its complement
+* PHB (the phases' overlap from power-up, phase_overlap_ns), and the enable EN
 * of the DAC's slew assist (xdac_en: the core is simulated as extracted, a flat netlist in which the schematic's
 * xdac/en is named xdac_en; a --schematic run of this deck needs xdac.en)
 .control
-save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.xcore.xdac_en)
+save v(vdd) v(ramp) v(dchg) i(vsup) v(xdut.vl) v(xdut.vh) v(xdut.ph) v(xdut.phb) v(xdut.xcore.xdac_en)
 tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)
@@ -66,11 +67,12 @@ let idd = -i(vsup)
 let vltap = v(xdut.vl)
 let vhtap = v(xdut.vh)
 let ph = v(xdut.ph)
+let phb = v(xdut.phb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 shell rm -f ramp.dat params.txt
-wrdata ramp.dat vdd_v ramp dchg idd vltap vhtap ph
+wrdata ramp.dat vdd_v ramp dchg idd vltap vhtap ph phb
 echo "vdd = $&vdd_p" > params.txt
 echo "vref = $&vref_p" >> params.txt
 echo "code = $&code_p" >> params.txt

@@ -5,7 +5,7 @@
 * VL = VREF*4/8 and VH = VREF*7/8, each tap decoupled by 2 pF inside the ladder
 xlad  VREF VH VL VSS ladder
 * trim DAC on IREF, switched charge (Ichg) and discharge (9*Ichg) mirrors, 3.0 pF ramp capacitor;
-* IBL and IBH sink the comparators' 10 uA bias currents (mirrors of IREF)
+* IBL and IBH sink the comparators' bias currents (2.5 uA each, mirrors of IREF)
 xcore VDD VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PH PHB RAMP IBL IBH ramp_core
 * RST high while RAMP < VL (fast, PMOS input pair); SET high while RAMP > VH (slow, NMOS input pair)
 xcvl  VDD VSS RAMP VL IBL RST cmp_vl

@@ -33,9 +33,10 @@ def _per_period(x, n):
 
 def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kick=0.0,
            vdd=1.2, vref=0.8, first_rise=1.2e-6, supply=(10 * NS, 210 * NS), vdd_top=None,
-           idd_base=100e-6, idd_dis=45e-6, idd_inrush=2e-3, pulses=(), seed=1, ph_lag=0.0, stop_at=None):
+           idd_base=100e-6, idd_dis=45e-6, idd_inrush=2e-3, pulses=(), seed=1, ph_lag=0.0, stop_at=None, overlap=0.3e-9):
     """Columns of a ramp.dat (dict of arrays). periods in s; vmin, vmax, bow, kicks in V; pulses: extra DCHG
-    high pulses (t_up, t_down) before first_rise. The steering phase PH has DCHG's edges, ph_lag (s) later.
+    high pulses (t_up, t_down) before first_rise. The steering phase PH has DCHG's edges, ph_lag (s) later;
+    PHB is its complement, high from the supply on, and both are high for `overlap` (s) at each of PH's edges.
     stop_at (s): the oscillation stops after the partial period's discharge and the record runs to stop_at."""
     p = np.asarray(periods, float)
     n = p.size
@@ -72,8 +73,14 @@ def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kic
         vht += [(r[k], vh), (r[k] + KICK[0], vh + vh_kick[k]), (r[k] + KICK[1], vh)]
     vsup = [(0.0, 0.0), (s0, 0.0), (s1, top)]
     ph = [(0.0, 0.0)] + [(x + ph_lag, y) for x, y in dchg[1:]]
+    # PHB: falls `overlap` after PH rises, rises `overlap` before PH falls
+    phb = [(0.0, 0.0), (s1, vdd)]
+    for k in range(1, len(ph) - 1, 2):
+        (x0, y0), (x1, y1) = ph[k], ph[k + 1]
+        shift = overlap if y1 > y0 else -overlap
+        phb += [(x0 + shift, vdd - y0), (x1 + shift, vdd - y1)]
 
-    corners = np.array([c[0] for c in dchg + ramp + vlt + vht + vsup + ph])
+    corners = np.array([c[0] for c in dchg + ramp + vlt + vht + vsup + ph + phb])
     rng = np.random.default_rng(seed)
     steps = rng.uniform(0.5 * NS, 4 * NS, int(t_end / (0.5 * NS)) + 10)
     grid = np.cumsum(np.concatenate(([0.0], steps)))
@@ -84,7 +91,7 @@ def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kic
         return np.interp(t, x, y)
 
     d = {"time": t, "vdd_v": pwl(vsup), "dchg": pwl(dchg), "ramp": pwl(ramp), "vltap": pwl(vlt), "vhtap": pwl(vht),
-         "ph": pwl(ph)}
+         "ph": pwl(ph), "phb": pwl(phb)}
     for k in range(n + 1 if stop_at is None else n):
         m = (t > f[k]) & (t < r[k + 1])
         s = (t[m] - f[k]) / (r[k + 1] - f[k])
@@ -93,7 +100,7 @@ def record(periods, dis=0.1, vmin=0.38, vmax=0.705, bow=0.0, vl_kick=0.0, vh_kic
     return d, {"rise": r[: n + 1], "fall": f}
 
 
-def write(folder, d, params, names=("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap", "ph")):
+def write(folder, d, params, names=("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap", "ph", "phb")):
     """ramp.dat as ngspice wrdata writes it (header of names, rows of numbers) and params.txt."""
     folder.mkdir(parents=True, exist_ok=True)
     rows = np.column_stack([d[c] for c in names])

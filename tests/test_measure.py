@@ -248,7 +248,7 @@ def test_running_limit_is_one_and_a_half_mean_measured_periods():
     assert sorted(missing) == sorted(PER_PERIOD)
     assert missing["freq_mhz"].startswith("the oscillation stops")
     assert "1.55 periods" in missing["freq_mhz"]
-    assert set(figs) == {"start_us", "early_dchg_pulses"}
+    assert set(figs) == {"start_us", "early_dchg_pulses", "phase_overlap_ns"}
 
 
 def test_period_change_needs_the_oscillation_to_the_end():
@@ -278,7 +278,7 @@ def test_cli_ramp_that_stops_after_settling_gives_no_period_figure(tmp_path):
     p = run("ramp", tmp_path)
     assert p.returncode == 0, p.stderr
     printed = figures(p.stdout)
-    assert set(printed) == {"start_us", "early_dchg_pulses"}
+    assert set(printed) == {"start_us", "early_dchg_pulses", "phase_overlap_ns"}
     assert printed["start_us"] == pytest.approx(1.139, rel=1e-6)
     lines = p.stderr.splitlines()
     assert len(lines) == len(PER_PERIOD)
@@ -550,7 +550,7 @@ def figures(stdout):
 RAMP_NAMES = ["freq_mhz", "dis_pct", "inl_pct", "undershoot_mv", "undershoot_peak_mv", "overshoot_mv",
               "overshoot_peak_mv", "idd_ua", "start_us", "early_dchg_pulses", "period_change_ppm", "n_periods",
               "settle_us",
-              "vl_tap_dev_mv", "vh_tap_dev_mv", "td_vl_ns", "td_vh_ns"]
+              "vl_tap_dev_mv", "vh_tap_dev_mv", "td_vl_ns", "td_vh_ns", "phase_overlap_ns"]
 
 
 def td_vh_expected(bows, vmin=0.38, vmax=0.705, vh=0.7, charge_ns=450.0):
@@ -653,7 +653,7 @@ def test_cli_ramp_unsettled_prints_only_what_it_can(tmp_path):
     p = run("ramp", tmp_path)
     assert p.returncode == 0
     printed = dict(line.split(" = ") for line in p.stdout.splitlines())
-    assert set(printed) == {"start_us", "early_dchg_pulses", "period_change_ppm"}
+    assert set(printed) == {"start_us", "early_dchg_pulses", "period_change_ppm", "phase_overlap_ns"}
     assert "freq_mhz not measured: no settled period" in p.stderr
     assert len(p.stderr.splitlines()) == 14
 
@@ -702,8 +702,57 @@ def test_cli_ramp_without_ph_column_leaves_only_the_delays(tmp_path):
     p = run("ramp", tmp_path)
     assert p.returncode == 0
     assert p.stderr.splitlines() == ["measure.py ramp: td_vl_ns not measured: no column ph in ramp.dat",
-                                     "measure.py ramp: td_vh_ns not measured: no column ph in ramp.dat"]
-    assert len(p.stdout.splitlines()) == len(RAMP_NAMES) - 2
+                                     "measure.py ramp: td_vh_ns not measured: no column ph in ramp.dat",
+                                     "measure.py ramp: phase_overlap_ns not measured: no column phb in ramp.dat"]
+    assert len(p.stdout.splitlines()) == len(RAMP_NAMES) - 3
+
+
+def test_cli_ramp_without_phb_column_leaves_only_the_overlap(tmp_path):
+    d, _ = make()
+    synth.write(tmp_path, d, params(d),
+                names=("time", "vdd_v", "ramp", "dchg", "idd", "vltap", "vhtap", "ph"))
+    p = run("ramp", tmp_path)
+    assert p.returncode == 0
+    assert p.stderr.splitlines() == ["measure.py ramp: phase_overlap_ns not measured: no column phb in ramp.dat"]
+
+
+def test_phase_overlap_known_answer_from_the_record():
+    # PHB falls 0.3 ns after PH rises and rises 0.3 ns before PH falls (synth); 0.6 ns would be twice it
+    for ov in (0.3e-9, 0.6e-9):
+        d, _ = make(overlap=ov)
+        assert m.phase_overlap_ns(d["time"], d["ph"], d["phb"], 1.2) == pytest.approx(ov * 1e9, rel=1e-6)
+
+
+def square(t, edges, start_high=False):
+    """A 0/1.2 V signal on t that toggles at each time in edges (0.01 ns ramps)."""
+    v = np.full_like(t, 1.2 if start_high else 0.0)
+    level = start_high
+    for e in edges:
+        level = not level
+        v = np.where(t >= e, 1.2 if level else 0.0, v)
+    return v
+
+
+@pytest.mark.parametrize("first,second", [(0.2, 0.5), (0.5, 0.2)])
+def test_phase_overlap_takes_the_longest_in_either_order(first, second):
+    t = np.linspace(0, 400e-9, 400001)
+    # PH high 100-200 ns and 300-350 ns; PHB low while PH is high, late by `first` ns at the first rise and by
+    # `second` ns at the second
+    ph = square(t, [100e-9, 200e-9, 300e-9, 350e-9])
+    phb = square(t, [100e-9 + first * 1e-9, 200e-9, 300e-9 + second * 1e-9, 350e-9], start_high=True)
+    assert m.phase_overlap_ns(t, ph, phb, 1.2) == pytest.approx(max(first, second), abs=2e-3)
+
+
+def test_phase_overlap_of_an_unarmed_start_and_of_none():
+    t = np.linspace(0, 400e-9, 400001)
+    # both high from the start to 40 ns (a latch that holds both phases high), then complementary
+    ph = square(t, [40e-9, 100e-9], start_high=True)
+    phb = square(t, [100e-9], start_high=True)
+    assert m.phase_overlap_ns(t, ph, phb, 1.2) == pytest.approx(40.0, abs=2e-3)
+    # complementary with a 0.1 ns gap at each edge: no overlap
+    ph = square(t, [100e-9, 200e-9])
+    phb = square(t, [99.9e-9, 200.1e-9], start_high=True)
+    assert m.phase_overlap_ns(t, ph, phb, 1.2) == 0.0
 
 
 def dac_lines():
