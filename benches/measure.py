@@ -2,6 +2,7 @@
 
     python3 benches/measure.py ramp [DIR]
     python3 benches/measure.py dac [DIR]
+    python3 benches/measure.py code_step [DIR]
 
 DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When the
 input cannot be read (missing file or name, garbled or too few rows, data that stop short of tstop) nothing is
@@ -20,6 +21,10 @@ DIR/ramp.dat    ngspice wrdata (wr_singlescale, wr_vecnames): a header of names,
                 name: time, vdd_v (supply), ramp (V(RAMP)), dchg (V(DCHG), 0..vdd), idd (supply current, A,
                 positive drawn), vltap and vhtap (the ladder's VL and VH taps). Time steps need not be uniform.
 DIR/dac.dat     32 lines "<code> <charge current in A>", codes 0..31 in any order, each exactly once.
+DIR/step.dat    (code_step) ngspice wrdata as ramp.dat, columns time, vdd_v, dchg and pgc (the DAC's steering-gate
+                line); its params.txt gives vdd and tstop as above and one line "steps = t c0 c1, t c0 c1, ...": each
+                step's time (s, increasing, after 0 and before tstop) and its codes before and after (0..31), each
+                step starting from the code the one before left.
 
 Ramp definitions
 ----------------
@@ -76,6 +81,23 @@ td_vh_ns      the same for VH = vref * 7/8: from RAMP's first upward crossing of
               to the next rising crossing of vdd/2 by PH. A comparator that trips before RAMP reaches the nominal
               level (no crossing in the phase) leaves the figure not measured.
 Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
+
+Code-step definitions (edges as for the ramp; a step's segment runs from its time t_i to the next step's, or to the
+end of the data)
+Whole periods   the periods P_k between rising edges that both fall inside the segment, numbered 1, 2, ... from
+                the step; the partial period that the step falls into is not one of them.
+Settled period  P_set: the segment's last whole period; the segment counts as settled only if its last two whole
+                periods lie within 0.05% of each other, and it must have at least four (so that a count of 2 can fail).
+                The segment before the first step must end settled in the same sense, with at least two whole periods
+                (the bias settled from power-up), or nothing is measured.
+settle_<a>_<b>  for the step from code a to code b: the smallest n such that every whole period after the n-th is
+                within 0.05% of P_set (0: the first whole period already is).
+period_<a>_<b>_ns  P_set, in ns.
+resid_<a>_<b>_pct  the largest |P_k - P_set| / P_set * 100 over the whole periods from the third on (what is left
+                two periods after the step).
+pgc_kick_<a>_<b>_mv  the largest |pgc - pgc(t_i)| over the segment, in mV.
+settle_periods  the largest settle_<a>_<b> over the steps; resid_pct the largest resid_<a>_<b>_pct.
+A step whose segment has fewer than four whole periods, or does not end settled, voids the whole measurement.
 
 DAC definitions (I(c) = charge current at code c)
 -------------------------------------------------
@@ -467,6 +489,96 @@ def ramp_figures_each(d, vdd, vref):
     return figs, missing
 
 
+# ---------------------------------------------------------------- code steps
+
+STEP_COLUMNS = ("time", "vdd_v", "dchg", "pgc")
+STEP_MIN_PERIODS = 4
+
+
+def read_steps(path):
+    """The steps of params.txt's "steps = t c0 c1, ..." line: a list of (time, code before, code after)."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}")
+    found = [(n, line.split("=", 1)[1]) for n, line in enumerate(lines, 1)
+             if "=" in line and line.split("=", 1)[0].strip() == "steps"]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {'no' if not found else 'more than one'} steps line")
+    n, text = found[0]
+    steps = []
+    for item in text.split(","):
+        fields = item.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            t, a, b = float(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: step {item.strip()!r} is not 't code code'")
+        for c in (a, b):
+            if not (np.isfinite(c) and c == int(c) and 0 <= c <= 31):
+                raise MeasureError(f"{path}:{n}: code {c:g} is not one of 0..31")
+        if not (np.isfinite(t) and t > 0):
+            raise MeasureError(f"{path}:{n}: step time {fields[0]} is not positive")
+        if steps and not t > steps[-1][0]:
+            raise MeasureError(f"{path}:{n}: step times do not increase")
+        if steps and a != steps[-1][2]:
+            raise MeasureError(f"{path}:{n}: step from {int(a)} follows a step to {steps[-1][2]}")
+        if a == b:
+            raise MeasureError(f"{path}:{n}: step from {int(a)} to itself")
+        steps.append((t, int(a), int(b)))
+    return steps
+
+
+def whole_periods(rising, t0, t1):
+    """Periods between successive rising edges that both lie in [t0, t1]."""
+    r = rising[(rising >= t0) & (rising <= t1)]
+    return np.diff(r)
+
+
+def segment_settled(p, where, least=STEP_MIN_PERIODS):
+    """P_set of a segment's whole periods p, or MeasureError if there are fewer than `least` or the last two differ
+    by more than 0.05%."""
+    if len(p) < least:
+        raise MeasureError(f"{where}: {len(p)} whole periods, fewer than {least}")
+    if abs(p[-1] - p[-2]) > SETTLE_REL * p[-1]:
+        raise MeasureError(f"{where}: not settled: the last two whole periods differ by "
+                           f"{abs(p[-1] - p[-2]) / p[-1] * 100:.3g}%")
+    return p[-1]
+
+
+def settle_count(p, p_set):
+    """The smallest n such that every period after the n-th is within 0.05% of p_set."""
+    out = np.flatnonzero(np.abs(p - p_set) > SETTLE_REL * p_set)
+    return int(out[-1] + 1) if out.size else 0
+
+
+def code_step_figures(d, vdd, steps):
+    t, pgc = d["time"], d["pgc"]
+    rising, _ = crossings(t, d["dchg"], vdd / 2)
+    segment_settled(whole_periods(rising, t[0], steps[0][0]), "before the first step", least=2)
+    figs = {}
+    worst_n, worst_r = 0, 0.0
+    ends = [s[0] for s in steps[1:]] + [t[-1]]
+    for (ts, a, b), te in zip(steps, ends):
+        name = f"{a}_{b}"
+        p = whole_periods(rising, ts, te)
+        p_set = segment_settled(p, f"step {a} -> {b} at {ts * 1e6:.4g} us")
+        n = settle_count(p, p_set)
+        resid = float(np.max(np.abs(p[2:] - p_set))) / p_set * 100
+        _, y = _span(t, pgc, ts, te)
+        kick = float(np.max(np.abs(y - y[0]))) * 1000
+        figs[f"settle_{name}"] = n
+        figs[f"period_{name}_ns"] = float(p_set) * 1e9
+        figs[f"resid_{name}_pct"] = resid
+        figs[f"pgc_kick_{name}_mv"] = kick
+        worst_n, worst_r = max(worst_n, n), max(worst_r, resid)
+    figs["settle_periods"] = worst_n
+    figs["resid_pct"] = worst_r
+    return figs
+
+
 # ---------------------------------------------------------------- DAC figures
 
 def _i16(i):
@@ -524,6 +636,16 @@ def measure(bench, folder):
         if not figs:
             name, reason = next(iter(missing.items()))
             raise MeasureError(f"nothing measured: {name}: {reason}")
+    elif bench == "code_step":
+        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "tstop"))
+        if p["vdd"] <= 0 or p["tstop"] <= 0:
+            raise MeasureError("vdd and tstop must be positive")
+        steps = read_steps(os.path.join(folder, "params.txt"))
+        if not steps[-1][0] < p["tstop"]:
+            raise MeasureError("a step at or after tstop")
+        d = read_table(os.path.join(folder, "step.dat"), STEP_COLUMNS)
+        check_record_end(d["time"], p["tstop"])
+        figs = code_step_figures(d, p["vdd"], steps)
     else:
         figs = dac_figures(read_dac(os.path.join(folder, "dac.dat")))
     for name, v in figs.items():
@@ -533,8 +655,8 @@ def measure(bench, folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac"):
-        print("usage: measure.py ramp|dac [DIR]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac", "code_step"):
+        print("usage: measure.py ramp|dac|code_step [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR") or "."
     try:

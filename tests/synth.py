@@ -99,3 +99,50 @@ def write(folder, d, params, names=("time", "vdd_v", "ramp", "dchg", "idd", "vlt
     rows = np.column_stack([d[c] for c in names])
     np.savetxt(folder / "ramp.dat", rows, fmt="%.10e", header=" ".join(names), comments="")
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in params.items()))
+
+
+def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_rise=1.0e-6, seed=2):
+    """Columns of a code-step record (step.dat: time, vdd_v, dchg, pgc) and its steps. periods: every period from the
+    first rising edge, in s; steps: (k, a, b), the step from code a to b at 30% of period k, so that the whole
+    periods after it are k + 1, k + 2, ... up to the period the next step falls into; dis: the discharge share,
+    a scalar or one a period. pgc: pgc0 with, after each step, a triangle of height kicks[i] (V, signed) peaking
+    20 ns after it and gone 100 ns after it. The record ends half a period after the last rising edge.
+    Returns (columns, [(t_step, a, b)])."""
+    p = np.asarray(periods, float)
+    n = p.size
+    dis = np.broadcast_to(np.asarray(dis, float), (n,))
+    r = first_rise + np.concatenate(([0.0], np.cumsum(p)))
+    f = r[:-1] + dis * p
+    t_end = r[-1] + 0.5 * p[-1]
+    ts = [(r[k] + 0.3 * p[k], a, b) for k, a, b in steps]
+    kicks = [0.0] * len(ts) if kicks is None else kicks
+    dchg = [(0.0, 0.0)]
+    for k in range(n):
+        dchg += [(r[k] - TR / 2, 0.0), (r[k] + TR / 2, vdd), (f[k] - TR / 2, vdd), (f[k] + TR / 2, 0.0)]
+    dchg += [(r[n] - TR / 2, 0.0), (r[n] + TR / 2, vdd), (r[n] + 0.1 * p[-1], vdd),
+             (r[n] + 0.1 * p[-1] + TR, 0.0)]
+    pgc = [(0.0, pgc0)]
+    for (t0, _, _), h in zip(ts, kicks):
+        pgc += [(t0, pgc0), (t0 + 20 * NS, pgc0 + h), (t0 + 100 * NS, pgc0)]
+    vsup = [(0.0, 0.0), (10 * NS, 0.0), (210 * NS, vdd)]
+    corners = np.array([c[0] for c in dchg + pgc + vsup])
+    rng = np.random.default_rng(seed)
+    steps_t = rng.uniform(0.5 * NS, 4 * NS, int(t_end / (0.5 * NS)) + 10)
+    grid = np.cumsum(np.concatenate(([0.0], steps_t)))
+    t = np.unique(np.concatenate((grid[grid < t_end], corners[corners < t_end], [t_end])))
+
+    def pwl(pts):
+        x, y = zip(*pts)
+        return np.interp(t, x, y)
+
+    return {"time": t, "vdd_v": pwl(vsup), "dchg": pwl(dchg), "pgc": pwl(pgc)}, ts
+
+
+def write_step(folder, d, steps, vdd=1.2, tstop=None, names=("time", "vdd_v", "dchg", "pgc")):
+    """step.dat and params.txt as benches/code_step.sp writes them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([d[c] for c in names])
+    np.savetxt(folder / "step.dat", rows, fmt="%.10e", header=" ".join(names), comments="")
+    tstop = float(d["time"][-1]) if tstop is None else float(tstop)
+    text = ", ".join(f"{float(t)!r} {a} {b}" for t, a, b in steps)
+    (folder / "params.txt").write_text(f"vdd = {vdd}\ntstop = {tstop!r}\nsteps = {text}\n")
