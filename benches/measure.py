@@ -96,7 +96,12 @@ period_<a>_<b>_ns  P_set, in ns.
 resid_<a>_<b>_pct  the largest |P_k - P_set| / P_set * 100 over the whole periods from the third on (what is left
                 two periods after the step).
 pgc_kick_<a>_<b>_mv  the largest |pgc - pgc(t_i)| over the segment, in mV.
-settle_periods  the largest settle_<a>_<b> over the steps; resid_pct the largest resid_<a>_<b>_pct.
+pgc_settle_<a>_<b>_ns  the time from t_i after which pgc stays within 10 mV of pgc(t_i) to the end of the segment, in
+                ns (0 if it never leaves that band): how the regulator of PGC recovers.
+settle_periods  the largest settle_<a>_<b> over the steps; resid_pct the largest resid_<a>_<b>_pct;
+pgc_settle_ns   the largest pgc_settle_<a>_<b>_ns.
+pgc_ripple_mv   max - min of pgc over the microsecond before the first step (a settled regulator holds PGC through
+                the ramp's own switching; a loop that oscillates does not), in mV.
 A step whose segment has fewer than four whole periods, or does not end settled, voids the whole measurement.
 
 DAC definitions (I(c) = charge current at code c)
@@ -493,6 +498,8 @@ def ramp_figures_each(d, vdd, vref):
 
 STEP_COLUMNS = ("time", "vdd_v", "dchg", "pgc")
 STEP_MIN_PERIODS = 4
+PGC_BAND = 10e-3           # V: PGC back within this of its value at the step (its ripple is 2-6 mV p-p)
+RIPPLE_SPAN = 1e-6         # s: the span before the first step over which PGC's ripple is taken
 
 
 def read_steps(path):
@@ -554,12 +561,30 @@ def settle_count(p, p_set):
     return int(out[-1] + 1) if out.size else 0
 
 
+def pgc_settle_ns(t, pgc, t0, t1):
+    """Time from t0 after which pgc stays within PGC_BAND of pgc(t0) up to t1, in ns."""
+    ts, y = _span(t, pgc, t0, t1)
+    out = np.flatnonzero(np.abs(y - y[0]) > PGC_BAND)
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k + 1 >= len(ts):
+        raise MeasureError(f"PGC is not back within {PGC_BAND * 1e3:g} mV by the end of the segment at "
+                           f"{t1 * 1e6:.4g} us")
+    # the band's edge crossed between the last point outside and the next one, linearly
+    a, b = abs(y[k] - y[0]), abs(y[k + 1] - y[0])
+    tc = ts[k] + (a - PGC_BAND) / (a - b) * (ts[k + 1] - ts[k])
+    return (tc - t0) * 1e9
+
+
 def code_step_figures(d, vdd, steps):
     t, pgc = d["time"], d["pgc"]
     rising, _ = crossings(t, d["dchg"], vdd / 2)
     segment_settled(whole_periods(rising, t[0], steps[0][0]), "before the first step", least=2)
+    if steps[0][0] - RIPPLE_SPAN < t[0]:
+        raise MeasureError("less than a microsecond before the first step")
     figs = {}
-    worst_n, worst_r = 0, 0.0
+    worst_n, worst_r, worst_s = 0, 0.0, 0.0
     ends = [s[0] for s in steps[1:]] + [t[-1]]
     for (ts, a, b), te in zip(steps, ends):
         name = f"{a}_{b}"
@@ -573,9 +598,14 @@ def code_step_figures(d, vdd, steps):
         figs[f"period_{name}_ns"] = float(p_set) * 1e9
         figs[f"resid_{name}_pct"] = resid
         figs[f"pgc_kick_{name}_mv"] = kick
+        figs[f"pgc_settle_{name}_ns"] = pgc_settle_ns(t, pgc, ts, te)
         worst_n, worst_r = max(worst_n, n), max(worst_r, resid)
+        worst_s = max(worst_s, figs[f"pgc_settle_{name}_ns"])
     figs["settle_periods"] = worst_n
     figs["resid_pct"] = worst_r
+    figs["pgc_settle_ns"] = worst_s
+    _, y = _span(t, pgc, steps[0][0] - RIPPLE_SPAN, steps[0][0])
+    figs["pgc_ripple_mv"] = float(y.max() - y.min()) * 1000
     return figs
 
 

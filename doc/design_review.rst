@@ -209,12 +209,14 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR16
      - the local loops are not shown stable; a code that turns bits on upsets the DAC for 4 us
      - medium
-     - not changed yet: the attempt of design note 28 (PGC on 5 uA with 4.7 pF, dump gates to PGC) settled code steps
-       within 1.75 periods on the schematic but took 4-6 periods on the extracted core (the bit inverters' long
-       outputs dump about 0.5 pC into PGC); the trim logic's 9-period skip stays
-     - the attempt's loop and code-step benches are not in this tree; the loops' stability is argued in the design
-       notes (Loops and start-up)
-     - open (one attempt recorded)
+     - PGC held by a shunt regulator (pair, mirror, sink, 1 pF Miller capacitor) with MBP/RP as its reference, the dump
+       switches cascoded at PGC through their own inverters, the fixed units' cascode on the reference, the inverter
+       and switch rows beside the spines (design note 29; the first attempt: note 28); the trim logic's 9-period skip
+       stays
+     - code_step bench (16/15 carry both ways, 16 -> 31, 31 -> 0, 0 -> 31, extracted core, three corners): rows
+       code_step_settle (at most 2 whole periods to 0.05%), code_step_residual and pgc_regulator_ripple (the
+       regulator's stability); the reference diodes' and the slew assist's step responses are not yet run
+     - code steps handled; the other loops' step responses open
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low

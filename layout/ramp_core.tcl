@@ -253,7 +253,7 @@ set y [row 1.5 $y {
     {MNQC n 0.4 2 PGR NCD ZQ}
 }]
 # small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC), each with its dump-gate
-# inverter's beside it, and the PGC regulator's mirror load MLD/MLO and sink MSK
+# inverter's beside it, the PGC regulator's mirror load MLD/MLO and sink MSK, and the dump load MDL
 set SIDE_N {
     {MBD n 0.5 1 NCD NCD NDS}
     {MBC n 0.8 1 NCAS NCAS NBS}
@@ -273,6 +273,7 @@ set SIDE_N {
     {MSK n 2 0.5 PGC Y VSS}
     {MSK n 2 0.5 PGC Y VSS}
     {MSK n 2 0.5 PGC Y VSS}
+    {MDL n 2 4 DMP DMP VSS}
 }
 # right-aligned on the unit array's right edge (XR below), so that the inverters' outputs, whose charge lands on PGC
 # at every code step, run short tracks to their spines
@@ -311,11 +312,11 @@ set y [row 1.5 $y {
 set devs {}
 for {set i 0} {$i < 52} {incr i} {lappend devs {MFC p 0.5 0.13 IOUT PGR DF}}
 set y [row 1.5 $y $devs]
-# output (to IOUT, gate TkB) and dump (to VSS, gate TkD) switches of each binary group: one switch unit a DAC unit
+# output (to IOUT, gate TkB) and dump (to DMP, gate TkD) switches of each binary group: one switch unit a DAC unit
 set devs {}
 foreach k {0 1 2 3 4} {
     for {set i 0} {$i < (1 << $k)} {incr i} {
-        lappend devs [list MS${k}O p 0.5 0.13 IOUT T${k}B D$k] [list MS${k}D p 0.5 0.13 VSS T${k}D D$k]
+        lappend devs [list MS${k}O p 0.5 0.13 IOUT T${k}B D$k] [list MS${k}D p 0.5 0.13 DMP T${k}D D$k]
     }
 }
 set y [row [expr {$XSIDE - [rowwidth $devs]}] $y $devs]

@@ -101,12 +101,13 @@ def write(folder, d, params, names=("time", "vdd_v", "ramp", "dchg", "idd", "vlt
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in params.items()))
 
 
-def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_rise=1.0e-6, seed=2):
+def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_rise=1.0e-6, seed=2, ripple=0.0):
     """Columns of a code-step record (step.dat: time, vdd_v, dchg, pgc) and its steps. periods: every period from the
     first rising edge, in s; steps: (k, a, b), the step from code a to b at 30% of period k, so that the whole
     periods after it are k + 1, k + 2, ... up to the period the next step falls into; dis: the discharge share,
     a scalar or one a period. pgc: pgc0 with, after each step, a triangle of height kicks[i] (V, signed) peaking
-    20 ns after it and gone 100 ns after it. The record ends half a period after the last rising edge.
+    20 ns after it and gone 100 ns after it, plus, before the first step, a triangle wave of peak-to-peak ripple (V)
+    with one corner at every rising edge. The record ends half a period after the last rising edge.
     Returns (columns, [(t_step, a, b)])."""
     p = np.asarray(periods, float)
     n = p.size
@@ -122,6 +123,9 @@ def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_ri
     dchg += [(r[n] - TR / 2, 0.0), (r[n] + TR / 2, vdd), (r[n] + 0.1 * p[-1], vdd),
              (r[n] + 0.1 * p[-1] + TR, 0.0)]
     pgc = [(0.0, pgc0)]
+    for k in range(n):
+        if r[k + 1] < ts[0][0]:
+            pgc += [(r[k], pgc0 - ripple / 2), ((r[k] + r[k + 1]) / 2, pgc0 + ripple / 2)]
     for (t0, _, _), h in zip(ts, kicks):
         pgc += [(t0, pgc0), (t0 + 20 * NS, pgc0 + h), (t0 + 100 * NS, pgc0)]
     vsup = [(0.0, 0.0), (10 * NS, 0.0), (210 * NS, vdd)]

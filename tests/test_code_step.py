@@ -29,13 +29,13 @@ SEG = [((16, 15), [560, 540, 530.2, 530, 530]),
        ((16, 0), [640, 650, 655, 654.8, 655])]
 
 
-def record(segments=SEG, pre=PRE, dis=0.1, kicks=None):
+def record(segments=SEG, pre=PRE, dis=0.1, kicks=None, ripple=0.0):
     periods = list(pre)
     steps = []
     for (a, b), seg in segments:
         steps.append((len(periods) - 1, a, b))
         periods += list(seg) + [seg[-1]]
-    return synth.step_record(np.array(periods) * NS, steps, dis=dis, kicks=kicks)
+    return synth.step_record(np.array(periods) * NS, steps, dis=dis, kicks=kicks, ripple=ripple)
 
 
 def figures(d, ts):
@@ -61,6 +61,35 @@ def test_known_answers():
     assert f["pgc_kick_16_0_mv"] == pytest.approx(50, rel=1e-9)
     assert f["settle_periods"] == 2
     assert f["resid_pct"] == pytest.approx(0.2 / 530 * 100, rel=1e-6)
+
+
+def pgc_settle_expected(h):
+    """The synthetic kick of height h: up over 20 ns, back over 80 ns; inside 10 mV from 20 + 80 (1 - 10 mV/|h|) ns."""
+    return 20 + 80 * (1 - 0.01 / abs(h)) if abs(h) > 0.01 else 0.0
+
+
+def test_pgc_settle_and_ripple_known():
+    d, ts = record(kicks=[0.1, -0.2, 0.008], ripple=0.004)
+    f = figures(d, ts)
+    assert f["pgc_settle_16_15_ns"] == pytest.approx(pgc_settle_expected(0.1), rel=1e-6)
+    assert f["pgc_settle_15_16_ns"] == pytest.approx(pgc_settle_expected(-0.2), rel=1e-6)
+    assert f["pgc_settle_16_0_ns"] == 0.0      # an 8 mV kick stays inside the band
+    assert f["pgc_settle_ns"] == pytest.approx(pgc_settle_expected(-0.2), rel=1e-6)
+    assert f["pgc_ripple_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert figures(*record())["pgc_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kicks", [[0.1, 0.05, 0.0], [0.05, 0.0, 0.1]])
+def test_pgc_settle_worst_in_either_order(kicks):
+    f = figures(*record(kicks=kicks))
+    assert f["pgc_settle_ns"] == pytest.approx(pgc_settle_expected(0.1), rel=1e-6)
+
+
+def test_pgc_not_back_fails():
+    d, ts = record(kicks=[0.1, 0.0, 0.0])
+    d["pgc"][d["time"] > ts[-1][0] + 50e-9] += 0.02     # PGC stays 20 mV off after the last step
+    with pytest.raises(m.MeasureError, match="PGC is not back"):
+        figures(d, ts)
 
 
 def test_settle_zero_when_the_first_whole_period_is_settled():
@@ -163,7 +192,7 @@ def test_cli_known_answers(tmp_path):
     assert p.returncode == 0, p.stderr
     f = dict(line.split(" = ") for line in p.stdout.splitlines())
     assert list(f)[:4] == ["settle_16_15", "period_16_15_ns", "resid_16_15_pct", "pgc_kick_16_15_mv"]
-    assert list(f)[-2:] == ["settle_periods", "resid_pct"]
+    assert list(f)[-4:] == ["settle_periods", "resid_pct", "pgc_settle_ns", "pgc_ripple_mv"]
     assert f["settle_periods"] == "2"
     assert float(f["period_16_0_ns"]) == pytest.approx(655, rel=1e-5)
     assert float(f["pgc_kick_15_16_mv"]) == pytest.approx(200, rel=1e-5)

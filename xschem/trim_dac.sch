@@ -14,7 +14,7 @@ NCD: rhigh RD1 from VDD into diode MBD stacked on rhigh RD2 (about 1 uA; Vds of 
 Vgs(MBD) - Vgs(cascode)). No loop, so no start-up circuit is needed.
 52 fixed units (MF, one device, m=52: a global gain error, which the trim removes) go straight to IOUT.
 The 31 binary units (groups 1, 2, 4, 8, 16) are separate instances MBk_j (independent mismatch draws) whose group
-drain Dk is steered by a PMOS pair: MSkO to IOUT (gate TkB, on when Tk = 1), MSkD to the dump VSS (gate Tk):
+drain Dk is steered by a PMOS pair: MSkO to IOUT (gate TkB, on when Tk = 1), MSkD to the dump load MDL (gate TkD):
 an off bit keeps its units biased. Complements TkB from the small inverters MIkN/MIkP.
 The inverters pull TkB down to PGC, not to VSS: an on steering switch is then a cascode whose gate sits a fixed
 voltage below VDD (PGC = PGR = VDD - I*RP - Vsg(MBP), held by the regulator at the right), so every unit's drain sits
@@ -149,9 +149,9 @@ T {MS0O: 1 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in eve
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MS0D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -1030 0 0 {name=l75 lab=D0}
 C {lab_pin.sym} 880 -1000 0 0 {name=l76 lab=T0D}
-C {lab_pin.sym} 920 -970 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 920 -970 0 0 {name=l77 lab=DMP}
 C {lab_pin.sym} 920 -1000 0 0 {name=l78 lab=VDD}
-T {MS0D: dump switch, as MS0O} 840 -1110 0 0 0.2 0.2 {}
+T {MS0D: dump switch, as MS0O, into DMP} 840 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 680 -600 0 0 {name=l80 lab=T0}
@@ -183,7 +183,7 @@ T {MS1O: 2 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in eve
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1000 0 0 {name=MS1D l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1030 0 0 {name=l99 lab=D1}
 C {lab_pin.sym} 1280 -1000 0 0 {name=l100 lab=T1D}
-C {lab_pin.sym} 1320 -970 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 1320 -970 0 0 {name=l101 lab=DMP}
 C {lab_pin.sym} 1320 -1000 0 0 {name=l102 lab=VDD}
 T {MS1D: dump switch, as MS1O} 1240 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -227,7 +227,7 @@ T {MS2O: 4 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in eve
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -1000 0 0 {name=MS2D l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -1030 0 0 {name=l131 lab=D2}
 C {lab_pin.sym} 2080 -1000 0 0 {name=l132 lab=T2D}
-C {lab_pin.sym} 2120 -970 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 2120 -970 0 0 {name=l133 lab=DMP}
 C {lab_pin.sym} 2120 -1000 0 0 {name=l134 lab=VDD}
 T {MS2D: dump switch, as MS2O} 2040 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -291,7 +291,7 @@ T {MS3O: 8 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in eve
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MS3D l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -1030 0 0 {name=l179 lab=D3}
 C {lab_pin.sym} 3680 -1000 0 0 {name=l180 lab=T3D}
-C {lab_pin.sym} 3720 -970 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 3720 -970 0 0 {name=l181 lab=DMP}
 C {lab_pin.sym} 3720 -1000 0 0 {name=l182 lab=VDD}
 T {MS3D: dump switch, as MS3O} 3640 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -600 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -395,7 +395,7 @@ T {MS4O: 16 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in ev
 C {sg13g2_pr/sg13_lv_pmos.sym} 6900 -1000 0 0 {name=MS4D l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6920 -1030 0 0 {name=l259 lab=D4}
 C {lab_pin.sym} 6880 -1000 0 0 {name=l260 lab=T4D}
-C {lab_pin.sym} 6920 -970 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 6920 -970 0 0 {name=l261 lab=DMP}
 C {lab_pin.sym} 6920 -1000 0 0 {name=l262 lab=VDD}
 T {MS4D: dump switch, as MS4O} 6840 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6700 -600 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -474,8 +474,9 @@ CC (PGC to the sink's gate Y) sets the loop's dominant pole and hands a step on 
 inverters' charge within nanoseconds. PGC follows PGR to within the pair's offset and the loop's gain (2-4 mV), so RP
 and MBP set the units' Vsd as before. All bias from PG, itself from IREF; no divider on VDD.
 Dump switches MSkD: their gates TkD come from a second inverter (MIkDP/MIkDN, TkB in) with PGC as its low rail, so an
-off group's units are cascoded at the level of an on group's: the unit drains Dk stay within about 15 mV across a
-code step (the switches' drain-induced shift) and do not kick PG through their wiring (270 fF from D1-D4 to PG).
+off group's units are cascoded at the level of an on group's, and the dump load MDL holds the dump switches' drains
+near IOUT: the unit drains Dk stay put across a code step and do not kick PG through their wiring (270 fF from D1-D4
+to PG).
 Code steps on the extracted core: benches/code_step.sp (design note 29).} 8940 -1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9000 -1400 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9020 -1430 0 0 {name=l307 lab=VDD}
@@ -576,3 +577,9 @@ C {lab_pin.sym} 12620 -730 0 0 {name=l373 lab=T4D}
 C {lab_pin.sym} 12580 -700 0 0 {name=l374 lab=T4B}
 C {lab_pin.sym} 12620 -670 0 0 {name=l375 lab=PGC}
 C {lab_pin.sym} 12620 -700 0 0 {name=l376 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13000 -700 0 0 {name=MDL l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13020 -730 0 0 {name=l377 lab=DMP}
+C {lab_pin.sym} 12980 -700 0 0 {name=l378 lab=DMP}
+C {lab_pin.sym} 13020 -670 0 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 13020 -700 0 0 {name=l380 lab=VSS}
+T {MDL: dump load, one unit of the charge mirror's input diode (2u/4u): the off groups' current (15 units at code 16, 2.1 uA, as N0's 2.4 uA a unit) holds DMP near IOUT (0.38 V typ), so a dump switch has the Vds of an output switch; into VSS, its lower Vsg (drain-induced) left an off group's drain 12-18 mV below an on group's, a kick of PG at every step} 12940 -810 0 0 0.2 0.2 {}

@@ -217,6 +217,8 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   search about 230 us. The periods 9 and 10 after the worst step are within 0.12% and 0.05%, so what is left in a
   64-period count is below 0.005%. A circuit fix (PGC from a low-impedance buffer, or the inverters' low rail
   apart from the switches' gate line) is open (doc/design_review.rst, R4-1).
+- Later: the circuit fix is built (note 29): every step of the code-step bench now settles to 0.05% within 2 whole
+  periods at each corner; the logic's 9-period skip is unchanged.
 
 ## 17. The d_cosim run cannot share an ngspice session with the characterisation
 - Seen: with a d_cosim instance (Icarus) in the circuit, any second analysis in the session (an op before the
@@ -406,11 +408,44 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   1 V of Vgs at slow; a replica for NCAS fed from inside ramp_mirror (P3 on PB) has a zero-current state and did not
   start; the loop NCD - PG inside trim_dac needs a start (there: a device lifting NCD while the assist runs).
 
+## 29. A live code step upset the DAC for several periods: PGC made stiff
+- Seen: the code-step bench (benches/code_step.sp; the whole macro, extracted core, nominal, powered up at code 16,
+  then 16 -> 15 -> 16 -> 31 -> 0 -> 31, each code held 5.5-7 us) on the design before this change: OLD_FIGURES
+- Cause, three paths, found by saving PGC, PG and the unit drains in scratch copies of the extracted core:
+  - the bit inverters' outputs TkB (about 210 fF of tracks each) fall from VDD to PGC through the inverters' NMOS,
+    whose source is PGC: up to 0.9 pC lands on a line held only by RP and the MBP diode (about 290 kOhm), which
+    rises 150-320 mV and recovers over microseconds; a bit turning off pulls PGC down instead (the Tk tracks, 28 fF
+    each beside PGC);
+  - PGC is the gate of every cascode (MFC, the on switches), so the unit drains follow it, and they run beside PG:
+    DF 490 fF, D1-D4 270 fF of wiring; PG (27 pF, its own time constant about 0.4 us) then carries the kick for
+    several periods;
+  - an off group's drain sat at a dump switch's Vsg above VSS (gate Tk at 0 V), an on group's at PGC + Vsg: a step
+    moved each changing group's drain by about 0.5 V, which alone kicks PG by 2-5 mV through that wiring.
+- Fix (trim_dac.sch, layout/ramp_core.tcl): PGC from a shunt regulator (PMOS pair MA/MB 2u/0.5u on a 2.2 uA tail
+  MT from PG, NMOS mirror MLD/MLO, sink MSK 4 x 2u/0.5u against a 4.4 uA pull-up MUP from PG, cap_cmim CC 1 pF from
+  PGC to the sink's gate), its reference PGR the old MBP/RP/MNQ diode; the fixed units' cascode MFC on the quiet PGR;
+  the dump switches' gates TkD from a second inverter per bit with PGC as its low rail, so every unit drain stays
+  within about 15 mV across a step; the inverter and switch rows right-aligned beside the spines (TkB and TkD
+  117-142 fF); RP 85u -> 100u, which lifts the units' Vsd - Vdsat at fast from 33 to 68 mV (op of the schematic
+  core at code 16: 68 / 145 / 188 mV at fast / typ / slow). Supply current at typ, code 16: 156.6 uA (149.9 before).
+- Result (same bench, 4.3 us power-up then 2.3-3.5 us a code, extracted core, nominal): NEW_FIGURES
+- Tried and not kept (scratch copies of the extracted core, code-step deck, typ and fast): the regulator without CC
+  (PGC moved +-15 mV every period: the loop oscillated; 0 -> 31 took 2 periods at typ); CC replaced by a 1.5 pF MOS
+  capacitor from PGC to VDD (worse: +-20-48 mV every period, one step not settled); CC 0.5 pF (the same figures as
+  1 pF to 0.01%: the loop is not what limits the settling, the kick at the step's first nanoseconds is).
+- Left: one step at typ (15 -> 16) and one at fast (31 -> 0) need 2 whole periods, the second period 0.06% off; what
+  remains is the kick that reaches PG in the step's first nanoseconds, before MSK acts, through the unit drains'
+  wiring, and PG's own time constant. The bench costs 156-164 CPU-s a run (17.9 us of the macro: every segment needs
+  four whole periods at slow so that a count of 2 can fail), not the 100 CPU-s aimed at.
+- Failures met on the way: the measurement first took three whole periods a segment, with which a count of 2 can
+  never fail (the last period is the reference); the power-up at fast is not settled to 0.05% by 3.8 us (4.3 us
+  now); the planted fault core_via_missing's hunk no longer applied after the inserted CC section (made again).
+
 ## Loops and start-up
-The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
-through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
-rhigh and the MBP diode: none of these has a second stable state, so none needs a start-up circuit. Loops, by
-block:
+The macro has one feedback amplifier (the PGC regulator, note 29) and no self-biased block. Every bias comes from the
+bench reference current IREF through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into
+diodes, and PGC's reference PGR from VDD through rhigh and the MBP diode: none of these has a second stable state, so
+none needs a start-up circuit. Loops, by block:
 - The ramp itself is a relaxation oscillator (capacitor, two comparators, the SR latch): its start-up is the
   start_up row (the end of the first discharge within 3 us of the supply reaching 90%) at every corner, and the
   no_dchg_before_first_ramp rows.
@@ -420,4 +455,11 @@ block:
 - The slew assist (trim_dac.sch) is a one-way loop: its sensor sees PG and switches a current onto PG once, as PG
   falls through the threshold; the row slew_assist_off holds its enable at 0 V at the end of every run at every
   corner (it has let go), and the power-up bench shows it acting (note 10).
+- The PGC regulator (trim_dac.sch: pair MA/MB, mirror MLD/MLO, sink MSK, pull-up MUP, Miller capacitor CC) is a
+  two-stage feedback amplifier. Its tail and pull-up hang on PG, so it is biased whenever the DAC is; with PGC far
+  above PGR the pair drives Y up and MSK pulls PGC down, far below it MSK is off and MUP lifts PGC: one stable state,
+  no start-up circuit. Stability: the code_step bench at each corner (extracted core) holds PGC within 3.7 / 2.5 /
+  5.9 mV peak-to-peak over a settled microsecond (typ / slow / fast; row pgc_regulator_ripple, 10 mV; a trial
+  without CC moved it 15 mV each way every period) and back within 10 mV of its level 53-227 ns after each code step,
+  with one overshoot of a few mV.
 
