@@ -3,6 +3,7 @@
     python3 benches/measure.py ramp [DIR]
     python3 benches/measure.py dac [DIR]
     python3 benches/measure.py code_step [DIR]
+    python3 benches/measure.py iref_step [DIR]
 
 DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When the
 input cannot be read (missing file or name, garbled or too few rows, data that stop short of tstop) nothing is
@@ -25,6 +26,8 @@ DIR/step.dat    (code_step) ngspice wrdata as ramp.dat, columns time, vdd_v, dch
                 line); its params.txt gives vdd and tstop as above and one line "steps = t c0 c1, t c0 c1, ...": each
                 step's time (s, increasing, after 0 and before tstop) and its codes before and after (0..31), each
                 step starting from the code the one before left.
+                (iref_step) the same with columns time, vdd_v, dchg and en (the DAC slew assist's enable), and each
+                step's two values IREF levels in uA (positive) instead of codes.
 
 Ramp definitions
 ----------------
@@ -103,6 +106,15 @@ pgc_settle_ns   the largest pgc_settle_<a>_<b>_ns.
 pgc_ripple_mv   max - min of pgc over the microsecond before the first step (a settled regulator holds PGC through
                 the ramp's own switching; a loop that oscillates does not), in mV.
 A step whose segment has fewer than four whole periods, or does not end settled, voids the whole measurement.
+
+IREF-step definitions (whole periods, settled periods and the counts as for the code steps; steps numbered 1, 2, ...)
+settle_<i>      whole periods after step i until the period stays within 0.05% of its settled period.
+period_<i>_ns   the settled period after step i, in ns.
+overshoot_<i>_pct  how far the whole periods after step i go past the new settled period, in the direction of the
+                change from the settled period before it: max(0, max_k (P_k - P_set) / (P_set - P_before)) * 100; a
+                step that moves the settled period by less than 0.05% voids the measurement.
+en_max_<i>_v    the largest enable of the slew assist over step i's segment, in V (it acts while this is high).
+settle_periods, overshoot_pct, en_max_v  the largest of each over the steps.
 
 DAC definitions (I(c) = charge current at code c)
 -------------------------------------------------
@@ -502,8 +514,9 @@ PGC_BAND = 10e-3           # V: PGC back within this of its value at the step (i
 RIPPLE_SPAN = 1e-6         # s: the span before the first step over which PGC's ripple is taken
 
 
-def read_steps(path):
-    """The steps of params.txt's "steps = t c0 c1, ..." line: a list of (time, code before, code after)."""
+def read_steps(path, kind="code"):
+    """The steps of params.txt's "steps = t c0 c1, ..." line: a list of (time, value before, value after); the
+    values are codes 0..31 (kind "code") or positive levels (kind "level")."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -522,19 +535,21 @@ def read_steps(path):
                 raise ValueError
             t, a, b = float(fields[0]), float(fields[1]), float(fields[2])
         except ValueError:
-            raise MeasureError(f"{path}:{n}: step {item.strip()!r} is not 't code code'")
+            raise MeasureError(f"{path}:{n}: step {item.strip()!r} is not 't {kind} {kind}'")
         for c in (a, b):
-            if not (np.isfinite(c) and c == int(c) and 0 <= c <= 31):
+            if kind == "code" and not (np.isfinite(c) and c == int(c) and 0 <= c <= 31):
                 raise MeasureError(f"{path}:{n}: code {c:g} is not one of 0..31")
+            if kind == "level" and not (np.isfinite(c) and c > 0):
+                raise MeasureError(f"{path}:{n}: level {c:g} is not positive")
         if not (np.isfinite(t) and t > 0):
             raise MeasureError(f"{path}:{n}: step time {fields[0]} is not positive")
         if steps and not t > steps[-1][0]:
             raise MeasureError(f"{path}:{n}: step times do not increase")
         if steps and a != steps[-1][2]:
-            raise MeasureError(f"{path}:{n}: step from {int(a)} follows a step to {steps[-1][2]}")
+            raise MeasureError(f"{path}:{n}: step from {a:g} follows a step to {steps[-1][2]:g}")
         if a == b:
-            raise MeasureError(f"{path}:{n}: step from {int(a)} to itself")
-        steps.append((t, int(a), int(b)))
+            raise MeasureError(f"{path}:{n}: step from {a:g} to itself")
+        steps.append((t, int(a), int(b)) if kind == "code" else (t, a, b))
     return steps
 
 
@@ -609,6 +624,43 @@ def code_step_figures(d, vdd, steps):
     return figs
 
 
+IREF_COLUMNS = ("time", "vdd_v", "dchg", "en")
+
+
+def overshoot_pct(p, p_set, p_before):
+    """How far the periods p go past p_set in the direction from p_before, as % of the change."""
+    change = p_set - p_before
+    if abs(change) <= SETTLE_REL * p_set:
+        raise MeasureError(f"the step moves the settled period by {abs(change) / p_set * 100:.3g}%, "
+                           "not more than 0.05%")
+    return max(0.0, float(np.max((p - p_set) / change))) * 100
+
+
+def iref_step_figures(d, vdd, steps):
+    t = d["time"]
+    rising, _ = crossings(t, d["dchg"], vdd / 2)
+    p_before = segment_settled(whole_periods(rising, t[0], steps[0][0]), "before the first step", least=2)
+    figs = {}
+    worst = {"settle_periods": 0, "overshoot_pct": 0.0, "en_max_v": 0.0}
+    ends = [s[0] for s in steps[1:]] + [t[-1]]
+    for i, ((ts, a, b), te) in enumerate(zip(steps, ends), 1):
+        p = whole_periods(rising, ts, te)
+        p_set = segment_settled(p, f"step {i} ({a:g} -> {b:g}) at {ts * 1e6:.4g} us")
+        n = settle_count(p, p_set)
+        ov = overshoot_pct(p, p_set, p_before)
+        _, en = _span(t, d["en"], ts, te)
+        figs[f"settle_{i}"] = n
+        figs[f"period_{i}_ns"] = float(p_set) * 1e9
+        figs[f"overshoot_{i}_pct"] = ov
+        figs[f"en_max_{i}_v"] = float(en.max())
+        worst["settle_periods"] = max(worst["settle_periods"], n)
+        worst["overshoot_pct"] = max(worst["overshoot_pct"], ov)
+        worst["en_max_v"] = max(worst["en_max_v"], float(en.max()))
+        p_before = p_set
+    figs.update(worst)
+    return figs
+
+
 # ---------------------------------------------------------------- DAC figures
 
 def _i16(i):
@@ -676,6 +728,16 @@ def measure(bench, folder):
         d = read_table(os.path.join(folder, "step.dat"), STEP_COLUMNS)
         check_record_end(d["time"], p["tstop"])
         figs = code_step_figures(d, p["vdd"], steps)
+    elif bench == "iref_step":
+        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "tstop"))
+        if p["vdd"] <= 0 or p["tstop"] <= 0:
+            raise MeasureError("vdd and tstop must be positive")
+        steps = read_steps(os.path.join(folder, "params.txt"), kind="level")
+        if not steps[-1][0] < p["tstop"]:
+            raise MeasureError("a step at or after tstop")
+        d = read_table(os.path.join(folder, "step.dat"), IREF_COLUMNS)
+        check_record_end(d["time"], p["tstop"])
+        figs = iref_step_figures(d, p["vdd"], steps)
     else:
         figs = dac_figures(read_dac(os.path.join(folder, "dac.dat")))
     for name, v in figs.items():
@@ -685,8 +747,8 @@ def measure(bench, folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac", "code_step"):
-        print("usage: measure.py ramp|dac|code_step [DIR]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac", "code_step", "iref_step"):
+        print("usage: measure.py ramp|dac|code_step|iref_step [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR") or "."
     try:

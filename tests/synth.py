@@ -101,13 +101,16 @@ def write(folder, d, params, names=("time", "vdd_v", "ramp", "dchg", "idd", "vlt
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in params.items()))
 
 
-def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_rise=1.0e-6, seed=2, ripple=0.0):
+def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_rise=1.0e-6, seed=2, ripple=0.0,
+                en_peaks=None):
     """Columns of a code-step record (step.dat: time, vdd_v, dchg, pgc) and its steps. periods: every period from the
     first rising edge, in s; steps: (k, a, b), the step from code a to b at 30% of period k, so that the whole
     periods after it are k + 1, k + 2, ... up to the period the next step falls into; dis: the discharge share,
     a scalar or one a period. pgc: pgc0 with, after each step, a triangle of height kicks[i] (V, signed) peaking
     20 ns after it and gone 100 ns after it, plus, before the first step, a triangle wave of peak-to-peak ripple (V)
-    with one corner at every rising edge. The record ends half a period after the last rising edge.
+    with one corner at every rising edge. en (the slew assist's enable): 0 V with, after each step, a triangle of
+    en_peaks[i] (V) peaking 50 ns after it and gone 150 ns after it. The record ends half a period after the last
+    rising edge.
     Returns (columns, [(t_step, a, b)])."""
     p = np.asarray(periods, float)
     n = p.size
@@ -128,8 +131,11 @@ def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_ri
             pgc += [(r[k], pgc0 - ripple / 2), ((r[k] + r[k + 1]) / 2, pgc0 + ripple / 2)]
     for (t0, _, _), h in zip(ts, kicks):
         pgc += [(t0, pgc0), (t0 + 20 * NS, pgc0 + h), (t0 + 100 * NS, pgc0)]
+    en = [(0.0, 0.0)]
+    for (t0, _, _), h in zip(ts, [0.0] * len(ts) if en_peaks is None else en_peaks):
+        en += [(t0, 0.0), (t0 + 50 * NS, h), (t0 + 150 * NS, 0.0)]
     vsup = [(0.0, 0.0), (10 * NS, 0.0), (210 * NS, vdd)]
-    corners = np.array([c[0] for c in dchg + pgc + vsup])
+    corners = np.array([c[0] for c in dchg + pgc + en + vsup])
     rng = np.random.default_rng(seed)
     steps_t = rng.uniform(0.5 * NS, 4 * NS, int(t_end / (0.5 * NS)) + 10)
     grid = np.cumsum(np.concatenate(([0.0], steps_t)))
@@ -139,7 +145,7 @@ def step_record(periods, steps, dis=0.1, vdd=1.2, pgc0=0.5, kicks=None, first_ri
         x, y = zip(*pts)
         return np.interp(t, x, y)
 
-    return {"time": t, "vdd_v": pwl(vsup), "dchg": pwl(dchg), "pgc": pwl(pgc)}, ts
+    return {"time": t, "vdd_v": pwl(vsup), "dchg": pwl(dchg), "pgc": pwl(pgc), "en": pwl(en)}, ts
 
 
 def write_step(folder, d, steps, vdd=1.2, tstop=None, names=("time", "vdd_v", "dchg", "pgc")):

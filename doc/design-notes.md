@@ -410,7 +410,12 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
 
 ## 29. A live code step upset the DAC for several periods: PGC made stiff
 - Seen: the code-step bench (benches/code_step.sp; the whole macro, extracted core, nominal, powered up at code 16,
-  then 16 -> 15 -> 16 -> 31 -> 0 -> 31, each code held 5.5-7 us) on the design before this change: OLD_FIGURES
+  then 16 -> 15 -> 16 -> 31 -> 0 -> 31, each code held 4.6-7 us) on the design before this change: whole periods
+  to 0.05% of the new settled period, 16 -> 15 / 15 -> 16 / 16 -> 31 / 31 -> 0 / 0 -> 31: typ 6 / 4 / 8 / 2 / more
+  than 7 (not settled within 9 whole periods); slow 6 / 4 / more than 6 / 1 / more than 6; fast 7 / 4 / 9 / 3 / 9.
+  The first whole period after a step that turns bits on ran 28-189% long. PGC rose by up to 244 / 325 / 322 mV
+  (typ / slow / fast) when bits turned on and fell by up to 304 / 387 / 253 mV when they turned off. 152-194 CPU-s a
+  run (31.5 us of the macro).
 - Cause, three paths, found by saving PGC, PG and the unit drains in scratch copies of the extracted core:
   - the bit inverters' outputs TkB (about 210 fF of tracks each) fall from VDD to PGC through the inverters' NMOS,
     whose source is PGC: up to 0.9 pC lands on a line held only by RP and the MBP diode (about 290 kOhm), which
@@ -421,22 +426,32 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
     several periods;
   - an off group's drain sat at a dump switch's Vsg above VSS (gate Tk at 0 V), an on group's at PGC + Vsg: a step
     moved each changing group's drain by about 0.5 V, which alone kicks PG by 2-5 mV through that wiring.
+  The old figures come from the same deck with each code held longer (4.6-7 us), on a clean clone of the branch's
+  base built in a scratch folder.
 - Fix (trim_dac.sch, layout/ramp_core.tcl): PGC from a shunt regulator (PMOS pair MA/MB 2u/0.5u on a 2.2 uA tail
   MT from PG, NMOS mirror MLD/MLO, sink MSK 4 x 2u/0.5u against a 4.4 uA pull-up MUP from PG, cap_cmim CC 1 pF from
   PGC to the sink's gate), its reference PGR the old MBP/RP/MNQ diode; the fixed units' cascode MFC on the quiet PGR;
-  the dump switches' gates TkD from a second inverter per bit with PGC as its low rail, so every unit drain stays
-  within about 15 mV across a step; the inverter and switch rows right-aligned beside the spines (TkB and TkD
-  117-142 fF); RP 85u -> 100u, which lifts the units' Vsd - Vdsat at fast from 33 to 68 mV (op of the schematic
-  core at code 16: 68 / 145 / 188 mV at fast / typ / slow). Supply current at typ, code 16: 156.6 uA (149.9 before).
-- Result (same bench, 4.3 us power-up then 2.3-3.5 us a code, extracted core, nominal): NEW_FIGURES
+  the dump switches' gates TkD from a second inverter per bit with PGC as its low rail, and their drains on a dump
+  load MDL (one 2u/4u NMOS diode, a unit of the charge mirror's input) near IOUT's level, so an off group's drain
+  sits where an on group's does (into VSS it sat 12-18 mV lower: the larger Vds lowered the switches' Vsg); the
+  inverter and switch rows right-aligned beside the spines (TkB and TkD 117-142 fF); RP 85u -> 100u, which lifts the
+  units' Vsd - Vdsat at fast from 33 to 68 mV (op of the schematic core at code 16: 68 / 145 / 188 mV at fast / typ
+  / slow). Supply current at typ, code 16: 156.6 uA (149.9 before; ramp bench, extracted core).
+- Result (same bench, 4.3 us power-up then 2.3-3.5 us a code, extracted core, nominal): whole periods to 0.05% of the
+  new settled period, in the same order: typ 1 / 2 / 1 / 0 / 1, slow 1 / 1 / 1 / 1 / 1, fast 1 / 1 / 1 / 1 / 1 (rows
+  code_step_settle, at most 2, and code_step_residual: from the third whole period on within 0.017 / 0.010 / 0.014%);
+  PGC's kick peaks at 192 / 184 / 161 mV within a few nanoseconds and is back within 10 mV of its level 54-238 ns
+  after each step; PGC's ripple over a settled microsecond 2.4 / 1.7 / 3.8 mV peak-to-peak. 138 / 145 / 154 CPU-s a run
+  (17.9 us of the macro).
 - Tried and not kept (scratch copies of the extracted core, code-step deck, typ and fast): the regulator without CC
   (PGC moved +-15 mV every period: the loop oscillated; 0 -> 31 took 2 periods at typ); CC replaced by a 1.5 pF MOS
   capacitor from PGC to VDD (worse: +-20-48 mV every period, one step not settled); CC 0.5 pF (the same figures as
   1 pF to 0.01%: the loop is not what limits the settling, the kick at the step's first nanoseconds is).
-- Left: one step at typ (15 -> 16) and one at fast (31 -> 0) need 2 whole periods, the second period 0.06% off; what
-  remains is the kick that reaches PG in the step's first nanoseconds, before MSK acts, through the unit drains'
-  wiring, and PG's own time constant. The bench costs 156-164 CPU-s a run (17.9 us of the macro: every segment needs
-  four whole periods at slow so that a count of 2 can fail), not the 100 CPU-s aimed at.
+- Left: 15 -> 16 at typ needs 2 whole periods (the second 0.064% short), and the power-up at code 16 approaches its
+  period along the same curve (485.2, 487.0, 487.6, 487.7, 487.8 ns), while PG is back within 0.06 mV by then:
+  what is left looks like a slow part outside PGC (the charge mirror's cascoded input diode is the first suspect,
+  not run). Without MDL, 31 -> 0 at fast needed 2 as well. The bench costs 138-154 CPU-s a run (17.9 us of the
+  macro: every segment needs four whole periods at slow so that a count of 2 can fail), not the 100 aimed at.
 - Failures met on the way: the measurement first took three whole periods a segment, with which a count of 2 can
   never fail (the last period is the reference); the power-up at fast is not settled to 0.05% by 3.8 us (4.3 us
   now); the planted fault core_via_missing's hunk no longer applied after the inserted CC section (made again).
