@@ -215,8 +215,9 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        stays
      - code_step bench (16/15 carry both ways, 16 -> 31, 31 -> 0, 0 -> 31, extracted core, three corners): rows
        code_step_settle (at most 2 whole periods to 0.05%), code_step_residual and pgc_regulator_ripple (the
-       regulator's stability); the reference diodes' and the slew assist's step responses are not yet run
-     - code steps handled; the other loops' step responses open
+       regulator's stability); iref_step bench (IREF 2% up and back, three corners): no overshoot, 2-3 periods to
+       0.05%, the slew assist off (design note 30); the slew assist's own response is the power-up (start_up row)
+     - handled
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low

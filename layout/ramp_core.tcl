@@ -252,8 +252,8 @@ set y [row 1.5 $y {
     {MNHC n 1 2 IBH NCD ZH}
     {MNQC n 0.4 2 PGR NCD ZQ}
 }]
-# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC), each with its dump-gate
-# inverter's beside it, the PGC regulator's mirror load MLD/MLO and sink MSK, and the dump load MDL
+# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC), each beside its dump-gate
+# inverter's, the PGC regulator's mirror load MLD/MLO and sink MSK, and the dump load MDL
 set SIDE_N {
     {MBD n 0.5 1 NCD NCD NDS}
     {MBC n 0.8 1 NCAS NCAS NBS}

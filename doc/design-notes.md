@@ -456,6 +456,14 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   never fail (the last period is the reference); the power-up at fast is not settled to 0.05% by 3.8 us (4.3 us
   now); the planted fault core_via_missing's hunk no longer applied after the inserted CC section (made again).
 
+## 30. The bias loops' step response (IREF stepped 2%)
+- Run: benches/iref_step.sp (the whole macro at code 16, extracted core, nominal; IREF 10 -> 10.2 -> 10 uA with
+  10 ns edges after a 4.3 us power-up, each level 2.75 us), `signoff sim ... iref_step` at each corner.
+- Seen: the period follows without overshoot at every corner (overshoot_pct 0), each step within 0.05% after 2 / 2 /
+  3 whole periods (typ / slow / fast: settle_periods), along a single time constant of about 0.4 us, the same curve
+  as the last approach after power-up: the DAC's gate line PG (27 pF) on its 72-unit diode. The slew assist stays
+  off on the step down (its enable at most 0.35 mV). 84-98 CPU-s a run. No row: the product holds IREF still.
+
 ## Loops and start-up
 The macro has one feedback amplifier (the PGC regulator, note 29) and no self-biased block. Every bias comes from the
 bench reference current IREF through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into
@@ -477,4 +485,6 @@ none needs a start-up circuit. Loops, by block:
   5.9 mV peak-to-peak over a settled microsecond (typ / slow / fast; row pgc_regulator_ripple, 10 mV; a trial
   without CC moved it 15 mV each way every period) and back within 10 mV of its level 53-227 ns after each code step,
   with one overshoot of a few mV.
+- The cascoded reference diodes and PG: a 2% IREF step moves the period without overshoot, settling along one time
+  constant of about 0.4 us at every corner (note 30).
 
