@@ -209,12 +209,15 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR16
      - the local loops are not shown stable; a code that turns bits on upsets the DAC for 4 us
      - medium
-     - not changed yet: the attempt of design note 28 (PGC on 5 uA with 4.7 pF, dump gates to PGC) settled code steps
-       within 1.75 periods on the schematic but took 4-6 periods on the extracted core (the bit inverters' long
-       outputs dump about 0.5 pC into PGC); the trim logic's 9-period skip stays
-     - the attempt's loop and code-step benches are not in this tree; the loops' stability is argued in the design
-       notes (Loops and start-up)
-     - open (one attempt recorded)
+     - PGC held by a shunt regulator (pair, mirror, sink, 1 pF Miller capacitor) with MBP/RP as its reference, the dump
+       switches cascoded at PGC through their own inverters, the fixed units' cascode on the reference, the inverter
+       and switch rows beside the spines (design note 30; the first attempt: note 28); the trim logic's 9-period skip
+       stays
+     - code_step bench (16/15 carry both ways, 16 -> 31, 31 -> 0, 0 -> 31, extracted core, three corners): rows
+       code_step_settle (at most 2 whole periods to 0.05%), code_step_residual and pgc_regulator_ripple (the
+       regulator's stability); iref_step bench (IREF 2% up and back, three corners): no overshoot, 2-3 periods to
+       0.05%, the slew assist off (design note 31); the slew assist's own response is the power-up (start_up row)
+     - handled
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low
