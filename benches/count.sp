@@ -57,8 +57,8 @@ option numdgt=10
 * the draws of the same two devices as benches/char.sp (DR1)
 let d1 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[delvto]
 let d2 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[factuo]
-* x14: the fixed units MF as the extraction numbers them (Magic's order: it moves with the layout)
-let d3 = @n.xdut.xcore.x14.nsg13_lv_pmos[delvto]
+* the fixed units MF, named by their nets (PG, VDD, DF) in the simulated netlist (layout/sim_netlist.py)
+let d3 = @n.xdut.xcore.xpmos_xdac_pg_vdd_xdac_df.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt

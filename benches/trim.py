@@ -45,10 +45,10 @@ SEARCH_VDD = 1.20
 TCK_HZ = 100e6            # the tester clock of the trim logic
 COUNT_PERIODS = 64        # periods in one count
 # the count deck's run: the logic applies the code at 15 ns, as the supply starts to rise; the first DCHG edge comes within 2 us of the supply (start_up:
-# at most 1.66 us); the RTL skips to the 10th edge and counts to the 74th: the run is 2 us + 76 model periods, two
+# at most 1.66 us); the RTL skips to the 4th edge and counts to the 68th: the run is 2 us + 70 model periods, two
 # periods to spare (a count that has not come by then fails the bench)
 COUNT_START_S = 2e-6
-COUNT_RUN_PERIODS = 76
+COUNT_RUN_PERIODS = 70
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "held.sp"        # the drift bench's held-code run

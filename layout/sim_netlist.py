@@ -10,6 +10,9 @@ device, capacitance only). Two changes, and no other:
   - MOS devices in parallel (same model, w and l, same gate and body, the same two nets at drain and source in
     either order) are merged into one with m = their count and the mean of their junction areas and perimeters.
 Every capacitor, resistor and other device is kept as it is, so the wiring capacitance is the extraction's in full.
+Each MOS device out is named by its nets, X<model>_<gate>_<drain or source>_<the other> (the two in sorted order;
+a suffix _2, _3, ... where that repeats), not by Magic's instance number, which any layout change renumbers: benches
+that read a device's draw or operating point (benches/char.sp, benches/count.sp) name it so.
 Why: the drawn DAC has 227 unit sources and the mirrors 30 more, each its own instance (the matching needs it and the
 DAC step row, signoff/ramp_core.toml, is judged on them one by one); simulated one by one in every macro run they
 made the ramp bench six times slower (150 s against 26 s a run at typ), past the CI time. Merged, a group is the
@@ -77,8 +80,9 @@ def reduce(lines):
             out.append(line)
             continue
         if low.startswith(".ends"):
+            used = {}
             for key in order:
-                out.append(merged(groups[key]))
+                out.append(merged(groups[key], used))
             order, groups = [], {}
             in_sub = False
             out.append(line)
@@ -108,8 +112,17 @@ def reduce(lines):
     return out, dropped
 
 
-def merged(group):
-    name, d, g, s, b, model, params = group[0]
+def net_name(model, d, g, s, used):
+    """X<model>_<gate>_<lower net>_<higher net>, lower case, with a suffix where the name repeats in the cell."""
+    lo, hi = sorted((d, s))
+    base = re.sub(r"[^a-z0-9_]", "_", f"x{model.replace('sg13_lv_', '')}_{g}_{lo}_{hi}".lower())
+    used[base] = used.get(base, 0) + 1
+    return base if used[base] == 1 else f"{base}_{used[base]}"
+
+
+def merged(group, used):
+    _, d, g, s, b, model, params = group[0]
+    name = net_name(model, d, g, s, used)
     p = OrderedDict(params)
     for k in JUNCTION:
         if k in p:
