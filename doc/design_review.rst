@@ -157,9 +157,9 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - R4-1
      - a code that turns trim bits on upsets the DAC for about 4 us (PGC lifted by the inverters' charge), so a count 2 periods after a code step reads up to 0.3% off
      - medium
-     - the trim logic skips 9 whole periods after applying a code (counts from the 10th to the 74th DCHG edge)
-     - scratch transient 16 -> 31 -> 0 (design note 16): within 0.05% 9 periods after the worst step; logic bench case measure checks the 10th edge
-     - handled in the logic; the circuit fix is DR16
+     - the circuit fix (DR16: PGC regulated); the trim logic skips 3 whole periods after applying a code (counts from the 4th to the 68th DCHG edge; 9 before the fix)
+     - code_step bench rows code_step_settle (at most 2 periods) and code_step_residual; logic bench case measure checks the 4th edge
+     - handled
    * - R4-2
      - the search, the model and the count: the model must be ten times tighter than its 1% row
      - high
@@ -211,8 +211,8 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - medium
      - PGC held by a shunt regulator (pair, mirror, sink, 1 pF Miller capacitor) with MBP/RP as its reference, the dump
        switches cascoded at PGC through their own inverters, the fixed units' cascode on the reference, the inverter
-       and switch rows beside the spines (design note 30; the first attempt: note 28); the trim logic's 9-period skip
-       stays
+       and switch rows beside the spines (design note 30; the first attempt: note 28); the trim logic's skip then cut
+       from 9 whole periods to 3
      - code_step bench (16/15 carry both ways, 16 -> 31, 31 -> 0, 0 -> 31, extracted core, three corners): rows
        code_step_settle (at most 2 whole periods to 0.05%), code_step_residual and pgc_regulator_ripple (the
        regulator's stability); iref_step bench (IREF 2% up and back, three corners): no overshoot, 2-3 periods to
@@ -251,11 +251,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR22
      - PH and PHB both high while the latch is unarmed
      - low
-     - not changed yet: in the run beside it the phases are complementary from power-up on
-     - one scratch run of the ramp deck with PH, PHB and P2's drain saved (typ, code 16, extracted core, 2.5 us): PH
-       low and PHB at VDD from 0.1 us on; both above VDD/2 only for 0.04-0.21 ns at each steering edge (the drivers'
-       overlap), never while unarmed. Not run at slow and fast, nor with SET and RST forced high together
-     - open: the other corners, and the enable of the power-down step
+     - no circuit change: the phases are complementary from power-up on; the ramp deck saves PHB and benches/measure.py
+       takes the longest time both are above VDD/2 over the whole run (phase_overlap_ns, tests/test_measure.py)
+     - rows phases_complementary (code 16, three corners) and phases_complementary_mismatch (codes 2 and 29, 10
+       samples, three corners), at most 1 ns: the drivers' crossover only (0.33 ns at slow, code 16, a `signoff sim`
+       of the ramp bench; the CI run's figures in the README). SET and RST forced high together were not run
+     - handled for power-up; the enable's restart belongs to the power-down step
    * - DR23
      - the review table lacks severity and lives where the specification does not name it
      - low

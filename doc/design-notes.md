@@ -218,7 +218,8 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   64-period count is below 0.005%. A circuit fix (PGC from a low-impedance buffer, or the inverters' low rail
   apart from the switches' gate line) is open (doc/design_review.rst, R4-1).
 - Later: the circuit fix is built (note 30): every step of the code-step bench now settles to 0.05% within 2 whole
-  periods at each corner; the logic's 9-period skip is unchanged.
+  periods at each corner, and the logic skips 3 whole periods (counting from the 4th to the 68th edge): a count
+  takes 68 periods, and the transistor count in the trim bench runs 2 us + 70 periods instead of 2 us + 76.
 
 ## 17. The d_cosim run cannot share an ngspice session with the characterisation
 - Seen: with a d_cosim instance (Icarus) in the circuit, any second analysis in the session (an op before the
