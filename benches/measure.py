@@ -83,9 +83,9 @@ td_vl_ns      (DR9) the VL comparator's delay in the circuit, latch and switch d
 td_vh_ns      the same for VH = vref * 7/8: from RAMP's first upward crossing of VH after the period's falling edge
               to the next rising crossing of vdd/2 by PH. A comparator that trips before RAMP reaches the nominal
               level (no crossing in the phase) leaves the figure not measured.
-phase_overlap_ns the longest time, over the whole record from power-up, for which the steering phases PH and PHB
-              are both above vdd/2 (the drivers' crossover at a steering edge, or a latch holding both high while
-              unarmed), in ns; 0 if they never are. Needs the optional columns ph and phb.
+phase_overlap_ns the longest time, from the supply reaching 90% (as start_us) to the end of the record, for which
+              the steering phases PH and PHB are both above vdd/2 (the drivers' crossover at a steering edge, or a
+              latch holding both high), in ns; 0 if they never are. Needs the optional columns ph and phb.
 Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
 
 Code-step definitions (edges as for the ramp; a step's segment runs from its time t_i to the next step's, or to the
@@ -360,13 +360,18 @@ def idd_ua(t, idd, rise):
     return float(np.sum((ys[1:] + ys[:-1]) / 2 * np.diff(ts))) / (rise[-1] - rise[0]) * 1e6
 
 
-def start_us(t, vdd_v, vdd, rising, falling, ramp, vref):
+def t90_s(t, vdd_v, vdd):
+    """The time the supply first reaches 90% of vdd (interpolated)."""
     level = 0.9 * vdd
     above = np.flatnonzero(vdd_v >= level)
     if above.size == 0:
         raise MeasureError("the supply never reaches 90%")
     i = above[0]
-    t90 = t[0] if i == 0 else t[i - 1] + (level - vdd_v[i - 1]) / (vdd_v[i] - vdd_v[i - 1]) * (t[i] - t[i - 1])
+    return t[0] if i == 0 else t[i - 1] + (level - vdd_v[i - 1]) / (vdd_v[i] - vdd_v[i - 1]) * (t[i] - t[i - 1])
+
+
+def start_us(t, vdd_v, vdd, rising, falling, ramp, vref):
+    t90 = t90_s(t, vdd_v, vdd)
     mid = vref * 11 / 16
     r = [x for x in rising[rising > t90] if np.interp(x, t, ramp) > mid]
     if not r:
@@ -438,9 +443,16 @@ def td_vl_ns(t, ramp, ph, rise, fall, vdd, vref):
     return float(np.mean(out)) * 1e9
 
 
-def phase_overlap_ns(t, ph, phb, vdd):
-    """The longest time over the whole record (power-up included) for which PH and PHB are both above vdd/2, in ns:
-    the drivers' crossover at a steering edge, or an unarmed latch holding both high (0 if they never are)."""
+def phase_overlap_ns(t, ph, phb, vdd, t_from=None):
+    """The longest time from t_from (default: the record's start) to the end for which PH and PHB are both above
+    vdd/2, in ns: the drivers' crossover at a steering edge, or a latch holding both high (0 if they never are)."""
+    if t_from is not None:
+        keep = t >= t_from
+        if keep.sum() < 2:
+            raise MeasureError("no data after the start of the overlap's span")
+        t0 = np.array([t_from])
+        t, ph, phb = (np.concatenate((t0, t[keep])), np.concatenate((np.interp(t0, t, ph), ph[keep])),
+                      np.concatenate((np.interp(t0, t, phb), phb[keep])))
     both = np.minimum(ph, phb)
     start, end = crossings(t, both, vdd / 2)
     if both[0] >= vdd / 2:
@@ -496,7 +508,7 @@ def ramp_figures_each(d, vdd, vref):
     def overlap():
         if "phb" not in d:
             raise MeasureError("no column phb in ramp.dat")
-        return phase_overlap_ns(t, phase(), d["phb"], vdd)
+        return phase_overlap_ns(t, phase(), d["phb"], vdd, t90_s(t, d["vdd_v"], vdd))
 
     makers = [
         ("freq_mhz", per_period(lambda rise, fall: freq_mhz(rise))),

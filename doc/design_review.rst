@@ -177,10 +177,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - not changed yet: a first attempt (NCD from a replica, no input cascodes, long mirror units) met the headroom
        rule on every device (83 mV worst) but lost the range margin at slow and the code-step settling on the
-       extracted core, and was not kept (design note 28)
-     - the attempt's headroom bench (Vds - vdss over a settled period, codes 2 and 29, three corners) is not in this
-       tree
-     - open (one attempt recorded)
+       extracted core (design note 28); a second (NCD and NCAS from IREF-fed replicas, no rhigh divider) let the dac
+       bench's DC sweep find a false operating point of its NCD loop in one slow sample, and showed that the cascoded
+       input diodes cannot hold 50 mV at today's sizes whatever the bias does (design note 33); neither was kept
+     - both attempts' headroom benches (Vds - vdss over settled periods, codes 2 and 29, three corners) are not in
+       this tree; the rows stand in signoff/pending as not built
+     - open (two attempts recorded)
    * - DR12
      - steering switches run as saturated cascodes (SWC up to 0.395 V, SWD 0.336 V at slow, code 29); keep-alive levels not where the comments say
      - medium
@@ -191,9 +193,9 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium
-     - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread (the charge mirror) and a tighter model would. Not yet changed
+     - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread and a tighter model would. Attempt 1 (design note 32): the devices that set the spread found one group at a time, and the charge current's mirror and the IREF mirror made series stacks of their unit devices: the spread fell to about 1.7% at every corner; the analysis with it still gives 0.97% at fast, since the model's error (0.1%) must fall as well
      - row trim_budget (model bench, three corners; benches/trim.py trim_budget_pct with tests/test_trim.py): the worst half step at the codes a corner and a 3-sigma sample can land on, plus the model's error and one count, at most 0.9%
-     - open: the row stands in signoff/pending with its figure
+     - open: the row stands in signoff/pending with its figure (one attempt recorded)
    * - DR14
      - the model turns an unknown or unbiased macro into a fast clock (TRIM = x, IREF = 0, VREF = 0: DCHG toggles every 5-12 ns, a search ends done)
      - high

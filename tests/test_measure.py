@@ -716,6 +716,19 @@ def test_cli_ramp_without_phb_column_leaves_only_the_overlap(tmp_path):
     assert p.stderr.splitlines() == ["measure.py ramp: phase_overlap_ns not measured: no column phb in ramp.dat"]
 
 
+def test_cli_phase_overlap_counts_from_the_supply_at_90_percent(tmp_path):
+    # both phases high for 30 ns while the supply is still rising (from 100 to 130 ns; the synthetic supply reaches
+    # 90% at 190 ns): not counted; the 0.3 ns crossovers are
+    d, _ = make()
+    t = d["time"]
+    d["ph"] = np.where((t > 100e-9) & (t < 130e-9), 1.2, d["ph"])
+    d["phb"] = np.where((t > 100e-9) & (t < 130e-9), 1.2, d["phb"])
+    assert m.phase_overlap_ns(t, d["ph"], d["phb"], 1.2) > 25
+    synth.write(tmp_path, d, params(d))
+    p = run("ramp", tmp_path)
+    assert figures(p.stdout)["phase_overlap_ns"] == pytest.approx(0.3, rel=1e-3)
+
+
 def test_phase_overlap_known_answer_from_the_record():
     # PHB falls 0.3 ns after PH rises and rises 0.3 ns before PH falls (synth); 0.6 ns would be twice it
     for ov in (0.3e-9, 0.6e-9):
@@ -743,12 +756,15 @@ def test_phase_overlap_takes_the_longest_in_either_order(first, second):
     assert m.phase_overlap_ns(t, ph, phb, 1.2) == pytest.approx(max(first, second), abs=2e-3)
 
 
-def test_phase_overlap_of_an_unarmed_start_and_of_none():
+def test_phase_overlap_of_a_held_start_and_of_none():
     t = np.linspace(0, 400e-9, 400001)
     # both high from the start to 40 ns (a latch that holds both phases high), then complementary
     ph = square(t, [40e-9, 100e-9], start_high=True)
     phb = square(t, [100e-9], start_high=True)
     assert m.phase_overlap_ns(t, ph, phb, 1.2) == pytest.approx(40.0, abs=2e-3)
+    # counted from 30 ns (the supply at 90%): the 10 ns left of it; from 50 ns: none
+    assert m.phase_overlap_ns(t, ph, phb, 1.2, 30e-9) == pytest.approx(10.0, abs=2e-3)
+    assert m.phase_overlap_ns(t, ph, phb, 1.2, 50e-9) == 0.0
     # complementary with a 0.1 ns gap at each edge: no overlap
     ph = square(t, [100e-9, 200e-9])
     phb = square(t, [99.9e-9, 200.1e-9], start_high=True)

@@ -497,6 +497,61 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   as the last approach after power-up: the DAC's gate line PG (27 pF) on its 72-unit diode. The slew assist stays
   off on the step down (its enable at most 0.35 mV). 84-98 CPU-s a run. No row: the product holds IREF still.
 
+## 32. The frequency's sample spread: which devices set it, and the mirrors as stacks (the trimmed row, attempt 1)
+- Seen: the frequency's spread over 10 samples was 2.5-3.4% (1 sigma) at codes 2 and 29 (ramp bench, extracted
+  core), so the fast parts that land at the low codes leave about 1% of trimmed error (note 27, row trim_budget).
+- Found (typ, code 16, extracted core, 10 samples a run, only one group's devices carrying the kit's mismatch: the
+  rest at mm_ok = 0; scratch runs): 1 sigma of f from N0+N1 (the charge current's mirror, one 2u/4u unit under
+  four) 1.33%; MNR+MNP (the IREF mirror, 2u/2u units) 1.54%; cmp_vl 0.67%; cmp_vh 0.34%; P1/P2 0.22%; the DAC's
+  units 0.15%; MNRC/MNPC 0.13%; the ladder 0.09%; the mirror's cascodes 0.08%; N2 0.03%; the latch 0.01%. All
+  together 2.82% (the root-sum-square of the groups is 2.14%; a few seeds dominate).
+- Fix: the mirrors that set it as series stacks of their own unit devices, so every gate voltage stays where it was
+  (a longer or wider NMOS of this kit has a lower threshold: an 8u/8u MNR dropped the IREF gate line by 42-65 mV
+  and cut the legs that share it by a third or more; a 6u/12u mirror unit lowered Vgs by 28-46 mV, out of N0C's
+  headroom): the mirror's unit is three stages of three parallel 2u/4u devices (9 times the area, the ratios
+  4:1:9 kept), MNR and MNP two units each of four stages of four 2u/2u devices (16 times); each stage of the
+  mirror's common-centroid cells in its own row, MNR/MNP in two rows of their own (A B B A a stage). The core grows
+  from 274 x 412 um to the size the README gives.
+- Result (the same groups after): N0+N1 0.61%, MNR+MNP 0.44%, the comparators together 0.81%, all together 1.70%.
+  The spread at codes 2 and 29 (`signoff sim ... ramp`, 10 samples, extracted core, on the branch before the stiff
+  PGC): typ 1.70 / 1.67%, slow 1.72 / 1.66%, fast 1.79 / 1.77%. The range margins grew (f(29) at slow at least
+  2.137 MHz, f(2) at fast at most 1.879 MHz in those runs); start-up at slow rose from 1.66 to 2.04 us (the
+  larger gates), against 3 us.
+- Standing: trim_budget still misses: with the measured spread in place of 3.4% the analysis gives 0.90 / 0.83 /
+  0.97% (typ / slow / fast) with the model error of 0.104%, and 0.95% at fast even at a 1% spread, so the fast
+  corner needs the model's error near 0.05% as well (note 27). What is left of the spread is mostly the
+  comparators' offsets, which are sized for speed (note 9). The row stays in signoff/pending (attempt 1).
+- Also seen: the dac bench's DC sweep landed once on a false operating point (slow, sample 1 on that branch: code 25
+  at 5.40 uA where an operating point at code 25 alone gives 2.613 uA); with the stiff PGC merged the same 10 samples
+  give 1.471-1.517% and no false point. A per-device Vds - vdss reading makes the top device of each stack 22-48 mV
+  worse than the single device it replaced, while the stacks' output characteristics saturate no later (96-97% of
+  the diode's current at Vds 0.2 V against 92-95%): the headroom rule must say how a stack is read (note 33).
+
+## 33. The bias repair, second attempt (not kept): cascode lines from IREF replicas, no rhigh divider
+- Tried (a branch of the work, not merged; extracted core, nominal, three corners): NCD from an IREF leg MNB
+  (0.5u/2u, cascoded by MNBC on NCD) through a PMOS mirror into a replica stack (a long diode on eight wide devices
+  in weak inversion), with a start device that conducts only while IREF's pin sits above NCD; NCAS from a leg N3 on
+  the mirror's input (about I(c)/16) through a PMOS mirror into a long diode (0.5u/20u), so NCAS follows the code;
+  RD1, RD2, RB1, RB2 and the old diodes removed. NCD comes out at 0.53 / 0.64 / 0.76 V (fast / typ / slow) and
+  both lines start from a supply ramp and from a supply step with every node at 0 V. A headroom bench (Vds - vdss
+  of every mirror, reference, cascode and unit device over the settled periods, codes 2 and 29, the devices found
+  by their nets) was built with its rows.
+- Why not kept: in one of 10 mismatch samples at slow the dac bench's DC sweep found a false operating point of the
+  new NCD loop (I(16) = -0.52 uA), which fails the locked dac_step row; with MNBC's gate tied to VDD (the loop
+  opened) the same sample gives I(16) = 2.313 uA. Next: MNB without its cascode, as N3 is.
+- Learned: the 50 mV rule cannot hold for the cascoded input diodes at today's sizes whatever the bias does: a
+  cascoded diode allows it only if Vgs - vdss(bottom) - vdss(cascode) >= 100 mV, and that is 29 mV at typ and
+  -103 mV at fast for MNR/MNRC, 43 / -80 mV for N0/N0C (N2C is bound the same way at the bottom of the ramp): the
+  window needs narrower bottom devices under wider cascodes. Headroom after/before (mV, typ / slow / fast, worse of
+  codes 2 and 29): trim_dac bottoms +21 / +44 / -63 (was -24 / -37 / -10); trim_dac cascodes +5 / -160 / -26 (was
+  +42 / -48 / -105; the -160 is MNQC, the PGC reference's leg); mirror bottoms -10 / -17 / -7 (was -23 / -19 / -15);
+  mirror cascodes -2 / +42 / -141 (was -19 / +56 / -154); unit sources +98 / +140 / +28 (unchanged); P1/P2 167 / 69
+  / 264. NCD cannot serve as NCAS: the DAC's cascodes run at about 5 uA a square and the mirror's at 1.9-2.8, 35-45
+  mV apart at code 29, and NCAS must fall about 60 mV at code 2.
+- Also found: with the cascode dividers gone the DC sweep still gmin-steps at all 32 codes (23.6 s against 32.0 s
+  at slow): RP, the PGC reference's rhigh, is what is left; with RP an ideal resistor in a scratch copy, 5 of 32
+  points and 5.2 s (note 29).
+
 ## Loops and start-up
 The macro has one feedback amplifier (the PGC regulator, note 30) and no self-biased block. Every bias comes from the
 bench reference current IREF through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into
