@@ -202,24 +202,30 @@ used $x
 set y [expr {$ytopmax + 1.0 + 0.6 * [llength $nets] + 0.6}]
 
 # ---------------------------------------------------------------- 2. NMOS rows
-# Discharge/charge mirror N0 (diode, 4 units) : N1 (1) : N2 (9), units 2u/4u, in a 3 x 5 array about one centre:
+# Discharge/charge mirror N0 (diode, 4 units) : N1 (1) : N2 (9) in a 3 x 5 array of cells about one centre:
 # N1 at the centre, N0 on the four diagonal neighbours, N2 around them; the fifteenth cell is a dummy (d, all VSS)
 # opposite the ninth N2 unit, so N0 and N1 share the centroid exactly and N2's lies 1/9 of a row pitch off it.
+# A unit is 3 stages in series (drain net, two inner nets, VSS) of 3 parallel 2u/4u devices: each cell is three rows,
+# one a stage, the same in every cell, so every stage of N0 and N1 shares the centroid.
 # The cascodes (2u/2u) repeat the same table in three rows of their own above.
 set MIRROR {
     {N2 N0 N2 N0 N2}
     {N2 N2 N1 N2 N2}
     {N2 N0 d  N0 N2}
 }
-array set MBOT {N0 {IOUT IOUT VSS Z0} N1 {IOUT IOUT VSS Z1} N2 {IOUT IOUT VSS Z2} d {VSS VSS VSS VSS}}
+array set MBOT {N0 {IOUT Z0 Z0A Z0B VSS} N1 {IOUT Z1 Z1A Z1B VSS} N2 {IOUT Z2 Z2A Z2B VSS} d {VSS VSS VSS VSS VSS}}
 array set MCAS {N0 {IOUT NCAS Z0} N1 {PB NCAS Z1} N2 {ND NCAS Z2} d {VSS VSS VSS}}
 foreach r $MIRROR {
-    set devs {}
-    foreach u $r {
-        lassign $MBOT($u) - G S D
-        lappend devs [list $u n 2 4 $D $G $S]
+    foreach k {1 2 3} {
+        set devs {}
+        foreach u $r {
+            set G [lindex $MBOT($u) 0]
+            set D [lindex $MBOT($u) $k]
+            set S [lindex $MBOT($u) [expr {$k + 1}]]
+            for {set i 0} {$i < 3} {incr i} {lappend devs [list $u n 2 4 $D $G $S]}
+        }
+        set y [row 1.5 $y $devs]
     }
-    set y [row 1.5 $y $devs]
 }
 foreach r $MIRROR {
     set devs {}
@@ -229,15 +235,24 @@ foreach r $MIRROR {
     }
     set y [row 1.5 $y $devs]
 }
-# DAC bias legs from IREF, all l = 2u, on one gate line: MNR (diode, 2 units) and MNP (2) as A B B A so the
-# reference and the DAC's PG leg share a centroid; MNL, MNH (1u/2u), MNQ (0.4u/2u) and the slew assist's leg MNA
-# (2 units 2u/2u) beside them. The cascodes in the row above, in the same order.
+# DAC bias legs from IREF, all l = 2u, on one gate line. MNR (diode) and MNP, 2 units each; a unit is 4 stages in
+# series of 4 parallel 2u/2u devices, so each stage of MNR and of MNP is 8 devices: two rows of two stages each, every
+# stage as A B B A four times, so the reference and the DAC's PG leg share a centroid in every stage. Then MNL, MNH
+# (1u/2u), MNQ (0.4u/2u) and the slew assist's leg MNA (2 units 2u/2u) in a row; the cascodes in the row above.
+array set MREF {MNR {ZR ZRA ZRB ZRC VSS} MNP {ZP ZPA ZPB ZPC VSS}}
+foreach ks {{1 2} {3 4}} {
+    set devs {}
+    foreach k $ks {
+        for {set i 0} {$i < 4} {incr i} {
+            foreach u {MNR MNP MNP MNR} {
+                lappend devs [list $u n 2 2 [lindex $MREF($u) [expr {$k - 1}]] IREF [lindex $MREF($u) $k]]
+            }
+        }
+    }
+    set y [row 1.5 $y $devs]
+}
 set y [row 1.5 $y {
     {MNL n 1 2 ZL IREF VSS}
-    {MNR n 2 2 ZR IREF VSS}
-    {MNP n 2 2 ZP IREF VSS}
-    {MNP n 2 2 ZP IREF VSS}
-    {MNR n 2 2 ZR IREF VSS}
     {MNH n 1 2 ZH IREF VSS}
     {MNQ n 0.4 2 ZQ IREF VSS}
     {MNA n 2 2 ZA IREF VSS}

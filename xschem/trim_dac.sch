@@ -30,23 +30,57 @@ C {ipin.sym} -400 0 0 0 {name=p8 lab=T0}
 C {opin.sym} -400 50 0 0 {name=p9 lab=IOUT}
 C {iopin.sym} -400 100 0 0 {name=p10 lab=IBL}
 C {iopin.sym} -400 150 0 0 {name=p11 lab=IBH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ZR}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MNR: reference diode, 2 units w=2u l=2u (about 5 uA each at Vgs 0.40 V)} -60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR_1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=lMNR_1d lab=ZR}
+C {lab_pin.sym} -20 0 0 0 {name=lMNR_1g lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=lMNR_1s lab=ZRA}
+C {lab_pin.sym} 20 0 0 0 {name=lMNR_1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNR_2 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=lMNR_2d lab=ZRA}
+C {lab_pin.sym} -20 250 0 0 {name=lMNR_2g lab=IREF}
+C {lab_pin.sym} 20 280 0 0 {name=lMNR_2s lab=ZRB}
+C {lab_pin.sym} 20 250 0 0 {name=lMNR_2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNR_3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=lMNR_3d lab=ZRB}
+C {lab_pin.sym} -20 500 0 0 {name=lMNR_3g lab=IREF}
+C {lab_pin.sym} 20 530 0 0 {name=lMNR_3s lab=ZRC}
+C {lab_pin.sym} 20 500 0 0 {name=lMNR_3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNR_4 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=lMNR_4d lab=ZRC}
+C {lab_pin.sym} -20 750 0 0 {name=lMNR_4g lab=IREF}
+C {lab_pin.sym} 20 780 0 0 {name=lMNR_4s lab=VSS}
+C {lab_pin.sym} 20 750 0 0 {name=lMNR_4b lab=VSS}
+T {MNR: reference diode, 2 units of 5 uA (Vgs 0.40 V). Unit: 4 stages in series, each 4 parallel 2u/2u devices
+(8u/8u in W/L, 16x the area: a quarter of the mismatch against MNP). Built of the 2u/2u device of MNL, MNH, MNQ
+and MNA, not drawn 8u/8u: an 8u/8u device's Vgs is 42-65 mV lower, which would cut their currents by a third to
+two thirds; the stack keeps the gate line within 6 mV (they carry 2-7% more) and saturates as early as one 2u/2u
+(at Vds 0.2 V, 96% of its diode's current against 90-94%, every corner)} -60 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNRC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=NCD}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=ZR}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
 T {MNRC: cascode of the diode (w=2u l=2u: l=1u let its drain pull its source too much); its drain is IREF} -60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNP l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=ZP}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IREF}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNP_1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=lMNP_1d lab=ZP}
+C {lab_pin.sym} 380 0 0 0 {name=lMNP_1g lab=IREF}
+C {lab_pin.sym} 420 30 0 0 {name=lMNP_1s lab=ZPA}
+C {lab_pin.sym} 420 0 0 0 {name=lMNP_1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNP_2 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 0 {name=lMNP_2d lab=ZPA}
+C {lab_pin.sym} 380 250 0 0 {name=lMNP_2g lab=IREF}
+C {lab_pin.sym} 420 280 0 0 {name=lMNP_2s lab=ZPB}
+C {lab_pin.sym} 420 250 0 0 {name=lMNP_2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNP_3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=lMNP_3d lab=ZPB}
+C {lab_pin.sym} 380 500 0 0 {name=lMNP_3g lab=IREF}
+C {lab_pin.sym} 420 530 0 0 {name=lMNP_3s lab=ZPC}
+C {lab_pin.sym} 420 500 0 0 {name=lMNP_3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNP_4 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=lMNP_4d lab=ZPC}
+C {lab_pin.sym} 380 750 0 0 {name=lMNP_4g lab=IREF}
+C {lab_pin.sym} 420 780 0 0 {name=lMNP_4s lab=VSS}
+C {lab_pin.sym} 420 750 0 0 {name=lMNP_4b lab=VSS}
 T {MNP: 2 units as MNR: 10 uA} 340 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MNPC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=PG}
