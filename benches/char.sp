@@ -5,7 +5,8 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 * the kit draws the same mismatch for each device in both (design review DR1); the bench fixture is switched by
 * alter and alterparam, and reset keeps the draw.
 *  0. Two devices' mismatch draws (cmp_vl's input device M1, the DAC's fixed units), printed for the DR1 check:
-*     the count deck prints the same two.
+*     the count deck prints the same two. The fixed units are x0 of the simulated core: layout/sim_netlist.py gives a
+*     merged group its first unit's extracted name, so a change to the layout can rename it.
 *  1. DC, codes 0..31: the charge current Ichg(code). RAMP is held at 0.38 V, below VL, by the fixture vfix/rfix
 *     (rfix = 1 Ohm here, 1 TOhm otherwise), so the VL comparator holds the latch in the charging phase and the
 *     current into vfix is the charge current. One DC sweep of the code source vcode, which sets the trim bits:
@@ -74,7 +75,7 @@ option numdgt=10
 * 0. the draws (DR1)
 let d1 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[delvto]
 let d2 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[factuo]
-let d3 = @n.xdut.xcore.x2.nsg13_lv_pmos[delvto]
+let d3 = @n.xdut.xcore.x0.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
@@ -119,7 +120,7 @@ echo "c2 = $&c2_p" >> params.txt
 * 3. the draws after the last analysis (DR28)
 let d1 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[delvto]
 let d2 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[factuo]
-let d3 = @n.xdut.xcore.x2.nsg13_lv_pmos[delvto]
+let d3 = @n.xdut.xcore.x0.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws_end.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws_end.txt
 echo "dac_fixed_delvto = $&d3" >> draws_end.txt

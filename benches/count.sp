@@ -57,7 +57,7 @@ option numdgt=10
 * the draws of the same two devices as benches/char.sp (DR1)
 let d1 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[delvto]
 let d2 = @n.xdut.xcvl.xm1.nsg13_lv_pmos[factuo]
-let d3 = @n.xdut.xcore.x2.nsg13_lv_pmos[delvto]
+let d3 = @n.xdut.xcore.x0.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
