@@ -287,9 +287,10 @@ def step_pct(freqs):
 
 # The trimmed error's budget at the codes a corner and a 3-sigma sample can land on: half the local step (the search
 # keeps the nearer of two codes), the model's disagreement with the transistors and one count. Sample spread of the
-# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows (slow, code 2:
-# 3.4%, 10 samples, extracted core); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
-SIGMA_F_PCT = 3.4
+# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows on the design with
+# the mirror stacks (slow, code 2: 1.10%, 10 samples, extracted core; `signoff sim signoff/rowramp.toml ramp`, design
+# note 32; 3.4% before them); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
+SIGMA_F_PCT = 1.1
 MODEL_ERR_PCT = 0.104
 COUNT_PCT = 100.0 / 3200
 

@@ -517,9 +517,13 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   PGC): typ 1.70 / 1.67%, slow 1.72 / 1.66%, fast 1.79 / 1.77%. The range margins grew (f(29) at slow at least
   2.137 MHz, f(2) at fast at most 1.879 MHz in those runs); start-up at slow rose from 1.66 to 2.04 us (the
   larger gates), against 3 us.
-- Standing: trim_budget still misses: with the measured spread in place of 3.4% the analysis gives 0.90 / 0.83 /
-  0.97% (typ / slow / fast) with the model error of 0.104%, and 0.95% at fast even at a 1% spread, so the fast
-  corner needs the model's error near 0.05% as well (note 27). What is left of the spread is mostly the
+- With the stiff PGC merged as well (note 30), the same runs on the merged design (`signoff sim signoff/rowramp.toml
+  ramp`, all corners, extracted core) give a spread of 0.97-1.10% (typ 1.03 / 0.98%, slow 1.10 / 0.97%, fast 1.03
+  / 1.02% at codes 2 / 29; the three seeds that dominated before no longer stand out), and every locked row of the
+  ramp bench is met.
+- Standing: trim_budget still misses: with the measured spread (1.1%) in place of 3.4% (benches/trim.py
+  SIGMA_F_PCT) and the model error of 0.104%, the analysis gives about 0.95% at fast (0.951% at a 1% spread), so
+  the fast corner needs the model's error near 0.05% as well (note 27). What is left of the spread is mostly the
   comparators' offsets, which are sized for speed (note 9). The row stays in signoff/pending (attempt 1).
 - Also seen: the dac bench's DC sweep landed once on a false operating point (slow, sample 1 on that branch: code 25
   at 5.40 uA where an operating point at code 25 alone gives 2.613 uA); with the stiff PGC merged the same 10 samples
