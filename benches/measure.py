@@ -2,8 +2,6 @@
 
     python3 benches/measure.py ramp [DIR]
     python3 benches/measure.py dac [DIR]
-    python3 benches/measure.py code_step [DIR]
-    python3 benches/measure.py iref_step [DIR]
 
 DIR defaults to $SIGNOFF_DIR, else the current folder. Figures are printed as "name = number" lines. When the
 input cannot be read (missing file or name, garbled or too few rows, data that stop short of tstop) nothing is
@@ -22,12 +20,6 @@ DIR/ramp.dat    ngspice wrdata (wr_singlescale, wr_vecnames): a header of names,
                 name: time, vdd_v (supply), ramp (V(RAMP)), dchg (V(DCHG), 0..vdd), idd (supply current, A,
                 positive drawn), vltap and vhtap (the ladder's VL and VH taps). Time steps need not be uniform.
 DIR/dac.dat     32 lines "<code> <charge current in A>", codes 0..31 in any order, each exactly once.
-DIR/step.dat    (code_step) ngspice wrdata as ramp.dat, columns time, vdd_v, dchg and pgc (the DAC's steering-gate
-                line); its params.txt gives vdd and tstop as above and one line "steps = t c0 c1, t c0 c1, ...": each
-                step's time (s, increasing, after 0 and before tstop) and its codes before and after (0..31), each
-                step starting from the code the one before left.
-                (iref_step) the same with columns time, vdd_v, dchg and en (the DAC slew assist's enable), and each
-                step's two values IREF levels in uA (positive) instead of codes.
 
 Ramp definitions
 ----------------
@@ -87,37 +79,6 @@ phase_overlap_ns the longest time, from the supply reaching 90% (as start_us) to
               the steering phases PH and PHB are both above vdd/2 (the drivers' crossover at a steering edge, or a
               latch holding both high), in ns; 0 if they never are. Needs the optional columns ph and phb.
 Min, max, median and integral over a span use the time points inside it plus the values interpolated at its ends.
-
-Code-step definitions (edges as for the ramp; a step's segment runs from its time t_i to the next step's, or to the
-end of the data)
-Whole periods   the periods P_k between rising edges that both fall inside the segment, numbered 1, 2, ... from
-                the step; the partial period that the step falls into is not one of them.
-Settled period  P_set: the segment's last whole period; the segment counts as settled only if its last two whole
-                periods lie within 0.05% of each other, and it must have at least four (so that a count of 2 can fail).
-                The segment before the first step must end settled in the same sense, with at least two whole periods
-                (the bias settled from power-up), or nothing is measured.
-settle_<a>_<b>  for the step from code a to code b: the smallest n such that every whole period after the n-th is
-                within 0.05% of P_set (0: the first whole period already is).
-period_<a>_<b>_ns  P_set, in ns.
-resid_<a>_<b>_pct  the largest |P_k - P_set| / P_set * 100 over the whole periods from the third on (what is left
-                two periods after the step).
-pgc_kick_<a>_<b>_mv  the largest |pgc - pgc(t_i)| over the segment, in mV.
-pgc_settle_<a>_<b>_ns  the time from t_i after which pgc stays within 10 mV of pgc(t_i) to the end of the segment, in
-                ns (0 if it never leaves that band): how the regulator of PGC recovers.
-settle_periods  the largest settle_<a>_<b> over the steps; resid_pct the largest resid_<a>_<b>_pct;
-pgc_settle_ns   the largest pgc_settle_<a>_<b>_ns.
-pgc_ripple_mv   max - min of pgc over the microsecond before the first step (a settled regulator holds PGC through
-                the ramp's own switching; a loop that oscillates does not), in mV.
-A step whose segment has fewer than four whole periods, or does not end settled, voids the whole measurement.
-
-IREF-step definitions (whole periods, settled periods and the counts as for the code steps; steps numbered 1, 2, ...)
-settle_<i>      whole periods after step i until the period stays within 0.05% of its settled period.
-period_<i>_ns   the settled period after step i, in ns.
-overshoot_<i>_pct  how far the whole periods after step i go past the new settled period, in the direction of the
-                change from the settled period before it: max(0, max_k (P_k - P_set) / (P_set - P_before)) * 100; a
-                step that moves the settled period by less than 0.05% voids the measurement.
-en_max_<i>_v    the largest enable of the slew assist over step i's segment, in V (it acts while this is high).
-settle_periods, overshoot_pct, en_max_v  the largest of each over the steps.
 
 DAC definitions (I(c) = charge current at code c)
 -------------------------------------------------
@@ -541,161 +502,6 @@ def ramp_figures_each(d, vdd, vref):
     return figs, missing
 
 
-# ---------------------------------------------------------------- code steps
-
-STEP_COLUMNS = ("time", "vdd_v", "dchg", "pgc")
-STEP_MIN_PERIODS = 4
-PGC_BAND = 10e-3           # V: PGC back within this of its value at the step (its ripple is 2-6 mV p-p)
-RIPPLE_SPAN = 1e-6         # s: the span before the first step over which PGC's ripple is taken
-
-
-def read_steps(path, kind="code"):
-    """The steps of params.txt's "steps = t c0 c1, ..." line: a list of (time, value before, value after); the
-    values are codes 0..31 (kind "code") or positive levels (kind "level")."""
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e.strerror}")
-    found = [(n, line.split("=", 1)[1]) for n, line in enumerate(lines, 1)
-             if "=" in line and line.split("=", 1)[0].strip() == "steps"]
-    if len(found) != 1:
-        raise MeasureError(f"{path}: {'no' if not found else 'more than one'} steps line")
-    n, text = found[0]
-    steps = []
-    for item in text.split(","):
-        fields = item.split()
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            t, a, b = float(fields[0]), float(fields[1]), float(fields[2])
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: step {item.strip()!r} is not 't {kind} {kind}'")
-        for c in (a, b):
-            if kind == "code" and not (np.isfinite(c) and c == int(c) and 0 <= c <= 31):
-                raise MeasureError(f"{path}:{n}: code {c:g} is not one of 0..31")
-            if kind == "level" and not (np.isfinite(c) and c > 0):
-                raise MeasureError(f"{path}:{n}: level {c:g} is not positive")
-        if not (np.isfinite(t) and t > 0):
-            raise MeasureError(f"{path}:{n}: step time {fields[0]} is not positive")
-        if steps and not t > steps[-1][0]:
-            raise MeasureError(f"{path}:{n}: step times do not increase")
-        if steps and a != steps[-1][2]:
-            raise MeasureError(f"{path}:{n}: step from {a:g} follows a step to {steps[-1][2]:g}")
-        if a == b:
-            raise MeasureError(f"{path}:{n}: step from {a:g} to itself")
-        steps.append((t, int(a), int(b)) if kind == "code" else (t, a, b))
-    return steps
-
-
-def whole_periods(rising, t0, t1):
-    """Periods between successive rising edges that both lie in [t0, t1]."""
-    r = rising[(rising >= t0) & (rising <= t1)]
-    return np.diff(r)
-
-
-def segment_settled(p, where, least=STEP_MIN_PERIODS):
-    """P_set of a segment's whole periods p, or MeasureError if there are fewer than `least` or the last two differ
-    by more than 0.05%."""
-    if len(p) < least:
-        raise MeasureError(f"{where}: {len(p)} whole periods, fewer than {least}")
-    if abs(p[-1] - p[-2]) > SETTLE_REL * p[-1]:
-        raise MeasureError(f"{where}: not settled: the last two whole periods differ by "
-                           f"{abs(p[-1] - p[-2]) / p[-1] * 100:.3g}%")
-    return p[-1]
-
-
-def settle_count(p, p_set):
-    """The smallest n such that every period after the n-th is within 0.05% of p_set."""
-    out = np.flatnonzero(np.abs(p - p_set) > SETTLE_REL * p_set)
-    return int(out[-1] + 1) if out.size else 0
-
-
-def pgc_settle_ns(t, pgc, t0, t1):
-    """Time from t0 after which pgc stays within PGC_BAND of pgc(t0) up to t1, in ns."""
-    ts, y = _span(t, pgc, t0, t1)
-    out = np.flatnonzero(np.abs(y - y[0]) > PGC_BAND)
-    if out.size == 0:
-        return 0.0
-    k = out[-1]
-    if k + 1 >= len(ts):
-        raise MeasureError(f"PGC is not back within {PGC_BAND * 1e3:g} mV by the end of the segment at "
-                           f"{t1 * 1e6:.4g} us")
-    # the band's edge crossed between the last point outside and the next one, linearly
-    a, b = abs(y[k] - y[0]), abs(y[k + 1] - y[0])
-    tc = ts[k] + (a - PGC_BAND) / (a - b) * (ts[k + 1] - ts[k])
-    return (tc - t0) * 1e9
-
-
-def code_step_figures(d, vdd, steps):
-    t, pgc = d["time"], d["pgc"]
-    rising, _ = crossings(t, d["dchg"], vdd / 2)
-    segment_settled(whole_periods(rising, t[0], steps[0][0]), "before the first step", least=2)
-    if steps[0][0] - RIPPLE_SPAN < t[0]:
-        raise MeasureError("less than a microsecond before the first step")
-    figs = {}
-    worst_n, worst_r, worst_s = 0, 0.0, 0.0
-    ends = [s[0] for s in steps[1:]] + [t[-1]]
-    for (ts, a, b), te in zip(steps, ends):
-        name = f"{a}_{b}"
-        p = whole_periods(rising, ts, te)
-        p_set = segment_settled(p, f"step {a} -> {b} at {ts * 1e6:.4g} us")
-        n = settle_count(p, p_set)
-        resid = float(np.max(np.abs(p[2:] - p_set))) / p_set * 100
-        _, y = _span(t, pgc, ts, te)
-        kick = float(np.max(np.abs(y - y[0]))) * 1000
-        figs[f"settle_{name}"] = n
-        figs[f"period_{name}_ns"] = float(p_set) * 1e9
-        figs[f"resid_{name}_pct"] = resid
-        figs[f"pgc_kick_{name}_mv"] = kick
-        figs[f"pgc_settle_{name}_ns"] = pgc_settle_ns(t, pgc, ts, te)
-        worst_n, worst_r = max(worst_n, n), max(worst_r, resid)
-        worst_s = max(worst_s, figs[f"pgc_settle_{name}_ns"])
-    figs["settle_periods"] = worst_n
-    figs["resid_pct"] = worst_r
-    figs["pgc_settle_ns"] = worst_s
-    _, y = _span(t, pgc, steps[0][0] - RIPPLE_SPAN, steps[0][0])
-    figs["pgc_ripple_mv"] = float(y.max() - y.min()) * 1000
-    return figs
-
-
-IREF_COLUMNS = ("time", "vdd_v", "dchg", "en")
-
-
-def overshoot_pct(p, p_set, p_before):
-    """How far the periods p go past p_set in the direction from p_before, as % of the change."""
-    change = p_set - p_before
-    if abs(change) <= SETTLE_REL * p_set:
-        raise MeasureError(f"the step moves the settled period by {abs(change) / p_set * 100:.3g}%, "
-                           "not more than 0.05%")
-    return max(0.0, float(np.max((p - p_set) / change))) * 100
-
-
-def iref_step_figures(d, vdd, steps):
-    t = d["time"]
-    rising, _ = crossings(t, d["dchg"], vdd / 2)
-    p_before = segment_settled(whole_periods(rising, t[0], steps[0][0]), "before the first step", least=2)
-    figs = {}
-    worst = {"settle_periods": 0, "overshoot_pct": 0.0, "en_max_v": 0.0}
-    ends = [s[0] for s in steps[1:]] + [t[-1]]
-    for i, ((ts, a, b), te) in enumerate(zip(steps, ends), 1):
-        p = whole_periods(rising, ts, te)
-        p_set = segment_settled(p, f"step {i} ({a:g} -> {b:g}) at {ts * 1e6:.4g} us")
-        n = settle_count(p, p_set)
-        ov = overshoot_pct(p, p_set, p_before)
-        _, en = _span(t, d["en"], ts, te)
-        figs[f"settle_{i}"] = n
-        figs[f"period_{i}_ns"] = float(p_set) * 1e9
-        figs[f"overshoot_{i}_pct"] = ov
-        figs[f"en_max_{i}_v"] = float(en.max())
-        worst["settle_periods"] = max(worst["settle_periods"], n)
-        worst["overshoot_pct"] = max(worst["overshoot_pct"], ov)
-        worst["en_max_v"] = max(worst["en_max_v"], float(en.max()))
-        p_before = p_set
-    figs.update(worst)
-    return figs
-
-
 # ---------------------------------------------------------------- DAC figures
 
 def _i16(i):
@@ -753,26 +559,6 @@ def measure(bench, folder):
         if not figs:
             name, reason = next(iter(missing.items()))
             raise MeasureError(f"nothing measured: {name}: {reason}")
-    elif bench == "code_step":
-        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "tstop"))
-        if p["vdd"] <= 0 or p["tstop"] <= 0:
-            raise MeasureError("vdd and tstop must be positive")
-        steps = read_steps(os.path.join(folder, "params.txt"))
-        if not steps[-1][0] < p["tstop"]:
-            raise MeasureError("a step at or after tstop")
-        d = read_table(os.path.join(folder, "step.dat"), STEP_COLUMNS)
-        check_record_end(d["time"], p["tstop"])
-        figs = code_step_figures(d, p["vdd"], steps)
-    elif bench == "iref_step":
-        p = read_params(os.path.join(folder, "params.txt"), ("vdd", "tstop"))
-        if p["vdd"] <= 0 or p["tstop"] <= 0:
-            raise MeasureError("vdd and tstop must be positive")
-        steps = read_steps(os.path.join(folder, "params.txt"), kind="level")
-        if not steps[-1][0] < p["tstop"]:
-            raise MeasureError("a step at or after tstop")
-        d = read_table(os.path.join(folder, "step.dat"), IREF_COLUMNS)
-        check_record_end(d["time"], p["tstop"])
-        figs = iref_step_figures(d, p["vdd"], steps)
     else:
         figs = dac_figures(read_dac(os.path.join(folder, "dac.dat")))
     for name, v in figs.items():
@@ -782,8 +568,8 @@ def measure(bench, folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac", "code_step", "iref_step"):
-        print("usage: measure.py ramp|dac|code_step|iref_step [DIR]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac"):
+        print("usage: measure.py ramp|dac [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR") or "."
     try:

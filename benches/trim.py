@@ -45,10 +45,10 @@ SEARCH_VDD = 1.20
 TCK_HZ = 100e6            # the tester clock of the trim logic
 COUNT_PERIODS = 64        # periods in one count
 # the count deck's run: the logic applies the code at 15 ns, as the supply starts to rise; the first DCHG edge comes within 2 us of the supply (start_up:
-# at most 1.66 us); the RTL skips to the 4th edge and counts to the 68th: the run is 2 us + 70 model periods, two
+# at most 1.66 us); the RTL skips to the 10th edge and counts to the 74th: the run is 2 us + 76 model periods, two
 # periods to spare (a count that has not come by then fails the bench)
 COUNT_START_S = 2e-6
-COUNT_RUN_PERIODS = 70
+COUNT_RUN_PERIODS = 76
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "held.sp"        # the drift bench's held-code run
@@ -287,10 +287,9 @@ def step_pct(freqs):
 
 # The trimmed error's budget at the codes a corner and a 3-sigma sample can land on: half the local step (the search
 # keeps the nearer of two codes), the model's disagreement with the transistors and one count. Sample spread of the
-# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows on the design with
-# the mirror stacks (slow, code 2: 1.10%, 10 samples, extracted core; `signoff sim signoff/rowramp.toml ramp`, design
-# note 32; 3.4% before them); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
-SIGMA_F_PCT = 1.1
+# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows (slow, code 2:
+# 3.4%, 10 samples, extracted core); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
+SIGMA_F_PCT = 3.4
 MODEL_ERR_PCT = 0.104
 COUNT_PCT = 100.0 / 3200
 

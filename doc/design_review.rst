@@ -157,9 +157,9 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - R4-1
      - a code that turns trim bits on upsets the DAC for about 4 us (PGC lifted by the inverters' charge), so a count 2 periods after a code step reads up to 0.3% off
      - medium
-     - the circuit fix (DR16: PGC regulated); the trim logic skips 3 whole periods after applying a code (counts from the 4th to the 68th DCHG edge; 9 before the fix)
-     - code_step bench rows code_step_settle (at most 2 periods) and code_step_residual; logic bench case measure checks the 4th edge
-     - handled
+     - the trim logic skips 9 whole periods after applying a code (counts from the 10th to the 74th DCHG edge)
+     - scratch transient 16 -> 31 -> 0 (design note 16): within 0.05% 9 periods after the worst step; logic bench case measure checks the 10th edge
+     - handled in the logic; the circuit fix is DR16
    * - R4-2
      - the search, the model and the count: the model must be ten times tighter than its 1% row
      - high
@@ -179,7 +179,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        rule on every device (83 mV worst) but lost the range margin at slow and the code-step settling on the
        extracted core (design note 28); a second (NCD and NCAS from IREF-fed replicas, no rhigh divider) let the dac
        bench's DC sweep find a false operating point of its NCD loop in one slow sample, and showed that the cascoded
-       input diodes cannot hold 50 mV at today's sizes whatever the bias does (design note 33); neither was kept
+       input diodes cannot hold 50 mV at today's sizes whatever the bias does (design note 32); neither was kept
      - both attempts' headroom benches (Vds - vdss over settled periods, codes 2 and 29, three corners) are not in
        this tree; the rows stand in signoff/pending as not built
      - open (two attempts recorded)
@@ -193,7 +193,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium
-     - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread and a tighter model would. Attempt 1 (design note 32): the devices that set the spread found one group at a time, and the charge current's mirror and the IREF mirror made series stacks of their unit devices: the spread fell to about 1.7% at every corner; the analysis with it still gives 0.97% at fast, since the model's error (0.1%) must fall as well
+     - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread and a tighter model would. Attempt 1 (design note 31): the devices that set the spread found one group at a time (the IREF mirror 1.54%, the charge mirror 1.33%, cmp_vl 0.67%, cmp_vh 0.34%), and both mirrors made series stacks of their unit devices: the spread fell to 0.97-1.10% (with note 30's regulator) but every transient cost more, so it was taken out; the analysis with a 1.1% spread still gives about 0.95% at fast, since the model's error (0.1%) must fall as well
      - row trim_budget (model bench, three corners; benches/trim.py trim_budget_pct with tests/test_trim.py): the worst half step at the codes a corner and a 3-sigma sample can land on, plus the model's error and one count, at most 0.9%
      - open: the row stands in signoff/pending with its figure (one attempt recorded)
    * - DR14
@@ -211,15 +211,13 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR16
      - the local loops are not shown stable; a code that turns bits on upsets the DAC for 4 us
      - medium
-     - PGC held by a shunt regulator (pair, mirror, sink, 1 pF Miller capacitor) with MBP/RP as its reference, the dump
-       switches cascoded at PGC through their own inverters, the fixed units' cascode on the reference, the inverter
-       and switch rows beside the spines (design note 30; the first attempt: note 28); the trim logic's skip then cut
-       from 9 whole periods to 3
-     - code_step bench (16/15 carry both ways, 16 -> 31, 31 -> 0, 0 -> 31, extracted core, three corners): rows
-       code_step_settle (at most 2 whole periods to 0.05%), code_step_residual and pgc_regulator_ripple (the
-       regulator's stability); iref_step bench (IREF 2% up and back, three corners): no overshoot, 2-3 periods to
-       0.05%, the slew assist off (design note 31); the slew assist's own response is the power-up (start_up row)
-     - handled
+     - not changed: the attempt of design note 28 (PGC on 5 uA with 4.7 pF, dump gates to PGC) took 4-6 periods on
+       the extracted core; the second (design note 30: PGC held by a shunt regulator, the dump switches cascoded
+       through their own inverters) settled every step within 2 periods at every corner and the IREF step in 2-3
+       with no overshoot, but cost every transient 22% more, and was taken out; the trim logic's 9-period skip stays
+     - neither attempt's code-step and IREF-step benches are in this tree; the loops' stability is argued in the
+       design notes (Loops and start-up)
+     - open (two attempts recorded)
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low
@@ -253,8 +251,10 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
    * - DR22
      - PH and PHB both high while the latch is unarmed
      - low
-     - no circuit change: the phases are complementary from power-up on; the ramp deck saves PHB and benches/measure.py
-       takes the longest time both are above VDD/2 over the whole run (phase_overlap_ns, tests/test_measure.py)
+     - no circuit change: the phases are complementary once the supply is at 90% (before it the latch can hold both
+       high for tens of ns: 30-38 ns with note 31's larger mirror gates, the supply near 0.7 V, RAMP at its floor,
+       DCHG low); the ramp deck saves PHB and benches/measure.py
+       takes the longest time both are above VDD/2 from the supply at 90% on (phase_overlap_ns, tests/test_measure.py)
      - rows phases_complementary (code 16, three corners) and phases_complementary_mismatch (codes 2 and 29, 10
        samples, three corners), at most 1 ns: the drivers' crossover only (0.33 ns at slow, code 16, a `signoff sim`
        of the ramp bench; the CI run's figures in the README). SET and RST forced high together were not run

@@ -152,13 +152,13 @@ proc rowwidth {devs} {
 # ---------------------------------------------------------------- 1. resistors (rhigh, w 0.5, bar 0, no guard)
 # Straight segments of the kit generator in series (Metal1 jumpers at the heads): an even count puts both ends at
 # the top. LVS merges series segments, so the schematic's single l is the sum (186 = 6 x 31, 68 = 2 x 34,
-# 100 = 4 x 25). The body is the substrate (VSS), as in the schematic.
+# 85 = 2 x 42.5). The body is the substrate (VSS), as in the schematic.
 set RES {
     RD1 VDD NCD 6 31
     RB1 VDD NCAS 6 31
     RD2 NDS VSS 2 34
     RB2 NBS VSS 2 34
-    RP  VDD PSR 4 25
+    RP  VDD PSR 2 42.5
 }
 set y 0
 set x 1.5
@@ -202,30 +202,24 @@ used $x
 set y [expr {$ytopmax + 1.0 + 0.6 * [llength $nets] + 0.6}]
 
 # ---------------------------------------------------------------- 2. NMOS rows
-# Discharge/charge mirror N0 (diode, 4 units) : N1 (1) : N2 (9) in a 3 x 5 array of cells about one centre:
+# Discharge/charge mirror N0 (diode, 4 units) : N1 (1) : N2 (9), units 2u/4u, in a 3 x 5 array about one centre:
 # N1 at the centre, N0 on the four diagonal neighbours, N2 around them; the fifteenth cell is a dummy (d, all VSS)
 # opposite the ninth N2 unit, so N0 and N1 share the centroid exactly and N2's lies 1/9 of a row pitch off it.
-# A unit is 3 stages in series (drain net, two inner nets, VSS) of 3 parallel 2u/4u devices: each cell is three rows,
-# one a stage, the same in every cell, so every stage of N0 and N1 shares the centroid.
 # The cascodes (2u/2u) repeat the same table in three rows of their own above.
 set MIRROR {
     {N2 N0 N2 N0 N2}
     {N2 N2 N1 N2 N2}
     {N2 N0 d  N0 N2}
 }
-array set MBOT {N0 {IOUT Z0 Z0A Z0B VSS} N1 {IOUT Z1 Z1A Z1B VSS} N2 {IOUT Z2 Z2A Z2B VSS} d {VSS VSS VSS VSS VSS}}
+array set MBOT {N0 {IOUT IOUT VSS Z0} N1 {IOUT IOUT VSS Z1} N2 {IOUT IOUT VSS Z2} d {VSS VSS VSS VSS}}
 array set MCAS {N0 {IOUT NCAS Z0} N1 {PB NCAS Z1} N2 {ND NCAS Z2} d {VSS VSS VSS}}
 foreach r $MIRROR {
-    foreach k {1 2 3} {
-        set devs {}
-        foreach u $r {
-            set G [lindex $MBOT($u) 0]
-            set D [lindex $MBOT($u) $k]
-            set S [lindex $MBOT($u) [expr {$k + 1}]]
-            for {set i 0} {$i < 3} {incr i} {lappend devs [list $u n 2 4 $D $G $S]}
-        }
-        set y [row 1.5 $y $devs]
+    set devs {}
+    foreach u $r {
+        lassign $MBOT($u) - G S D
+        lappend devs [list $u n 2 4 $D $G $S]
     }
+    set y [row 1.5 $y $devs]
 }
 foreach r $MIRROR {
     set devs {}
@@ -235,24 +229,15 @@ foreach r $MIRROR {
     }
     set y [row 1.5 $y $devs]
 }
-# DAC bias legs from IREF, all l = 2u, on one gate line. MNR (diode) and MNP, 2 units each; a unit is 4 stages in
-# series of 4 parallel 2u/2u devices, so each stage of MNR and of MNP is 8 devices: two rows of two stages each, every
-# stage as A B B A four times, so the reference and the DAC's PG leg share a centroid in every stage. Then MNL, MNH
-# (1u/2u), MNQ (0.4u/2u) and the slew assist's leg MNA (2 units 2u/2u) in a row; the cascodes in the row above.
-array set MREF {MNR {ZR ZRA ZRB ZRC VSS} MNP {ZP ZPA ZPB ZPC VSS}}
-foreach ks {{1 2} {3 4}} {
-    set devs {}
-    foreach k $ks {
-        for {set i 0} {$i < 4} {incr i} {
-            foreach u {MNR MNP MNP MNR} {
-                lappend devs [list $u n 2 2 [lindex $MREF($u) [expr {$k - 1}]] IREF [lindex $MREF($u) $k]]
-            }
-        }
-    }
-    set y [row 1.5 $y $devs]
-}
+# DAC bias legs from IREF, all l = 2u, on one gate line: MNR (diode, 2 units) and MNP (2) as A B B A so the
+# reference and the DAC's PG leg share a centroid; MNL, MNH (1u/2u), MNQ (0.4u/2u) and the slew assist's leg MNA
+# (2 units 2u/2u) beside them. The cascodes in the row above, in the same order.
 set y [row 1.5 $y {
     {MNL n 1 2 ZL IREF VSS}
+    {MNR n 2 2 ZR IREF VSS}
+    {MNP n 2 2 ZP IREF VSS}
+    {MNP n 2 2 ZP IREF VSS}
+    {MNR n 2 2 ZR IREF VSS}
     {MNH n 1 2 ZH IREF VSS}
     {MNQ n 0.4 2 ZQ IREF VSS}
     {MNA n 2 2 ZA IREF VSS}
@@ -265,35 +250,19 @@ set y [row 1.5 $y {
     {MNPC n 2 2 PG NCD ZP}
     {MNRC n 2 2 IREF NCD ZR}
     {MNHC n 1 2 IBH NCD ZH}
-    {MNQC n 0.4 2 PGR NCD ZQ}
+    {MNQC n 0.4 2 PGC NCD ZQ}
 }]
-# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC), each beside its dump-gate
-# inverter's, the PGC regulator's mirror load MLD/MLO and sink MSK, and the dump load MDL
+# small NMOS: the bias diodes MBD and MBC, the steering inverters' pull-downs (to PGC)
 set SIDE_N {
     {MBD n 0.5 1 NCD NCD NDS}
     {MBC n 0.8 1 NCAS NCAS NBS}
     {MI0N n 0.5 0.13 T0B T0 PGC}
-    {MI0DN n 0.5 0.13 T0D T0B PGC}
     {MI1N n 0.5 0.13 T1B T1 PGC}
-    {MI1DN n 0.5 0.13 T1D T1B PGC}
     {MI2N n 0.5 0.13 T2B T2 PGC}
-    {MI2DN n 0.5 0.13 T2D T2B PGC}
     {MI3N n 0.5 0.13 T3B T3 PGC}
-    {MI3DN n 0.5 0.13 T3D T3B PGC}
     {MI4N n 0.5 0.13 T4B T4 PGC}
-    {MI4DN n 0.5 0.13 T4D T4B PGC}
-    {MLD n 1 1 XD XD VSS}
-    {MLO n 1 1 Y XD VSS}
-    {MSK n 2 0.5 PGC Y VSS}
-    {MSK n 2 0.5 PGC Y VSS}
-    {MSK n 2 0.5 PGC Y VSS}
-    {MSK n 2 0.5 PGC Y VSS}
-    {MDL n 2 4 DMP DMP VSS}
 }
-# right-aligned on the unit array's right edge (XR below), so that the inverters' outputs, whose charge lands on PGC
-# at every code step, run short tracks to their spines
-set XSIDE [expr {1.5 + 9 * (18 + 2.14)}]
-set y [row [expr {$XSIDE - [rowwidth $SIDE_N]}] $y $SIDE_N]
+set y [row 1.5 $y $SIDE_N]
 # Discharge switch SWD, its keep-alive path SWDK and the keep-alive diode MKC: right-aligned beside the spines and
 # the capacitor, so that RAMP's track and spine stay short. The charge-side switches sit in the first PMOS row above.
 set XR [expr {1.5 + 9 * (18 + 2.14)}]
@@ -323,35 +292,28 @@ set y [row 1.5 $y {
     {P1 p 4 10 PB PB VDD}
     {d  p 4 10 VDD VDD VDD}
 }]
-# cascode of the fixed units (MFC: one 0.5u/0.13u unit a DAC unit, 52), gate PGR
+# cascode of the fixed units (MFC: one 0.5u/0.13u unit a DAC unit, 52)
 set devs {}
-for {set i 0} {$i < 52} {incr i} {lappend devs {MFC p 0.5 0.13 IOUT PGR DF}}
+for {set i 0} {$i < 52} {incr i} {lappend devs {MFC p 0.5 0.13 IOUT PGC DF}}
 set y [row 1.5 $y $devs]
-# output (to IOUT, gate TkB) and dump (to DMP, gate TkD) switches of each binary group: one switch unit a DAC unit
+# output (to IOUT, gate TkB) and dump (to VSS, gate Tk) switches of each binary group: one switch unit a DAC unit
 set devs {}
 foreach k {0 1 2 3 4} {
     for {set i 0} {$i < (1 << $k)} {incr i} {
-        lappend devs [list MS${k}O p 0.5 0.13 IOUT T${k}B D$k] [list MS${k}D p 0.5 0.13 DMP T${k}D D$k]
+        lappend devs [list MS${k}O p 0.5 0.13 IOUT T${k}B D$k] [list MS${k}D p 0.5 0.13 VSS T$k D$k]
     }
 }
-set y [row [expr {$XSIDE - [rowwidth $devs]}] $y $devs]
-# small PMOS: the steering inverters' pull-ups and the dump-gate inverters', the PGC reference diode MBP, the PGC
-# regulator's tail MT, pair MA/MB (side by side) and pull-up MUP
+set y [row 1.5 $y $devs]
+# small PMOS: the steering inverters' pull-ups, the slew assist's inverter MIAP, the PGC bias diode MBP
 set SIDE_P {
     {MI0P p 1 0.13 T0B T0 VDD}
-    {MI0DP p 1 0.13 T0D T0B VDD}
     {MI1P p 1 0.13 T1B T1 VDD}
-    {MI1DP p 1 0.13 T1D T1B VDD}
     {MI2P p 1 0.13 T2B T2 VDD}
-    {MI2DP p 1 0.13 T2D T2B VDD}
     {MI3P p 1 0.13 T3B T3 VDD}
-    {MI3DP p 1 0.13 T3D T3B VDD}
     {MI4P p 1 0.13 T4B T4 VDD}
-    {MI4DP p 1 0.13 T4D T4B VDD}
 }
-for {set i 0} {$i < 7} {incr i} {lappend SIDE_P {MBP p 0.5 0.13 PGR PGR PSR}}
-lappend SIDE_P {MT p 2 1 TL PG VDD} {MA p 2 0.5 Y PGR TL} {MB p 2 0.5 XD PGC TL} {MUP p 4 1 PGC PG VDD}
-set y [row [expr {$XSIDE - [rowwidth $SIDE_P]}] $y $SIDE_P]
+for {set i 0} {$i < 7} {incr i} {lappend SIDE_P {MBP p 0.5 0.13 PGC PGC PSR}}
+set y [row 1.5 $y $SIDE_P]
 
 # the slew assist, kept in two adjacent rows just below the unit array so that its sense node SN and enable EN stay
 # short (their wiring capacitance is the sensor's delay: SN is charged by well under 1 uA): an NMOS row with the
@@ -459,10 +421,6 @@ set CP 25.6
 set cy0 [expr {$ysw + 5.0}]
 dict lappend SPINES VSS [expr {$cy0 - 6.0}]
 dict lappend SPINES RAMP [expr {$cy0 + 6.0}]
-# the PGC regulator's CC (section 6) joins PGC's and Y's spines above the ramp capacitor
-set ccy [expr {$cy0 + $CP + 30.0}]
-dict lappend SPINES PGC [expr {$ccy - 6.0}]
-dict lappend SPINES Y [expr {$ccy + 6.0}]
 foreach n $order {
     set ys [lsort -real [dict get $SPINES $n]]
     set sy0($n) [expr {[lindex $ys 0] - 0.15}]
@@ -500,19 +458,6 @@ rect metal6 [expr {$rx - 1.0}] [expr {$ry - 1.0}] [expr {$cx0 - 10.0}] [expr {$r
 rect metal5 [expr {$rx - 0.5}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$ry + 0.5}]
 rect via5 [expr {$rx - 0.31}] [expr {$ry - 0.31}] [expr {$rx + 0.31}] [expr {$ry + 0.31}]
 via 4 $rx $ry 0
-
-# the PGC regulator's compensation capacitor CC (cap_cmim 25.8u x 25.8u) above the ramp capacitor's left column:
-# bottom plate PGC by a Metal5 strap and Via4 to its spine, top plate Y by a TopMetal1 strap, TopVia1, a Metal5 pad
-# and Via4
-place [devcell cap_cmim w 25.8 l 25.8] $cx0 $ccy
-set px $spx(PGC)
-rect metal5 [expr {$px - 0.5}] [expr {$ccy - 6.5}] [expr {$cx0 - 12.7}] [expr {$ccy - 5.5}]
-via 4 $px [expr {$ccy - 6.0}] 0
-set px $spx(Y)
-rect metal6 [expr {$px - 1.0}] [expr {$ccy + 5.0}] [expr {$cx0 - 11.7}] [expr {$ccy + 7.0}]
-rect metal5 [expr {$px - 0.5}] [expr {$ccy + 5.5}] [expr {$px + 0.5}] [expr {$ccy + 6.5}]
-rect via5 [expr {$px - 0.31}] [expr {$ccy + 5.69}] [expr {$px + 0.31}] [expr {$ccy + 6.31}]
-via 4 $px [expr {$ccy + 6.0}] 0
 
 # ---------------------------------------------------------------- 7. ports: labels on each port's Metal4 spine
 set n 0

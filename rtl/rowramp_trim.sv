@@ -3,9 +3,9 @@
 // In the product (test_mode low, no tester clock) the stored code from non-volatile memory passes straight to
 // TRIM4..0 (code). On the tester (test_mode high, tck 100 MHz) it counts tck cycles over 64 ramp periods and runs a
 // 5-bit successive-approximation search for the code nearest 2.00 MHz:
-//   - a count: apply the code, skip the partial period to the first DCHG edge and three whole periods (a code
-//     step settles to 0.05% of the new period within two: doc/design-notes.md, notes 16 and 30), then count tck
-//     from the 4th to the 68th edge; the count saturates at 32767;
+//   - a count: apply the code, skip the partial period to the first DCHG edge and nine whole periods (the trim
+//     DAC's bias settles after a code that turns bits on, about 4 us: doc/design-notes.md, note 16), then count
+//     tck from the 10th to the 74th edge; the count saturates at 32767;
 //   - SAR, MSB first: r = the largest code whose count is >= 3200 (64 periods at 2.00 MHz; the frequency rises
 //     with the code), 0 if none;
 //   - then r and r+1 (not past 31): the one not yet counted is counted, and the code whose count lies nearer 3200
@@ -33,8 +33,8 @@ module rowramp_trim (
 
   localparam logic [14:0] TARGET    = 15'd3200;  // 64 periods x 100 MHz / 2.00 MHz
   localparam logic [4:0]  UNTRIMMED = 5'd16;
-  localparam logic [6:0]  EDGE_START = 7'd4;     // counting starts at the 4th edge after the code is applied
-  localparam logic [6:0]  EDGE_STOP  = 7'd68;    // ... and stops at the 68th, 64 periods later
+  localparam logic [6:0]  EDGE_START = 7'd10;    // counting starts at the 10th edge after the code is applied
+  localparam logic [6:0]  EDGE_STOP  = 7'd74;    // ... and stops at the 74th, 64 periods later
 
   localparam logic [1:0] S_IDLE  = 2'd0,
                          S_COUNT = 2'd1,   // skipping, then counting

@@ -18,7 +18,7 @@ module rowramp_logic_tb;
   localparam real    IREF_NOM  = 10.0e-6;
   localparam integer TARGET    = 3200;       // 64 periods at 2.00 MHz, in tck cycles
   localparam integer WD_TCK    = 1024;
-  localparam real    SEARCH_TMO_NS = 400.0e3; // six counts of 68 periods near 2 MHz take about 205 us
+  localparam real    SEARCH_TMO_NS = 400.0e3; // six counts of 74 periods near 2 MHz take about 230 us
   localparam integer EDGE_MAX  = 32768;
 
   // ---------------------------------------------------------------- the macro's pins and the logic
@@ -215,7 +215,7 @@ module rowramp_logic_tb;
 
   // The model's 64 periods that the logic counted in an operation from t_apply (code applied) to t_end (busy low):
   // they end at the last edge before t_end; skipped_edges says how many edges came after t_apply up to the first
-  // of them (4: the partial period and three whole ones skipped).
+  // of them (10: the partial period and nine whole ones skipped).
   integer skipped_edges;
   function automatic real model_count_between(input real t_apply, input real t_end);
     integer k, j;
@@ -406,7 +406,7 @@ module rowramp_logic_tb;
         end
       join
       want = model_count_between(t_op_start, t_op_end);
-      check(skipped_edges == 4, $sformatf("counting starts at the 4th edge after the code is applied; got edge %0d",
+      check(skipped_edges == 10, $sformatf("counting starts at the 10th edge after the code is applied; got edge %0d",
                                           skipped_edges));
       check(op_started && op_ended && done === 1'b1 && error === 1'b0,
             $sformatf("measure at %0d: done 1, error 0; got done %b error %b", codes[i], done, error));
@@ -488,7 +488,7 @@ module rowramp_logic_tb;
     fork
       run_op(1'b1, SEARCH_TMO_NS);
       begin
-        // well inside the search (five counts of 68 periods take at least 155 us)
+        // well inside the search (five counts of 74 periods take at least 170 us)
         #30.0e3;  @(negedge tck) start = 1'b1;   repeat (3) @(negedge tck); start = 1'b0;
         #30.0e3;  @(negedge tck) start = 1'b1;   @(negedge tck); start = 1'b0;
         #30.0e3;  @(negedge tck) measure = 1'b1; repeat (2) @(negedge tck); measure = 1'b0;

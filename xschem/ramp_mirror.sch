@@ -18,46 +18,23 @@ C {iopin.sym} -400 -250 0 0 {name=p3 lab=IIN}
 C {ipin.sym} -400 -200 0 0 {name=p4 lab=PH}
 C {ipin.sym} -400 -150 0 0 {name=p5 lab=PHB}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=RAMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=N0_1 l=4u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=lN0_1d lab=Z0}
-C {lab_pin.sym} -20 0 0 0 {name=lN0_1g lab=IIN}
-C {lab_pin.sym} 20 30 0 0 {name=lN0_1s lab=Z0A}
-C {lab_pin.sym} 20 0 0 0 {name=lN0_1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=N0_2 l=4u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=lN0_2d lab=Z0A}
-C {lab_pin.sym} -20 250 0 0 {name=lN0_2g lab=IIN}
-C {lab_pin.sym} 20 280 0 0 {name=lN0_2s lab=Z0B}
-C {lab_pin.sym} 20 250 0 0 {name=lN0_2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=N0_3 l=4u w=2u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=lN0_3d lab=Z0B}
-C {lab_pin.sym} -20 500 0 0 {name=lN0_3g lab=IIN}
-C {lab_pin.sym} 20 530 0 0 {name=lN0_3s lab=VSS}
-C {lab_pin.sym} 20 500 0 0 {name=lN0_3b lab=VSS}
-T {N0: 4 units. Unit shared by N0, N1, N2: 3 stages in series, each 3 parallel 2u/4u devices (6u/12u in W/L,
-9x the area: a third of the ratio's mismatch). Built of the 2u/4u device, not drawn 6u/12u: a 6u/12u device's Vgs
-is 28-46 mV lower, which N0C's headroom cannot give; the stack keeps 2u/4u's Vgs within 3 mV and saturates as early
-(at Vds 0.2 V, 96-97% of its diode's current against 92-95% for one 2u/4u, every corner)} -60 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=N0 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=Z0}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IIN}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {N0: 4 units w=2u l=4u; unit shared by N0, N1, N2 (ratio error only moves the discharge share)} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=N0C l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=IIN}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=NCAS}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=Z0}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
 T {N0C: cascode, 4 units w=2u l=2u} -60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=N1_1 l=4u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=lN1_1d lab=Z1}
-C {lab_pin.sym} 380 0 0 0 {name=lN1_1g lab=IIN}
-C {lab_pin.sym} 420 30 0 0 {name=lN1_1s lab=Z1A}
-C {lab_pin.sym} 420 0 0 0 {name=lN1_1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=N1_2 l=4u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 0 {name=lN1_2d lab=Z1A}
-C {lab_pin.sym} 380 250 0 0 {name=lN1_2g lab=IIN}
-C {lab_pin.sym} 420 280 0 0 {name=lN1_2s lab=Z1B}
-C {lab_pin.sym} 420 250 0 0 {name=lN1_2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=N1_3 l=4u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=lN1_3d lab=Z1B}
-C {lab_pin.sym} 380 500 0 0 {name=lN1_3g lab=IIN}
-C {lab_pin.sym} 420 530 0 0 {name=lN1_3s lab=VSS}
-C {lab_pin.sym} 420 500 0 0 {name=lN1_3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=N1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=Z1}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IIN}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {N1: 1 unit: Ichg = I(c)/4} 340 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=N1C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=PB}
@@ -65,21 +42,11 @@ C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=NCAS}
 C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=Z1}
 C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=VSS}
 T {N1C: cascode, 1 unit} 340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=N2_1 l=4u w=2u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=lN2_1d lab=Z2}
-C {lab_pin.sym} 780 0 0 0 {name=lN2_1g lab=IIN}
-C {lab_pin.sym} 820 30 0 0 {name=lN2_1s lab=Z2A}
-C {lab_pin.sym} 820 0 0 0 {name=lN2_1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=N2_2 l=4u w=2u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 220 0 0 {name=lN2_2d lab=Z2A}
-C {lab_pin.sym} 780 250 0 0 {name=lN2_2g lab=IIN}
-C {lab_pin.sym} 820 280 0 0 {name=lN2_2s lab=Z2B}
-C {lab_pin.sym} 820 250 0 0 {name=lN2_2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=N2_3 l=4u w=2u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 470 0 0 {name=lN2_3d lab=Z2B}
-C {lab_pin.sym} 780 500 0 0 {name=lN2_3g lab=IIN}
-C {lab_pin.sym} 820 530 0 0 {name=lN2_3s lab=VSS}
-C {lab_pin.sym} 820 500 0 0 {name=lN2_3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=N2 l=4u w=2u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=Z2}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=IIN}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 T {N2: 9 units: Idchg = 9 Ichg} 740 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=N2C l=2u w=2u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l21 lab=ND}

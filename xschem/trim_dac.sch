@@ -14,12 +14,11 @@ NCD: rhigh RD1 from VDD into diode MBD stacked on rhigh RD2 (about 1 uA; Vds of 
 Vgs(MBD) - Vgs(cascode)). No loop, so no start-up circuit is needed.
 52 fixed units (MF, one device, m=52: a global gain error, which the trim removes) go straight to IOUT.
 The 31 binary units (groups 1, 2, 4, 8, 16) are separate instances MBk_j (independent mismatch draws) whose group
-drain Dk is steered by a PMOS pair: MSkO to IOUT (gate TkB, on when Tk = 1), MSkD to the dump load MDL (gate TkD):
+drain Dk is steered by a PMOS pair: MSkO to IOUT (gate TkB, on when Tk = 1), MSkD to the dump VSS (gate Tk):
 an off bit keeps its units biased. Complements TkB from the small inverters MIkN/MIkP.
 The inverters pull TkB down to PGC, not to VSS: an on steering switch is then a cascode whose gate sits a fixed
-voltage below VDD (PGC = PGR = VDD - I*RP - Vsg(MBP), held by the regulator at the right), so every unit's drain sits
-at VDD - 0.25 V and the DAC current does not follow VDD through the units' output resistance. MF has the same cascode
-(MFC, gate PGR); an off group's dump switch is one too (gate TkD, low rail PGC).} 0 -700 0 0 0.3 0.3 {}
+voltage below VDD (PGC = VDD - I*RP - Vsg(MBP)), so every unit's drain sits at VDD - 0.25 V and the DAC current does
+not follow VDD through the units' output resistance. MF has the same cascode (MFC).} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -250 0 0 {name=p3 lab=IREF}
@@ -31,57 +30,23 @@ C {ipin.sym} -400 0 0 0 {name=p8 lab=T0}
 C {opin.sym} -400 50 0 0 {name=p9 lab=IOUT}
 C {iopin.sym} -400 100 0 0 {name=p10 lab=IBL}
 C {iopin.sym} -400 150 0 0 {name=p11 lab=IBH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR_1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=lMNR_1d lab=ZR}
-C {lab_pin.sym} -20 0 0 0 {name=lMNR_1g lab=IREF}
-C {lab_pin.sym} 20 30 0 0 {name=lMNR_1s lab=ZRA}
-C {lab_pin.sym} 20 0 0 0 {name=lMNR_1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNR_2 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=lMNR_2d lab=ZRA}
-C {lab_pin.sym} -20 250 0 0 {name=lMNR_2g lab=IREF}
-C {lab_pin.sym} 20 280 0 0 {name=lMNR_2s lab=ZRB}
-C {lab_pin.sym} 20 250 0 0 {name=lMNR_2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNR_3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=lMNR_3d lab=ZRB}
-C {lab_pin.sym} -20 500 0 0 {name=lMNR_3g lab=IREF}
-C {lab_pin.sym} 20 530 0 0 {name=lMNR_3s lab=ZRC}
-C {lab_pin.sym} 20 500 0 0 {name=lMNR_3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNR_4 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 0 {name=lMNR_4d lab=ZRC}
-C {lab_pin.sym} -20 750 0 0 {name=lMNR_4g lab=IREF}
-C {lab_pin.sym} 20 780 0 0 {name=lMNR_4s lab=VSS}
-C {lab_pin.sym} 20 750 0 0 {name=lMNR_4b lab=VSS}
-T {MNR: reference diode, 2 units of 5 uA (Vgs 0.40 V). Unit: 4 stages in series, each 4 parallel 2u/2u devices
-(8u/8u in W/L, 16x the area: a quarter of the mismatch against MNP). Built of the 2u/2u device of MNL, MNH, MNQ
-and MNA, not drawn 8u/8u: an 8u/8u device's Vgs is 42-65 mV lower, which would cut their currents by a third to
-two thirds; the stack keeps the gate line within 6 mV (they carry 2-7% more) and saturates as early as one 2u/2u
-(at Vds 0.2 V, 96% of its diode's current against 90-94%, every corner)} -60 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNR l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ZR}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {MNR: reference diode, 2 units w=2u l=2u (about 5 uA each at Vgs 0.40 V)} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNRC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=NCD}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=ZR}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
 T {MNRC: cascode of the diode (w=2u l=2u: l=1u let its drain pull its source too much); its drain is IREF} -60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNP_1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=lMNP_1d lab=ZP}
-C {lab_pin.sym} 380 0 0 0 {name=lMNP_1g lab=IREF}
-C {lab_pin.sym} 420 30 0 0 {name=lMNP_1s lab=ZPA}
-C {lab_pin.sym} 420 0 0 0 {name=lMNP_1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNP_2 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 0 {name=lMNP_2d lab=ZPA}
-C {lab_pin.sym} 380 250 0 0 {name=lMNP_2g lab=IREF}
-C {lab_pin.sym} 420 280 0 0 {name=lMNP_2s lab=ZPB}
-C {lab_pin.sym} 420 250 0 0 {name=lMNP_2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNP_3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=lMNP_3d lab=ZPB}
-C {lab_pin.sym} 380 500 0 0 {name=lMNP_3g lab=IREF}
-C {lab_pin.sym} 420 530 0 0 {name=lMNP_3s lab=ZPC}
-C {lab_pin.sym} 420 500 0 0 {name=lMNP_3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNP_4 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 0 {name=lMNP_4d lab=ZPC}
-C {lab_pin.sym} 380 750 0 0 {name=lMNP_4g lab=IREF}
-C {lab_pin.sym} 420 780 0 0 {name=lMNP_4s lab=VSS}
-C {lab_pin.sym} 420 750 0 0 {name=lMNP_4b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNP l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=ZP}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {MNP: 2 units as MNR: 10 uA} 340 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MNPC l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=PG}
@@ -141,10 +106,10 @@ C {lab_pin.sym} 420 -1400 0 0 {name=l48 lab=VDD}
 T {MF: 52 fixed units in one device (global gain only)} 340 -1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1000 0 0 {name=MFC l=0.13u w=0.5u ng=1 m=52 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 0 {name=l49 lab=DF}
-C {lab_pin.sym} 380 -1000 0 0 {name=l50 lab=PGR}
+C {lab_pin.sym} 380 -1000 0 0 {name=l50 lab=PGC}
 C {lab_pin.sym} 420 -970 0 0 {name=l51 lab=IOUT}
 C {lab_pin.sym} 420 -1000 0 0 {name=l52 lab=VDD}
-T {MFC: cascode of MF on PGR (the regulator's quiet reference, at PGC's level: the fixed units' drains, 490 fF of wiring beside PG, do not follow PGC's kicks), 52 x (w=0.5u l=0.13u): the steering switches' own unit, one per DAC unit} 340 -1110 0 0 0.2 0.2 {}
+T {MFC: cascode of MF on PGC, 52 x (w=0.5u l=0.13u): the steering switches' own unit, one per DAC unit} 340 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MNQ l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l53 lab=ZQ}
 C {lab_pin.sym} 2780 0 0 0 {name=l54 lab=IREF}
@@ -152,21 +117,21 @@ C {lab_pin.sym} 2820 30 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l56 lab=VSS}
 T {MNQ: w=0.4u, a fifth of a unit: about 1 uA for the PMOS cascode bias} 2740 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MNQC l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 0 {name=l57 lab=PGR}
+C {lab_pin.sym} 2820 -330 0 0 {name=l57 lab=PGC}
 C {lab_pin.sym} 2780 -300 0 0 {name=l58 lab=NCD}
 C {lab_pin.sym} 2820 -270 0 0 {name=l59 lab=ZQ}
 C {lab_pin.sym} 2820 -300 0 0 {name=l60 lab=VSS}
 T {MNQC: its cascode} 2740 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1400 0 0 {name=MBP l=0.13u w=0.5u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -1430 0 0 {name=l61 lab=PSR}
-C {lab_pin.sym} -820 -1400 0 0 {name=l62 lab=PGR}
-C {lab_pin.sym} -780 -1370 0 0 {name=l63 lab=PGR}
+C {lab_pin.sym} -820 -1400 0 0 {name=l62 lab=PGC}
+C {lab_pin.sym} -780 -1370 0 0 {name=l63 lab=PGC}
 C {lab_pin.sym} -780 -1400 0 0 {name=l64 lab=VDD}
-T {MBP: PMOS cascode bias diode (reference PGR of the PGC regulator), 7 switch units at 1 uA: the switches' current density (0.14 uA per unit)} -860 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -800 -1800 0 0 {name=RP w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {MBP: PMOS cascode bias diode, 7 switch units at 1 uA: the switches' current density (0.14 uA per unit)} -860 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -800 -1800 0 0 {name=RP w=0.5u l=85u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -800 -1830 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} -800 -1770 0 0 {name=l66 lab=PSR}
-T {RP: rhigh 0.5u/100u, about 300 kOhm at 1 uA: the Vsd of every DAC unit (VDD-independent), 0.27 V at fast: Vsd - Vdsat of the units >= 68 mV at fast (85u left 33 mV)} -860 -1910 0 0 0.2 0.2 {}
+T {RP: rhigh 0.5u/85u, about 250 kOhm: 0.25 V = the Vsd of every DAC unit (VDD-independent)} -860 -1910 0 0 0.2 0.2 {}
 T {DAC unit PMOS w=2u l=18u (36 um^2): about 0.14 uA at Vsg 0.50 V (gm/Id about 10); sigma(Vt) 2.2 mV/6 = 0.37 mV -> 0.39%, width term 4 nm/2 um = 0.2%: unit sigma about 0.44% against 0.45% needed for the 15->16 carry.} 800 -1650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1400 0 0 {name=MB0 l=18u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -1370 0 0 {name=l67 lab=D0}
@@ -182,10 +147,10 @@ C {lab_pin.sym} 720 -1000 0 0 {name=l74 lab=VDD}
 T {MS0O: 1 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in every group} 640 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MS0D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -1030 0 0 {name=l75 lab=D0}
-C {lab_pin.sym} 880 -1000 0 0 {name=l76 lab=T0D}
-C {lab_pin.sym} 920 -970 0 0 {name=l77 lab=DMP}
+C {lab_pin.sym} 880 -1000 0 0 {name=l76 lab=T0}
+C {lab_pin.sym} 920 -970 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 920 -1000 0 0 {name=l78 lab=VDD}
-T {MS0D: dump switch, as MS0O, into DMP} 840 -1110 0 0 0.2 0.2 {}
+T {MS0D: dump switch, as MS0O} 840 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 680 -600 0 0 {name=l80 lab=T0}
@@ -216,8 +181,8 @@ C {lab_pin.sym} 1120 -1000 0 0 {name=l98 lab=VDD}
 T {MS1O: 2 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in every group} 1040 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1000 0 0 {name=MS1D l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1030 0 0 {name=l99 lab=D1}
-C {lab_pin.sym} 1280 -1000 0 0 {name=l100 lab=T1D}
-C {lab_pin.sym} 1320 -970 0 0 {name=l101 lab=DMP}
+C {lab_pin.sym} 1280 -1000 0 0 {name=l100 lab=T1}
+C {lab_pin.sym} 1320 -970 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 1320 -1000 0 0 {name=l102 lab=VDD}
 T {MS1D: dump switch, as MS1O} 1240 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -260,8 +225,8 @@ C {lab_pin.sym} 1920 -1000 0 0 {name=l130 lab=VDD}
 T {MS2O: 4 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in every group} 1840 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -1000 0 0 {name=MS2D l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -1030 0 0 {name=l131 lab=D2}
-C {lab_pin.sym} 2080 -1000 0 0 {name=l132 lab=T2D}
-C {lab_pin.sym} 2120 -970 0 0 {name=l133 lab=DMP}
+C {lab_pin.sym} 2080 -1000 0 0 {name=l132 lab=T2}
+C {lab_pin.sym} 2120 -970 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 2120 -1000 0 0 {name=l134 lab=VDD}
 T {MS2D: dump switch, as MS2O} 2040 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -324,8 +289,8 @@ C {lab_pin.sym} 3520 -1000 0 0 {name=l178 lab=VDD}
 T {MS3O: 8 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in every group} 3440 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MS3D l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -1030 0 0 {name=l179 lab=D3}
-C {lab_pin.sym} 3680 -1000 0 0 {name=l180 lab=T3D}
-C {lab_pin.sym} 3720 -970 0 0 {name=l181 lab=DMP}
+C {lab_pin.sym} 3680 -1000 0 0 {name=l180 lab=T3}
+C {lab_pin.sym} 3720 -970 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 3720 -1000 0 0 {name=l182 lab=VDD}
 T {MS3D: dump switch, as MS3O} 3640 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -600 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -428,8 +393,8 @@ C {lab_pin.sym} 6720 -1000 0 0 {name=l258 lab=VDD}
 T {MS4O: 16 x (w=0.5u l=0.13u), one switch unit per DAC unit: the same Vsg in every group} 6640 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6900 -1000 0 0 {name=MS4D l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6920 -1030 0 0 {name=l259 lab=D4}
-C {lab_pin.sym} 6880 -1000 0 0 {name=l260 lab=T4D}
-C {lab_pin.sym} 6920 -970 0 0 {name=l261 lab=DMP}
+C {lab_pin.sym} 6880 -1000 0 0 {name=l260 lab=T4}
+C {lab_pin.sym} 6920 -970 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 6920 -1000 0 0 {name=l262 lab=VDD}
 T {MS4D: dump switch, as MS4O} 6840 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6700 -600 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -500,120 +465,3 @@ C {lab_pin.sym} 8180 -700 0 0 {name=l296 lab=IREF}
 C {lab_pin.sym} 8220 -670 0 0 {name=l297 lab=VSS}
 C {lab_pin.sym} 8220 -700 0 0 {name=l298 lab=VSS}
 T {MNA: assist leg, 2 units as MNR (2u/2u): 10 uA, with the reference leg slews PG 0.4 V in about 0.5 us; not cascoded (a switch drives it, no accuracy is asked); more overshoots PG below its target while the slow sensor node turns} 8140 -810 0 0 0.2 0.2 {}
-T {PGC regulator. The switches' gate line PGC takes the inverters' charge at every code step (their outputs run
-120-140 fF of tracks each), so it is held by a shunt regulator, not by a diode: the MBP diode on RP and MNQ/MNQC make
-only the quiet reference PGR (also the gate of the fixed units' cascode MFC, whose drains run 490 fF beside PG); the
-PMOS pair MA/MB (tail MT from PG) with the NMOS mirror MLD/MLO drives the sink MSK, which takes MUP's current off PGC;
-CC (PGC to the sink's gate Y) sets the loop's dominant pole and hands a step on PGC to Y at once, so MSK sinks the
-inverters' charge within nanoseconds. PGC follows PGR to within the pair's offset and the loop's gain (2-4 mV), so RP
-and MBP set the units' Vsd as before. All bias from PG, itself from IREF; no divider on VDD.
-Dump switches MSkD: their gates TkD come from a second inverter (MIkDP/MIkDN, TkB in) with PGC as its low rail, so an
-off group's units are cascoded at the level of an on group's, and the dump load MDL holds the dump switches' drains
-near IOUT: the unit drains Dk stay put across a code step and do not kick PG through their wiring (270 fF from D1-D4
-to PG).
-Code steps on the extracted core: benches/code_step.sp (design note 30).} 8940 -1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9000 -1400 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9020 -1430 0 0 {name=l307 lab=VDD}
-C {lab_pin.sym} 8980 -1400 0 0 {name=l308 lab=PG}
-C {lab_pin.sym} 9020 -1370 0 0 {name=l309 lab=TL}
-C {lab_pin.sym} 9020 -1400 0 0 {name=l310 lab=VDD}
-T {MT: tail from PG, 2u/1u: 2.1-2.2 uA at every corner (18 DAC units' W/L); at fast it sits 16 mV into triode, which only moves the tail current} 8940 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9400 -1400 0 0 {name=MA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9420 -1430 0 0 {name=l311 lab=TL}
-C {lab_pin.sym} 9380 -1400 0 0 {name=l312 lab=PGR}
-C {lab_pin.sym} 9420 -1370 0 0 {name=l313 lab=Y}
-C {lab_pin.sym} 9420 -1400 0 0 {name=l314 lab=VDD}
-T {MA/MB: pair, 2u/0.5u, 1.1 uA each; PMOS because PGC is 0.18 V at slow; their sources sit 0.18 V under VDD at fast} 9340 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9800 -1400 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9820 -1430 0 0 {name=l315 lab=TL}
-C {lab_pin.sym} 9780 -1400 0 0 {name=l316 lab=PGC}
-C {lab_pin.sym} 9820 -1370 0 0 {name=l317 lab=XD}
-C {lab_pin.sym} 9820 -1400 0 0 {name=l318 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10200 -1400 0 0 {name=MUP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10220 -1430 0 0 {name=l319 lab=VDD}
-C {lab_pin.sym} 10180 -1400 0 0 {name=l320 lab=PG}
-C {lab_pin.sym} 10220 -1370 0 0 {name=l321 lab=PGC}
-C {lab_pin.sym} 10220 -1400 0 0 {name=l322 lab=VDD}
-T {MUP: pull-up of PGC from PG, 4u/1u: 4.4 uA at every corner, sunk by MSK; it alone lifts PGC back after a step pulls it down} 10140 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -700 0 0 {name=MLD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9420 -730 0 0 {name=l323 lab=XD}
-C {lab_pin.sym} 9380 -700 0 0 {name=l324 lab=XD}
-C {lab_pin.sym} 9420 -670 0 0 {name=l325 lab=VSS}
-C {lab_pin.sym} 9420 -700 0 0 {name=l326 lab=VSS}
-T {MLD/MLO: the pair's mirror load, 1u/1u; at fast MLO sits at its Vdsat (Y 0.16 V), the gain falls and PGC stays within 4 mV of PGR} 9340 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9800 -700 0 0 {name=MLO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9820 -730 0 0 {name=l327 lab=Y}
-C {lab_pin.sym} 9780 -700 0 0 {name=l328 lab=XD}
-C {lab_pin.sym} 9820 -670 0 0 {name=l329 lab=VSS}
-C {lab_pin.sym} 9820 -700 0 0 {name=l330 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10200 -700 0 0 {name=MSK l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10220 -730 0 0 {name=l331 lab=PGC}
-C {lab_pin.sym} 10180 -700 0 0 {name=l332 lab=Y}
-C {lab_pin.sym} 10220 -670 0 0 {name=l333 lab=VSS}
-C {lab_pin.sym} 10220 -700 0 0 {name=l334 lab=VSS}
-T {MSK: sink of PGC, 4 x 2u/0.5u: MUP's 4.4 uA at Y 0.16-0.38 V (weak inversion), so a 0.1 V kick of Y through CC multiplies it about 20-fold} 10140 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 10600 -700 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10600 -730 0 0 {name=l335 lab=Y}
-C {lab_pin.sym} 10600 -670 0 0 {name=l336 lab=PGC}
-T {CC: cap_cmim 25.8u x 25.8u, 1 pF, bottom plate PGC, top plate Y: the loop's dominant pole (without it PGC moved +-15 mV each period in a trial; 0.5 pF settled the same)} 10540 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11000 -1400 0 0 {name=MI0DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11020 -1430 0 0 {name=l337 lab=VDD}
-C {lab_pin.sym} 10980 -1400 0 0 {name=l338 lab=T0B}
-C {lab_pin.sym} 11020 -1370 0 0 {name=l339 lab=T0D}
-C {lab_pin.sym} 11020 -1400 0 0 {name=l340 lab=VDD}
-T {MI0DP/N: T0D = not T0B, low rail PGC (as MI0P/N)} 10940 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11000 -700 0 0 {name=MI0DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11020 -730 0 0 {name=l341 lab=T0D}
-C {lab_pin.sym} 10980 -700 0 0 {name=l342 lab=T0B}
-C {lab_pin.sym} 11020 -670 0 0 {name=l343 lab=PGC}
-C {lab_pin.sym} 11020 -700 0 0 {name=l344 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11400 -1400 0 0 {name=MI1DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11420 -1430 0 0 {name=l345 lab=VDD}
-C {lab_pin.sym} 11380 -1400 0 0 {name=l346 lab=T1B}
-C {lab_pin.sym} 11420 -1370 0 0 {name=l347 lab=T1D}
-C {lab_pin.sym} 11420 -1400 0 0 {name=l348 lab=VDD}
-T {MI1DP/N: T1D = not T1B, low rail PGC (as MI1P/N)} 11340 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11400 -700 0 0 {name=MI1DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11420 -730 0 0 {name=l349 lab=T1D}
-C {lab_pin.sym} 11380 -700 0 0 {name=l350 lab=T1B}
-C {lab_pin.sym} 11420 -670 0 0 {name=l351 lab=PGC}
-C {lab_pin.sym} 11420 -700 0 0 {name=l352 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11800 -1400 0 0 {name=MI2DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11820 -1430 0 0 {name=l353 lab=VDD}
-C {lab_pin.sym} 11780 -1400 0 0 {name=l354 lab=T2B}
-C {lab_pin.sym} 11820 -1370 0 0 {name=l355 lab=T2D}
-C {lab_pin.sym} 11820 -1400 0 0 {name=l356 lab=VDD}
-T {MI2DP/N: T2D = not T2B, low rail PGC (as MI2P/N)} 11740 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11800 -700 0 0 {name=MI2DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11820 -730 0 0 {name=l357 lab=T2D}
-C {lab_pin.sym} 11780 -700 0 0 {name=l358 lab=T2B}
-C {lab_pin.sym} 11820 -670 0 0 {name=l359 lab=PGC}
-C {lab_pin.sym} 11820 -700 0 0 {name=l360 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 12200 -1400 0 0 {name=MI3DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 12220 -1430 0 0 {name=l361 lab=VDD}
-C {lab_pin.sym} 12180 -1400 0 0 {name=l362 lab=T3B}
-C {lab_pin.sym} 12220 -1370 0 0 {name=l363 lab=T3D}
-C {lab_pin.sym} 12220 -1400 0 0 {name=l364 lab=VDD}
-T {MI3DP/N: T3D = not T3B, low rail PGC (as MI3P/N)} 12140 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12200 -700 0 0 {name=MI3DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12220 -730 0 0 {name=l365 lab=T3D}
-C {lab_pin.sym} 12180 -700 0 0 {name=l366 lab=T3B}
-C {lab_pin.sym} 12220 -670 0 0 {name=l367 lab=PGC}
-C {lab_pin.sym} 12220 -700 0 0 {name=l368 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 12600 -1400 0 0 {name=MI4DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 12620 -1430 0 0 {name=l369 lab=VDD}
-C {lab_pin.sym} 12580 -1400 0 0 {name=l370 lab=T4B}
-C {lab_pin.sym} 12620 -1370 0 0 {name=l371 lab=T4D}
-C {lab_pin.sym} 12620 -1400 0 0 {name=l372 lab=VDD}
-T {MI4DP/N: T4D = not T4B, low rail PGC (as MI4P/N)} 12540 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12600 -700 0 0 {name=MI4DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12620 -730 0 0 {name=l373 lab=T4D}
-C {lab_pin.sym} 12580 -700 0 0 {name=l374 lab=T4B}
-C {lab_pin.sym} 12620 -670 0 0 {name=l375 lab=PGC}
-C {lab_pin.sym} 12620 -700 0 0 {name=l376 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 13000 -700 0 0 {name=MDL l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 13020 -730 0 0 {name=l377 lab=DMP}
-C {lab_pin.sym} 12980 -700 0 0 {name=l378 lab=DMP}
-C {lab_pin.sym} 13020 -670 0 0 {name=l379 lab=VSS}
-C {lab_pin.sym} 13020 -700 0 0 {name=l380 lab=VSS}
-T {MDL: dump load, one unit of the charge mirror's input diode (2u/4u): the off groups' current (15 units at code 16, 2.1 uA, as N0's 2.4 uA a unit) holds DMP near IOUT (0.38 V typ), so a dump switch has the Vds of an output switch; into VSS, its lower Vsg (drain-induced) left an off group's drain 12-18 mV below an on group's, a kick of PG at every step} 12940 -810 0 0 0.2 0.2 {}

@@ -144,14 +144,13 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
 | benches/trim.py, benches/held.sp | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature from the settled operating point (drift, benches/held.sp), or the model's figures alone (model) |
-| benches/code_step.sp, benches/iref_step.sp | live code steps on the powered macro (16/15 carry both ways, 16 → 31 → 0 → 31) and the bias loops' response to a 2% IREF step |
 | benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24 from the held operating point, one ngspice session on the macro's netlist) and the model's parameters from it |
 | benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
 | model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |
 | rtl/rowramp_trim.sv | the trim logic (synthesisable SystemVerilog): counter, successive-approximation search, measure mode, watchdog, nvm_code pass-through |
 | tb/ | the logic's self-checking bench around the model and its reset test (Icarus); tb/logic.py runs both (`make logic`) |
 | flow/ | the trim logic through the kit's stock OpenROAD flow: flow/run.py, config.mk, constraint.sdc (`make flow`) |
-| benches/measure.py | the project's measurements (frequency, discharge share, nonlinearity, undershoot, overshoot, supply current, start time, DCHG pulses before the first ramp, settling, the steering phases' overlap, DAC step; the code and IREF steps' settling) |
+| benches/measure.py | the project's measurements (frequency, discharge share, nonlinearity, undershoot, overshoot, supply current, start time, DCHG pulses before the first ramp, settling, the steering phases' overlap, DAC step) |
 | benches/blocks/ | block benches: the comparators' delay (sign-off benches with the plan's budgets) and offset, the core's switching and power-up |
 | benches/crossings/ | the crossings configuration and its runner (`make crossings`) |
 | signoff/ | sign-off configurations, locked limits, pending list |

@@ -159,8 +159,9 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   core power-up bench; design notes 2 and 10), against a 1 µs plan; start-up (the end of the first discharge) is
   still within 1.44–1.66 µs (CI), and the first periods run short: 0.7% at typ, code 16, settling to 0.05% by the
   fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
-- **A code change** settles to 0.05% of the new period within 2 whole periods at every corner (the code-step bench:
-  16→15→16→31→0→31, extracted core; design note 30); the trim logic waits 3 whole periods after each code change.
+- **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
+  9 whole periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
+  short and 70% long for about 4 µs.
 - **Thin margins** (CI figures, extracted core): the trimmed error −0.87% (fast, sample 8) against ±1%; the discharge
   share at fast, code 2, 11.13% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
 - **The model** (model/rowramp_model.sv) is characterised at 27 °C and 1.20 V (the search point); it does not model

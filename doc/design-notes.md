@@ -217,9 +217,8 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   search about 230 us. The periods 9 and 10 after the worst step are within 0.12% and 0.05%, so what is left in a
   64-period count is below 0.005%. A circuit fix (PGC from a low-impedance buffer, or the inverters' low rail
   apart from the switches' gate line) is open (doc/design_review.rst, R4-1).
-- Later: the circuit fix is built (note 30): every step of the code-step bench now settles to 0.05% within 2 whole
-  periods at each corner, and the logic skips 3 whole periods (counting from the 4th to the 68th edge): a count
-  takes 68 periods, and the transistor count in the trim bench runs 2 us + 70 periods instead of 2 us + 76.
+- Later: a circuit fix (a regulated PGC, note 30) settled every step within 2 periods but was not kept for its CI
+  cost; the logic's 9-period skip stands.
 
 ## 17. The d_cosim run cannot share an ngspice session with the characterisation
 - Seen: with a d_cosim instance (Icarus) in the circuit, any second analysis in the session (an op before the
@@ -441,63 +440,28 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   VDD, or tying every rhigh body to VDD, changed nothing; raising itl2 to 500, reltol 1e-3 for the sweep, gmin
   1e-10, or sweeping in quarter codes did not help either. The rhigh dividers are the cascode bias lines that the
   repair of DR11 replaces with IREF-fed replicas.
-## 30. A live code step upset the DAC for several periods: PGC made stiff
-- Seen: the code-step bench (benches/code_step.sp; the whole macro, extracted core, nominal, powered up at code 16,
-  then 16 -> 15 -> 16 -> 31 -> 0 -> 31, each code held 4.6-7 us) on the design before this change: whole periods
-  to 0.05% of the new settled period, 16 -> 15 / 15 -> 16 / 16 -> 31 / 31 -> 0 / 0 -> 31: typ 6 / 4 / 8 / 2 / more
-  than 7 (not settled within 9 whole periods); slow 6 / 4 / more than 6 / 1 / more than 6; fast 7 / 4 / 9 / 3 / 9.
-  The first whole period after a step that turns bits on ran 28-189% long. PGC rose by up to 244 / 325 / 322 mV
-  (typ / slow / fast) when bits turned on and fell by up to 304 / 387 / 253 mV when they turned off. 152-194 CPU-s a
-  run (31.5 us of the macro).
-- Cause, three paths, found by saving PGC, PG and the unit drains in scratch copies of the extracted core:
-  - the bit inverters' outputs TkB (about 210 fF of tracks each) fall from VDD to PGC through the inverters' NMOS,
-    whose source is PGC: up to 0.9 pC lands on a line held only by RP and the MBP diode (about 290 kOhm), which
-    rises 150-320 mV and recovers over microseconds; a bit turning off pulls PGC down instead (the Tk tracks, 28 fF
-    each beside PGC);
-  - PGC is the gate of every cascode (MFC, the on switches), so the unit drains follow it, and they run beside PG:
-    DF 490 fF, D1-D4 270 fF of wiring; PG (27 pF, its own time constant about 0.4 us) then carries the kick for
-    several periods;
-  - an off group's drain sat at a dump switch's Vsg above VSS (gate Tk at 0 V), an on group's at PGC + Vsg: a step
-    moved each changing group's drain by about 0.5 V, which alone kicks PG by 2-5 mV through that wiring.
-  The old figures come from the same deck with each code held longer (4.6-7 us), on a clean clone of the branch's
-  base built in a scratch folder.
-- Fix (trim_dac.sch, layout/ramp_core.tcl): PGC from a shunt regulator (PMOS pair MA/MB 2u/0.5u on a 2.2 uA tail
-  MT from PG, NMOS mirror MLD/MLO, sink MSK 4 x 2u/0.5u against a 4.4 uA pull-up MUP from PG, cap_cmim CC 1 pF from
-  PGC to the sink's gate), its reference PGR the old MBP/RP/MNQ diode; the fixed units' cascode MFC on the quiet PGR;
-  the dump switches' gates TkD from a second inverter per bit with PGC as its low rail, and their drains on a dump
-  load MDL (one 2u/4u NMOS diode, a unit of the charge mirror's input) near IOUT's level, so an off group's drain
-  sits where an on group's does (into VSS it sat 12-18 mV lower: the larger Vds lowered the switches' Vsg); the
-  inverter and switch rows right-aligned beside the spines (TkB and TkD 117-142 fF); RP 85u -> 100u, which lifts the
-  units' Vsd - Vdsat at fast from 33 to 68 mV (op of the schematic core at code 16: 68 / 145 / 188 mV at fast / typ
-  / slow). Supply current at typ, code 16: 156.6 uA (149.9 before; ramp bench, extracted core).
-- Result (same bench, 4.3 us power-up then 2.3-3.5 us a code, extracted core, nominal): whole periods to 0.05% of the
-  new settled period, in the same order: typ 1 / 2 / 1 / 0 / 1, slow 1 / 1 / 1 / 1 / 1, fast 1 / 1 / 1 / 1 / 1 (rows
-  code_step_settle, at most 2, and code_step_residual: from the third whole period on within 0.017 / 0.010 / 0.014%);
-  PGC's kick peaks at 192 / 184 / 161 mV within a few nanoseconds and is back within 10 mV of its level 54-238 ns
-  after each step; PGC's ripple over a settled microsecond 2.4 / 1.7 / 3.8 mV peak-to-peak. 138 / 145 / 154 CPU-s a run
-  (17.9 us of the macro).
-- Tried and not kept (scratch copies of the extracted core, code-step deck, typ and fast): the regulator without CC
-  (PGC moved +-15 mV every period: the loop oscillated; 0 -> 31 took 2 periods at typ); CC replaced by a 1.5 pF MOS
-  capacitor from PGC to VDD (worse: +-20-48 mV every period, one step not settled); CC 0.5 pF (the same figures as
-  1 pF to 0.01%: the loop is not what limits the settling, the kick at the step's first nanoseconds is).
-- Left: 15 -> 16 at typ needs 2 whole periods (the second 0.064% short), and the power-up at code 16 approaches its
-  period along the same curve (485.2, 487.0, 487.6, 487.7, 487.8 ns), while PG is back within 0.06 mV by then:
-  what is left looks like a slow part outside PGC (the charge mirror's cascoded input diode is the first suspect,
-  not run). Without MDL, 31 -> 0 at fast needed 2 as well. The bench costs 138-154 CPU-s a run (17.9 us of the
-  macro: every segment needs four whole periods at slow so that a count of 2 can fail), not the 100 aimed at.
-- Failures met on the way: the measurement first took three whole periods a segment, with which a count of 2 can
-  never fail (the last period is the reference); the power-up at fast is not settled to 0.05% by 3.8 us (4.3 us
-  now); the planted fault core_via_missing's hunk no longer applied after the inserted CC section (made again).
+## 30. A stiff PGC (DR16), built and not kept: every transient cost a fifth more
+- Tried (a branch of the work, merged, checked and taken out again before landing; extracted core, nominal, three
+  corners): PGC held by a shunt regulator (a PMOS pair with its tail on PG, an NMOS mirror load, a sink, a 1 pF
+  Miller capacitor from PGC to the sink's gate), MBP/RP kept as its quiet reference PGR; the dump switches cascoded
+  at PGC through their own inverters into a dump load near IOUT; MFC's gate on PGR; RP 100u; the inverter and switch
+  rows beside the spines. A code-step bench (16 -> 15 -> 16 -> 31 -> 0 -> 31) and an IREF-step bench (2% up and
+  back) with their measurements, tests and rows were built with it.
+- What it did: every step settled to 0.05% within 2 whole periods at every corner (before: 4 to more than 9); the
+  PGC kick fell from 250-390 mV to 160-190 mV and recovered within 10 mV in 54-238 ns; what was left from the third
+  period on, at most 0.017%; PGC's ripple 1.7-3.8 mV peak to peak (15 mV each way without the capacitor: the loop
+  oscillated); the IREF step settled in 2-3 periods with no overshoot. Every locked row of the ramp bench was met;
+  the supply current at typ rose from 149.9 to 156.6 uA.
+- Why not kept: the same ramp deck at typ, code 16 took 22% more analysis time per Newton iteration with the
+  regulator's core (58.9 s against 72.0 s, the same 26,000 iterations, three runs side by side), and 37% more with
+  the mirror stacks of note 32 as well; a clean-clone CI run of both was stopped once its trim bench showed about
+  500 CPU-s a run against 286, on the way to about 18,000-20,000 CPU-s in all, which a 2-core machine cannot finish
+  inside CI's 120 minutes. With the code-step and IREF-step benches (about 700 CPU-s more), the repair cannot land
+  before the transient cost per period comes down.
+- Next: a regulator with fewer and slower internal nodes (or the inverters' low rail on its own line with no loop),
+  measured in CPU-s a period before it enters the macro benches.
 
-## 31. The bias loops' step response (IREF stepped 2%)
-- Run: benches/iref_step.sp (the whole macro at code 16, extracted core, nominal; IREF 10 -> 10.2 -> 10 uA with
-  10 ns edges after a 4.3 us power-up, each level 2.75 us), `signoff sim ... iref_step` at each corner.
-- Seen: the period follows without overshoot at every corner (overshoot_pct 0), each step within 0.05% after 2 / 2 /
-  3 whole periods (typ / slow / fast: settle_periods), along a single time constant of about 0.4 us, the same curve
-  as the last approach after power-up: the DAC's gate line PG (27 pF) on its 72-unit diode. The slew assist stays
-  off on the step down (its enable at most 0.35 mV). 84-98 CPU-s a run. No row: the product holds IREF still.
-
-## 32. The frequency's sample spread: which devices set it, and the mirrors as stacks (the trimmed row, attempt 1)
+## 31. The frequency's sample spread: which devices set it; the mirrors as stacks, built and not kept (the trimmed row, attempt 1)
 - Seen: the frequency's spread over 10 samples was 2.5-3.4% (1 sigma) at codes 2 and 29 (ramp bench, extracted
   core), so the fast parts that land at the low codes leave about 1% of trimmed error (note 27, row trim_budget).
 - Found (typ, code 16, extracted core, 10 samples a run, only one group's devices carrying the kit's mismatch: the
@@ -505,33 +469,38 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   four) 1.33%; MNR+MNP (the IREF mirror, 2u/2u units) 1.54%; cmp_vl 0.67%; cmp_vh 0.34%; P1/P2 0.22%; the DAC's
   units 0.15%; MNRC/MNPC 0.13%; the ladder 0.09%; the mirror's cascodes 0.08%; N2 0.03%; the latch 0.01%. All
   together 2.82% (the root-sum-square of the groups is 2.14%; a few seeds dominate).
-- Fix: the mirrors that set it as series stacks of their own unit devices, so every gate voltage stays where it was
+- Tried (a branch of the work, merged, checked and taken out again before landing): the mirrors that set it as series stacks of their own unit devices, so every gate voltage stays where it was
   (a longer or wider NMOS of this kit has a lower threshold: an 8u/8u MNR dropped the IREF gate line by 42-65 mV
   and cut the legs that share it by a third or more; a 6u/12u mirror unit lowered Vgs by 28-46 mV, out of N0C's
   headroom): the mirror's unit is three stages of three parallel 2u/4u devices (9 times the area, the ratios
   4:1:9 kept), MNR and MNP two units each of four stages of four 2u/2u devices (16 times); each stage of the
-  mirror's common-centroid cells in its own row, MNR/MNP in two rows of their own (A B B A a stage). The core grows
-  from 274 x 412 um to the size the README gives.
+  mirror's common-centroid cells in its own row, MNR/MNP in two rows of their own (A B B A a stage). The core grew
+  from 274 x 412 um to 287 x 489 um.
 - Result (the same groups after): N0+N1 0.61%, MNR+MNP 0.44%, the comparators together 0.81%, all together 1.70%.
   The spread at codes 2 and 29 (`signoff sim ... ramp`, 10 samples, extracted core, on the branch before the stiff
   PGC): typ 1.70 / 1.67%, slow 1.72 / 1.66%, fast 1.79 / 1.77%. The range margins grew (f(29) at slow at least
   2.137 MHz, f(2) at fast at most 1.879 MHz in those runs); start-up at slow rose from 1.66 to 2.04 us (the
   larger gates), against 3 us.
-- With the stiff PGC merged as well (note 30), the same runs on the merged design (`signoff sim signoff/rowramp.toml
+- With the stiff PGC of note 30 as well, the same runs on the merged design (`signoff sim signoff/rowramp.toml
   ramp`, all corners, extracted core) give a spread of 0.97-1.10% (typ 1.03 / 0.98%, slow 1.10 / 0.97%, fast 1.03
   / 1.02% at codes 2 / 29; the three seeds that dominated before no longer stand out), and every locked row of the
   ramp bench is met.
-- Standing: trim_budget still misses: with the measured spread (1.1%) in place of 3.4% (benches/trim.py
-  SIGMA_F_PCT) and the model error of 0.104%, the analysis gives about 0.95% at fast (0.951% at a 1% spread), so
-  the fast corner needs the model's error near 0.05% as well (note 27). What is left of the spread is mostly the
-  comparators' offsets, which are sized for speed (note 9). The row stays in signoff/pending (attempt 1).
+- Why not kept: the stacks' devices and inner nodes raised every transient's cost (with the regulator of note 30,
+  37% more analysis time per Newton iteration at typ, code 16; note 30 gives the CI run that was stopped), and CI
+  must first come under its 10,000 CPU-s. Even kept, trim_budget would still miss: with the measured spread (1.1%)
+  in place of 3.4% and the model error of 0.104%, the analysis gives about 0.95% at fast (0.951% at a 1% spread),
+  so the fast corner needs the model's error near 0.05% as well (note 27). What is left of the spread is mostly
+  the comparators' offsets, sized for speed (note 9). The row stays in signoff/pending (attempt 1 recorded).
+- Next: the same mismatch with fewer simulated devices (the stacks' series stages as one long device is not
+  possible in this kit without moving the gate line, above), or the model's error and the spread of the
+  comparators first.
 - Also seen: the dac bench's DC sweep landed once on a false operating point (slow, sample 1 on that branch: code 25
   at 5.40 uA where an operating point at code 25 alone gives 2.613 uA); with the stiff PGC merged the same 10 samples
   give 1.471-1.517% and no false point. A per-device Vds - vdss reading makes the top device of each stack 22-48 mV
   worse than the single device it replaced, while the stacks' output characteristics saturate no later (96-97% of
-  the diode's current at Vds 0.2 V against 92-95%): the headroom rule must say how a stack is read (note 33).
+  the diode's current at Vds 0.2 V against 92-95%): the headroom rule must say how a stack is read (note 32).
 
-## 33. The bias repair, second attempt (not kept): cascode lines from IREF replicas, no rhigh divider
+## 32. The bias repair, second attempt (not kept): cascode lines from IREF replicas, no rhigh divider
 - Tried (a branch of the work, not merged; extracted core, nominal, three corners): NCD from an IREF leg MNB
   (0.5u/2u, cascoded by MNBC on NCD) through a PMOS mirror into a replica stack (a long diode on eight wide devices
   in weak inversion), with a start device that conducts only while IREF's pin sits above NCD; NCAS from a leg N3 on
@@ -557,10 +526,10 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   points and 5.2 s (note 29).
 
 ## Loops and start-up
-The macro has one feedback amplifier (the PGC regulator, note 30) and no self-biased block. Every bias comes from the
-bench reference current IREF through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into
-diodes, and PGC's reference PGR from VDD through rhigh and the MBP diode: none of these has a second stable state, so
-none needs a start-up circuit. Loops, by block:
+The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
+through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
+rhigh and the MBP diode: none of these has a second stable state, so none needs a start-up circuit. Loops, by
+block:
 - The ramp itself is a relaxation oscillator (capacitor, two comparators, the SR latch): its start-up is the
   start_up row (the end of the first discharge within 3 us of the supply reaching 90%) at every corner, and the
   no_dchg_before_first_ramp rows.
@@ -570,13 +539,4 @@ none needs a start-up circuit. Loops, by block:
 - The slew assist (trim_dac.sch) is a one-way loop: its sensor sees PG and switches a current onto PG once, as PG
   falls through the threshold; the row slew_assist_off holds its enable at 0 V at the end of every run at every
   corner (it has let go), and the power-up bench shows it acting (note 10).
-- The PGC regulator (trim_dac.sch: pair MA/MB, mirror MLD/MLO, sink MSK, pull-up MUP, Miller capacitor CC) is a
-  two-stage feedback amplifier. Its tail and pull-up hang on PG, so it is biased whenever the DAC is; with PGC far
-  above PGR the pair drives Y up and MSK pulls PGC down, far below it MSK is off and MUP lifts PGC: one stable state,
-  no start-up circuit. Stability: the code_step bench at each corner (extracted core) holds PGC within 3.7 / 2.5 /
-  5.9 mV peak-to-peak over a settled microsecond (typ / slow / fast; row pgc_regulator_ripple, 10 mV; a trial
-  without CC moved it 15 mV each way every period) and back within 10 mV of its level 53-227 ns after each code step,
-  with one overshoot of a few mV.
-- The cascoded reference diodes and PG: a 2% IREF step moves the period without overshoot, settling along one time
-  constant of about 0.4 us at every corner (note 31).
 

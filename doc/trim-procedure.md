@@ -24,10 +24,10 @@ specification, and the last section says which runs showed them.
    rising edge).
 3. **Start**: take start from low to high (one tck cycle is enough). busy rises. A start or measure edge while busy
    is ignored.
-4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 3 periods after the first
-   DCHG edge (a code step settles to 0.05% within 2, design note 30) and counts tck over the next 64 periods: 68
-   periods, about 34 µs at 2 MHz. A search takes about 165–210 µs (5 or 6 counts of 68 periods at 1.95–2.05 MHz;
-   the trim bench's model searches of the CI run named in the README give the measured figures). Give up
+4. **Wait for done or error.** A search makes 5 or 6 counts; each applies a code, skips 9 periods after the first
+   DCHG edge (the DAC settles after a code step, design note 16) and counts tck over the next 64 periods: 74
+   periods, about 37 µs at 2 MHz. A search takes 180–230 µs (178–228 µs in the trim bench's model searches, CI
+   run on 9f314ff; the model is unchanged for good inputs since). Give up
    after 1 ms and treat it as an error.
 5. **Read code[4:0] and count[14:0].** count is the kept code's count of tck over 64 periods.
 6. **Check the count** against the window below; a count outside it is a reject.
