@@ -43,7 +43,12 @@ below means: the core from its layout, the rest from the schematic. "model" is t
 Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
 project row but one, trim_budget (the trimmed row's margin by analysis, 1.007% at fast against 0.9%), which stands in
 signoff/pending. The commits after 71afd51 change documents, a docstring and the names of test inputs only; .ci/run on a clean
-clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s).
+clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s). The commits after 5cfbfa9 start the characterisation's transients and the drift bench's
+held-code run from the operating point with RAMP held (design note 29), add the steering phases' overlap rows, name the
+simulated core's devices by their nets and record three repairs tried and taken out (design notes 30-32); the
+circuits, the ramp bench and the count are those of 71afd51, so the ramp and DAC figures below stand; the trim, drift
+and model figures of the new characterisation come from the CI run of this commit, which a clean-clone .ci/run
+started at the end of the work had not finished when this was written (ramp_core: SIGNOFF PASS).
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
@@ -75,7 +80,8 @@ each corner, and the 60 mismatch runs); the DAC's slew assist off at the end of 
 0.1 V); cmp_vh's delay from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's
 delay to the steering gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom
 Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ; the VL tap's kick at the crossing ≤ 4.24 mV (fast code 29, sample 6; limit 5 mV,
-vl_tap_kick). Not met: trim_budget, the worst trimmed error that half a step, the model's error and one count allow
+vl_tap_kick); the steering phases both above VDD/2 after the supply reaches 90% for at most 0.335 ns (slow, code 16; a
+`signoff sim` of the ramp bench; rows phases_complementary and phases_complementary_mismatch, limit 1 ns). Not met: trim_budget, the worst trimmed error that half a step, the model's error and one count allow
 at a code where a corner and a 3-sigma sample can land, 1.007% at fast (code 2), 0.94% typ, 0.86% slow against
 0.9% (model; doc/design-notes.md note 27). Planted faults: each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns),
 the search's comparison reversed in the RTL (logic_bench: 41 failed checks), one unit short in the DAC's 8-group
