@@ -46,7 +46,7 @@ signoff/pending. The commits after 71afd51 change documents, a docstring and the
 clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s). The commits after 5cfbfa9 start the characterisation's transients and the drift bench's
 held-code run from the operating point with RAMP held (design note 29), add the steering phases' overlap rows, name the
 simulated core's devices by their nets and record three repairs tried and taken out (design notes 30-32); the
-circuits, the ramp bench and the count are those of 71afd51, so the ramp and DAC figures below stand; the trim, drift
+circuits, the ramp bench (which now also saves PHB) and the count are those of 71afd51, so the ramp and DAC figures below stand; the trim, drift
 and model figures of the new characterisation come from the CI run of this commit, which a clean-clone .ci/run
 started at the end of the work had not finished when this was written (ramp_core: SIGNOFF PASS).
 
