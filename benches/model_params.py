@@ -3,7 +3,7 @@
 
     python3 benches/model_params.py DIR [OUT]
 
-reads DIR/params.txt (each transient's own tstop_c1, tstop_c2), DIR/dac.dat, DIR/char_c1.dat and DIR/char_c2.dat (written by benches/char.sp) and writes the
+reads DIR/params.txt, DIR/dac.dat, DIR/char_c1.dat and DIR/char_c2.dat (written by benches/char.sp) and writes the
 parameter file of model/rowramp_model.sv to OUT (default DIR/model.params), then prints "name = number" lines of
 what it measured. Unreadable or incomplete input: nothing written, one line on stderr, exit 1.
 
@@ -44,7 +44,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as M  # noqa: E402
 
-PARAMS_NEEDED = ("vdd", "vref", "iref", "tstop_c1", "tstop_c2", "c1", "c2")
+PARAMS_NEEDED = ("vdd", "vref", "iref", "tstop", "c1", "c2")
 INSET = 10e-3          # V: the timing levels LH = VH - INSET and LL = VL + INSET
 CHAR_FILES = ("char_c1.dat", "char_c2.dat")
 
@@ -195,7 +195,7 @@ def characterise(folder):
         data = {}
         for name, key in zip(CHAR_FILES, ("c1", "c2")):
             d = M.read_table(folder / name, M.RAMP_COLUMNS + ("ph",))
-            M.check_record_end(d["time"], p[f"tstop_{key}"])
+            M.check_record_end(d["time"], p["tstop"])
             data[int(round(p[key]))] = d
     except M.MeasureError as e:
         raise ParamError(str(e)) from None

@@ -18,8 +18,7 @@ folder) set. The search is at 27 C and 1.20 V whatever the row's point (architec
      from that count; the model's disagreement is its period at the code against the count's period
      (count x 10 ns / 64). The count deck prints the same two devices' mismatch draws as the characterisation,
      which must be equal (DR1: one draw for model and transistors).
-     drift: held_codeC/: benches/held.sp at the code, at the row's supply and temperature: the macro from its
-     settled operating point (RAMP held, then let go), settled periods.
+     drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods).
      model: nothing more; the model's frequency at every code (model_freq_cK_mhz), the largest step between
      adjacent codes as a share of the frequency at code 16 (model_step_pct: the trimmed error can reach half of
      it), the trimmed error's budget at the worst code that a 3-sigma sample can land on (trim_budget_pct, at
@@ -51,7 +50,7 @@ COUNT_START_S = 2e-6
 COUNT_RUN_PERIODS = 76
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "held.sp"        # the drift bench's held-code run
+DECK = ROOT / "benches" / "ramp.sp"
 CHAR_DECK = ROOT / "benches" / "char.sp"
 COUNT_DECK = ROOT / "benches" / "count.sp"
 MEASURE = ROOT / "benches" / "measure.py"
@@ -71,7 +70,7 @@ class BenchError(Exception):
 
 
 def build_deck(header, netlist, code, deck_text, temp=None, vdd=None):
-    """A bench deck (benches/held.sp, char.sp or count.sp) on the sign-off header and netlist, at a code; temp and
+    """A bench deck (benches/ramp.sp, char.sp or count.sp) on the sign-off header and netlist, at a code; temp and
     vdd, if given, override the header's (the search runs at 27 C, 1.20 V whatever the row's point)."""
     lines = deck_text.splitlines()
     if not lines:
@@ -149,7 +148,7 @@ def measure_ramp(folder):
 
 
 def run_ramp(folder, header, netlist, code, temp=None, vdd=None):
-    """Simulate the held-code deck (benches/held.sp) in folder and measure it; figures as a dict."""
+    """Simulate the ramp bench in folder and measure it; figures as a dict."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "ramp.sp"
     deck.write_text(build_deck(header, netlist, code, DECK.read_text(), temp, vdd))

@@ -248,12 +248,11 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
      - open: 13,570 CPU-s measured on a clean clone (was about 19,300-21,084), 3,570 over the 10,000; the d_cosim
-       count alone about 5,500 (design note 23). Since then (design note 29): the characterisation's transients and the
-       drift bench's held-code run start from a held operating point (the held run: 17,210 Newton iterations against
-       26,068); the CI run of this change was not finished when this was written, so no new total is recorded here.
-       Not kept for their cost: trtol 14, the regulated PGC (22% more time per iteration) and the mirror stacks
-       (37% with both; design notes 30, 31). On this machine a run's CPU time grows by up to about half when all
-       eight cores are busy (the same typ ramp deck: 45.6 s alone, 58.9 s beside two others and CI), so totals
+       count alone about 5,500 (design note 23). Tried since and not kept (design note 29): transients from a held
+       operating point (one characterisation's operating point failed in a clean-clone CI run), trtol 14 (6 of 69
+       ramp runs stopped); taken out for their cost: the regulated PGC (22% more time per iteration) and the mirror
+       stacks (37% with both; design notes 30, 31). On this machine a run's CPU time grows by up to about half when
+       all eight cores are busy (the same typ ramp deck: 45.6 s alone, 58.9 s beside two others and CI), so totals
        from runs on a shared machine compare only roughly
    * - DR22
      - PH and PHB both high while the latch is unarmed

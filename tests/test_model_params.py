@@ -77,10 +77,10 @@ def write_folder(folder, codes=(8, 24), ichg=ICHG, **kw):
         rows = np.column_stack([d[c] for c in cols])
         (folder / name).write_text(" ".join(cols) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in r) for r in rows)
                                    + "\n")
-    # each record ends at its own t_end, its own tstop
+    # each record ends at its own t_end; tstop is the shorter one's (both reach it)
     ends = [ramp_record(c, ichg=ichg, **kw)[1] for c in codes]
-    (folder / "params.txt").write_text(f"vdd = 1.2\nvref = 0.8\niref = 1e-05\ntstop_c1 = {ends[0]:.12e}\n"
-                                       f"tstop_c2 = {ends[1]:.12e}\nc1 = {codes[0]}\nc2 = {codes[1]}\n")
+    (folder / "params.txt").write_text(f"vdd = 1.2\nvref = 0.8\niref = 1e-05\ntstop = {min(ends):.12e}\n"
+                                       f"c1 = {codes[0]}\nc2 = {codes[1]}\n")
     (folder / "dac.dat").write_text("".join(f"{c} {i:.9e}\n" for c, i in enumerate(ichg)))
     return folder
 
@@ -142,7 +142,7 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
     elif damage == "negative_dac":
         (folder / "dac.dat").write_text("".join(f"{c} {-i:.9e}\n" for c, i in enumerate(ICHG)))
     elif damage == "short_record":
-        text = (folder / "params.txt").read_text().replace("tstop_c2 = ", "tstop_c2 = 1")
+        text = (folder / "params.txt").read_text().replace("tstop = ", "tstop = 1")
         (folder / "params.txt").write_text(text)
     elif damage == "same_codes":
         text = (folder / "params.txt").read_text().replace("c2 = 24", "c2 = 8")
@@ -150,18 +150,6 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
     elif damage == "no_ph":
         lines = (folder / "char_c1.dat").read_text().splitlines()
         (folder / "char_c1.dat").write_text("\n".join(" ".join(l.split()[:-1]) for l in lines) + "\n")
-    with pytest.raises(P.ParamError):
-        P.characterise(folder)
-
-
-def test_each_record_is_held_to_its_own_tstop(tmp_path):
-    # the two records end at different times; with their tstops swapped the shorter one falls short of the other's
-    folder = write_folder(tmp_path / "s")
-    p = P.M.read_params(folder / "params.txt", P.PARAMS_NEEDED)
-    assert p["tstop_c1"] != p["tstop_c2"]
-    text = (folder / "params.txt").read_text()
-    text = text.replace("tstop_c1", "tstop_x").replace("tstop_c2", "tstop_c1").replace("tstop_x", "tstop_c2")
-    (folder / "params.txt").write_text(text)
     with pytest.raises(P.ParamError):
         P.characterise(folder)
 

@@ -368,16 +368,9 @@ def test_measure_ramp_fails_when_only_the_frequency_is_missing(tmp_path):
 
 @pytest.mark.parametrize("deck", [trim.DECK, trim.CHAR_DECK, trim.COUNT_DECK])
 def test_each_bench_deck_builds(deck):
-    # the held-code, characterisation and count decks as the bench builds them: the macro included, the code last
+    # the ramp, characterisation and count decks as the bench builds them: the macro included, the code last
     text = trim.build_deck("/h/header.spice", "/h/cells.spice", 21, deck.read_text(), temp=27, vdd=1.2)
     assert str(ROOT / "spice" / "rowramp.spice") in text and "$ROOT" not in text
     assert text.splitlines()[-1] == ".end" and text.count("\n.end\n") == 1
     assert text.index(".param code=21") > text.index(".include /h/cells.spice")
 
-
-def test_the_held_deck_starts_from_a_held_operating_point():
-    # benches/held.sp: supply at its value from the start (no ramp), RAMP held by the fixture until 2 ns
-    text = trim.DECK.read_text()
-    assert trim.DECK.name == "held.sp"
-    assert "vsup vsup 0 dc {vdd}" in text and "pwl(0 0 10n" not in text
-    assert "vfixc fixc 0 dc 1 pwl(0 1 2n 1 2.1n 0)" in text

@@ -43,12 +43,9 @@ below means: the core from its layout, the rest from the schematic. "model" is t
 Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
 project row but one, trim_budget (the trimmed row's margin by analysis, 1.007% at fast against 0.9%), which stands in
 signoff/pending. The commits after 71afd51 change documents, a docstring and the names of test inputs only; .ci/run on a clean
-clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s). The commits after 5cfbfa9 start the characterisation's transients and the drift bench's
-held-code run from the operating point with RAMP held (design note 29), add the steering phases' overlap rows, name the
-simulated core's devices by their nets and record three repairs tried and taken out (design notes 30-32); the
-circuits, the ramp bench (which now also saves PHB) and the count are those of 71afd51, so the ramp and DAC figures below stand; the trim, drift
-and model figures of the new characterisation come from the CI run of this commit, which a clean-clone .ci/run
-started at the end of the work had not finished when this was written (ramp_core: SIGNOFF PASS).
+clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s). The commits after 5cfbfa9 add the steering phases' overlap rows, name the simulated core's devices by their nets
+and record the changes tried and taken out (design notes 29-32); the circuits, benches and count are those of
+71afd51 (the ramp bench now also saves PHB), so the figures below stand.
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
@@ -149,8 +146,8 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py, layout/antenna.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, devices named by their nets, every capacitor kept; `make extracted`); the layout plot; the reader of the kit's antenna report (`make antenna`) |
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
-| benches/trim.py, benches/held.sp | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature from the settled operating point (drift, benches/held.sp), or the model's figures alone (model) |
-| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24 from the held operating point, one ngspice session on the macro's netlist) and the model's parameters from it |
+| benches/trim.py | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
+| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24, one ngspice session on the macro's netlist) and the model's parameters from it |
 | benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
 | model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |
 | rtl/rowramp_trim.sv | the trim logic (synthesisable SystemVerilog): counter, successive-approximation search, measure mode, watchdog, nvm_code pass-through |

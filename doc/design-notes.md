@@ -408,16 +408,16 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   1 V of Vgs at slow; a replica for NCAS fed from inside ramp_mirror (P3 on PB) has a zero-current state and did not
   start; the loop NCD - PG inside trim_dac needs a start (there: a device lifting NCD while the assist runs).
 
-## 29. CI's cost, second part: transients from a held operating point; what did not cut it
+## 29. CI's cost, second part: what was tried and did not cut it
 - Seen: after note 23 the clean-clone CI run still cost 13,570 CPU-s against 10,000. Each of the 57 characterisations
   (trim, drift; and 3 in the model bench) ran two transients of 6.5 us from a supply ramp, of which the first 3.7 us
   only let the bias settle; each drift run simulated its held code for 6.5 us in the same way.
-- Fix: benches/char.sp runs each transient from the operating point with RAMP held at 0.38 V by the bench fixture (a
-  switch in series with vfix, 1 Ohm, opened 2 ns into the run; 1 TOhm open), so the bias starts settled and the latch
-  starts charging; each run lasts 0.2 us plus 6.5 periods of its code estimated from the DC table (3.75 pF for the
-  3 pF and its delays), and benches/model_params.py holds each record to its own tstop. The drift bench's held-code
-  run is benches/held.sp, the same start at the row's supply and temperature, 3.6 us. The count and the ramp bench
-  still start from a supply ramp (the start-up rows, and the count's power-up at its code).
+- Tried and not kept: each characterisation transient (and the drift bench's held-code run, in a deck of its own)
+  from the operating point with RAMP held at 0.38 V by the bench fixture (a switch in series with vfix, opened 2 ns
+  into the run), 0.2 us plus 6.5 periods of its code long. It agreed with the old decks (below) and cut the held
+  run's Newton iterations by a third, but in the clean-clone CI run of it one of the 30 trim characterisations
+  (typ, sample 7) stopped with "Transient op failed, timestep too small": the operating point of the whole macro
+  with RAMP held is not robust enough for a locked row's every sample. The decks are back to the supply ramp.
 - Checked (slow, nominal, extracted core; the old deck and the new on the same header): the characterised periods
   639.2748 / 478.7534 ns (old) against 639.2763 / 478.7659 ns (new) at codes 4 / 24 (+0.0002%, +0.0026%); the
   model's fit error -0.0368% against -0.0362%; every fitted parameter within 0.02 ns and 0.02 mV. The held-code run
@@ -440,6 +440,7 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   VDD, or tying every rhigh body to VDD, changed nothing; raising itl2 to 500, reltol 1e-3 for the sweep, gmin
   1e-10, or sweeping in quarter codes did not help either. The rhigh dividers are the cascode bias lines that the
   repair of DR11 replaces with IREF-fed replicas.
+
 ## 30. A stiff PGC (DR16), built and not kept: every transient cost a fifth more
 - Tried (a branch of the work, merged, checked and taken out again before landing; extracted core, nominal, three
   corners): PGC held by a shunt regulator (a PMOS pair with its tail on PG, an NMOS mirror load, a sink, a 1 pF
