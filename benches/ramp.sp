@@ -54,7 +54,7 @@ cdchg dchg 0 505f
 
 * saved: supply, ramp, DCHG, supply current, the ladder taps, the steering phase PH (the discharge switch's gate),
 * from which benches/measure.py takes the in-circuit comparator delays td_vl_ns and td_vh_ns (DR9), its complement
-* PHB (the phases' overlap from power-up, phase_overlap_ns), and the enable EN
+* PHB (the phases' overlap once the supply is at 90%, phase_overlap_ns), and the enable EN
 * of the DAC's slew assist (xdac_en: the core is simulated as extracted, a flat netlist in which the schematic's
 * xdac/en is named xdac_en; a --schematic run of this deck needs xdac.en)
 .control
