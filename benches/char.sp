@@ -8,10 +8,10 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 *     the count deck prints the same two.
 *  1. DC, codes 0..31: the charge current Ichg(code). RAMP is held at 0.38 V, below VL, by the fixture vfix/rfix
 *     (rfix = 1 Ohm here, 1 TOhm otherwise), so the VL comparator holds the latch in the charging phase and the
-*     current into vfix is the charge current. One DC sweep of the code source vcode, which sets the trim bits:
-*     each point starts from the one before, where a separate operating point a code gmin-stepped for about
-*     0.6 s (in some samples the sweep's points gmin-step all the same, design note 23). Written to dac.dat as
-*     "<code> <A>".
+*     current into vfix is the charge current. One DC sweep of the code source vcode in 32nds of a code: between
+*     two codes each bit that changes moves linearly from one level to the other, so each point starts close to
+*     the one before (a whole-code step gmin-stepped at almost every code, design note 33). The integer codes are
+*     written to dac.dat as "<code> <A>".
 *  2. Two transients from a supply ramp, as benches/ramp.sp, at codes c1 and c2: the period and its parts, the
 *     comparators' delays at two real slopes and the switching (DR8). A code is not stepped inside one run: a code
 *     that turns bits on upsets the DAC for about 4 us (design note 16). Written to char_c1.dat and char_c2.dat.
@@ -19,9 +19,9 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 *     (alter only, no reset), and benches/trim.py checks that both prints agree.
 .param code=16
 .param trise=200n
-* the two codes of the transients (bracketing the codes that the trim lands on, 5 to 23), and the run length of
-* benches/ramp.sp (the bias settles, then at least three settled periods)
-.param c1=4 c2=24 tstop=6.5u
+* the two codes of the transients (bracketing the codes that the trim lands on, 5 to 23), and the run length: the
+* bias settles by 4.3 us, then two settled periods at c1 at every corner even if it settles a period later (3 at c2)
+.param c1=4 c2=24 tstop=5.8u
 .param rfix=1e12 vfix=0.38
 .csparam vdd_p={vdd}
 .csparam vref_p={vref}
@@ -41,13 +41,16 @@ rvref vrefs vref 100
 iiref 0 iref dc {iref} pwl(0 0 10n 0 {10n+trise} {iref})
 riref iref 0 100meg
 * trim bits from a CMOS driver (1 kOhm), at the code vcode: each bit at the supply's level (rising with it in the
-* transient); bit k of the code is floor(c/2^k) - 2*floor(c/2^(k+1)), with a quarter code of guard
+* transient). Bit k (weight w = 2^k) of code n is floor(n/w) - 2*floor(n/2w); between codes n and n+1 (the DC
+* sweep's intermediate points only) each bit moves linearly from its level at n to its level at n+1
+.func trim_bitw(n, w) {floor(n/w) - 2*floor(n/(2*w))}
+.func trim_bit(c, w) {trim_bitw(floor(c), w) + (c - floor(c))*(trim_bitw(floor(c)+1, w) - trim_bitw(floor(c), w))}
 vcode vcode 0 dc {code}
-bt4 t4s 0 v = v(vsup)*(floor((v(vcode)+0.25)/16) - 2*floor((v(vcode)+0.25)/32))
-bt3 t3s 0 v = v(vsup)*(floor((v(vcode)+0.25)/8) - 2*floor((v(vcode)+0.25)/16))
-bt2 t2s 0 v = v(vsup)*(floor((v(vcode)+0.25)/4) - 2*floor((v(vcode)+0.25)/8))
-bt1 t1s 0 v = v(vsup)*(floor((v(vcode)+0.25)/2) - 2*floor((v(vcode)+0.25)/4))
-bt0 t0s 0 v = v(vsup)*(floor((v(vcode)+0.25)/1) - 2*floor((v(vcode)+0.25)/2))
+bt4 t4s 0 v = v(vsup)*trim_bit(v(vcode), 16)
+bt3 t3s 0 v = v(vsup)*trim_bit(v(vcode), 8)
+bt2 t2s 0 v = v(vsup)*trim_bit(v(vcode), 4)
+bt1 t1s 0 v = v(vsup)*trim_bit(v(vcode), 2)
+bt0 t0s 0 v = v(vsup)*trim_bit(v(vcode), 1)
 rt4 t4s t4 1k
 rt3 t3s t3 1k
 rt2 t2s t2 1k
@@ -78,12 +81,24 @@ let d3 = @n.xdut.xcore.xpmos_xdac_pg_vdd_xdac_df.nsg13_lv_pmos[delvto]
 echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
-* 1. Ichg(code), DC: one sweep of the code
+* 1. Ichg(code), DC: one sweep of the code in 32nds; point 32k is code k (its node voltage is written as the code)
 alter rfix = 1
-dc vcode 0 31 1
+dc vcode 0 31 0.03125
 let ich = i(vfix)
+let vc = v(vcode)
+set dcplot = $curplot
+setplot new
+let code = vector(32)
+let ichg = vector(32)
+let k = 0
+while k < 32
+  let code[k] = {$dcplot}.vc[32*k]
+  let ichg[k] = {$dcplot}.ich[32*k]
+  let k = k + 1
+end
+setscale code
 unset wr_vecnames
-wrdata dac.dat ich
+wrdata dac.dat ichg
 set wr_vecnames
 * 2. the transients at c1 and c2
 alter rfix = 1e12

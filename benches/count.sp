@@ -46,7 +46,8 @@ atrimlogic [dchgd] [code4 code3 code2 code1 code0] trimlogic
 .model trimlogic d_cosim simulation="ivlng" sim_args=["count_top.vvp"]
 
 .include $ROOT/spice/rowramp.spice
-* integration as in benches/ramp.sp (design notes 4 and 23)
+* integration as in benches/ramp.sp (design notes 4 and 23); ngspice cuts trtol to 1 in a circuit with XSPICE
+* instances unless xtrtol says otherwise, so the control section sets it to the other decks' 7 (design note 33)
 .option method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-15
 
 .control
@@ -63,6 +64,7 @@ echo "cmp_vl_m1_delvto = $&d1" > draws.txt
 echo "cmp_vl_m1_factuo = $&d2" >> draws.txt
 echo "dac_fixed_delvto = $&d3" >> draws.txt
 save v(vdd) v(ramp) v(dchg)
+set xtrtol=7
 tran 0.5n $&tstop_p 0 5n
 let vdd_v = v(vdd)
 let ramp = v(ramp)

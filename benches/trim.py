@@ -18,7 +18,9 @@ folder) set. The search is at 27 C and 1.20 V whatever the row's point (architec
      from that count; the model's disagreement is its period at the code against the count's period
      (count x 10 ns / 64). The count deck prints the same two devices' mismatch draws as the characterisation,
      which must be equal (DR1: one draw for model and transistors).
-     drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods).
+     drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods). A part
+     is trimmed once and then held, so the nine points of one corner and sample share one characterisation:
+     the first run simulates it in char_shared/ beside the run folders, the others wait and copy it.
      model: nothing more; the model's frequency at every code (model_freq_cK_mhz), the largest step between
      adjacent codes as a share of the frequency at code 16 (model_step_pct: the trimmed error can reach half of
      it), the trimmed error's budget at the worst code that a 3-sigma sample can land on (trim_budget_pct, at
@@ -30,8 +32,11 @@ ngspice exits 0 after a .control section whatever happened in it, and an aborted
 for wrdata; also when Icarus fails, a file that a step writes is missing or unreadable, the count ends in error or
 does not come, or the draws differ.
 """
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -201,15 +206,61 @@ def icarus(folder, out, sources, defines=()):
         raise BenchError(f"iverilog failed in {folder}: {(r.stderr or r.stdout).strip()[:300]}")
 
 
-def characterise(work, header, netlist):
+def char_key(header, netlist, deck_text):
+    """What a characterisation's result depends on, hashed: its deck without the two include lines, the header
+    without its comments and without its own .temp and .param vdd (the deck overrides both), the netlist and the
+    macro's top level. Two drift points of one corner and sample have the same key."""
+    h = hashlib.sha256()
+    point = re.compile(r"^\s*(\*|\.temp\b|\.param\s+vdd\s*=)", re.I)
+    h.update("".join(l + "\n" for l in Path(header).read_text().splitlines() if not point.match(l)).encode())
+    for path in (netlist, ROOT / "spice" / "rowramp.spice"):
+        h.update(b"\0" + Path(path).read_bytes())
+    skip = (f".include {header}", f".include {netlist}")
+    h.update(b"\0" + "".join(l + "\n" for l in deck_text.splitlines() if l.strip() not in skip).encode())
+    return h.hexdigest()[:20]
+
+
+def simulate_once(shared, key, folder, deck_text):
+    """The characterisation deck simulated once for all runs of a bench that share its key: the first run to take
+    shared/KEY.lock simulates it in shared/KEY; every run (the first too) then copies that folder's files into its
+    own folder. A failed simulation is recorded (shared/KEY/failed) so that the runs that wait fail with it."""
+    shared.mkdir(parents=True, exist_ok=True)
+    src = shared / key
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (src / "done").is_file() and not (src / "failed").is_file():
+            src.mkdir(exist_ok=True)
+            deck = src / "char.sp"
+            deck.write_text(deck_text)
+            rc = simulate(src, deck)
+            try:
+                check_run(rc, (src / "run.log").read_text(errors="replace"), src)
+            except BenchError as e:
+                (src / "failed").write_text(f"{e}\n")
+                raise
+            (src / "done").write_text(f"{key}\n")
+    if (src / "failed").is_file():
+        raise BenchError(f"the shared characterisation failed: {(src / 'failed').read_text().strip()}")
+    for f in src.iterdir():
+        if f.is_file() and f.name != "done":
+            shutil.copy2(f, folder / f.name)
+    (folder / "shared.txt").write_text(f"simulated once in {src} for every run with key {key}\n")
+
+
+def characterise(work, header, netlist, shared=None):
     """benches/char.sp at 27 C, 1.20 V in work/char, then the model's parameters; (params file, figures). The draws
-    that the deck prints before its first analysis and after its last must be equal (DR28)."""
+    that the deck prints before its first analysis and after its last must be equal (DR28). With shared (a folder
+    of the bench's own), runs whose characterisation would be the same simulate it once (simulate_once)."""
     folder = work / "char"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "char.sp"
-    deck.write_text(build_deck(header, netlist, UNTRIMMED, CHAR_DECK.read_text(), SEARCH_TEMP, SEARCH_VDD))
-    rc = simulate(folder, deck)
-    check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    deck_text = build_deck(header, netlist, UNTRIMMED, CHAR_DECK.read_text(), SEARCH_TEMP, SEARCH_VDD)
+    if shared is None:
+        deck = folder / "char.sp"
+        deck.write_text(deck_text)
+        rc = simulate(folder, deck)
+        check_run(rc, (folder / "run.log").read_text(errors="replace"), folder)
+    else:
+        simulate_once(Path(shared), char_key(header, netlist, deck_text), folder, deck_text)
     # DR28: the draws printed before the first analysis and after the last must agree
     compare_draws(read_figures(folder / "draws.txt"), read_figures(folder / "draws_end.txt"))
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "model_params.py"), str(folder)],
@@ -339,7 +390,10 @@ def main(argv):
         for p in (header, netlist):
             if not Path(p).is_file():
                 raise BenchError(f"missing {p}")
-        params, char_figs = characterise(work, header, netlist)
+        # drift: the part is trimmed once at 27 C, 1.20 V and then held at each point, so the points of one
+        # corner and sample share one characterisation (in the bench's folder, beside the runs')
+        shared = work.parent / "char_shared" if argv[1] == "drift" else None
+        params, char_figs = characterise(work, header, netlist, shared)
         found = model_search(work, params)
         code = int(found["code"])
         model_period_s = found["model_period_ns"] * 1e-9

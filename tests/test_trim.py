@@ -11,6 +11,8 @@ Expected failures (xfail): none.
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -71,7 +73,8 @@ def test_read_figures_missing_or_garbled(tmp_path):
 
 def fake_steps(monkeypatch, count=3184, model_ns=497.538736, char_draws=None, count_draws=None, error=0):
     """main's three steps replaced by stand-ins that return what the real ones would."""
-    def characterise(work, header, netlist):
+    def characterise(work, header, netlist, shared=None):
+        calls.append(shared)
         (work / "char").mkdir(parents=True, exist_ok=True)
         (work / "char" / "draws.txt").write_text(
             "".join(f"{k} = {v!r}\n" for k, v in (char_draws or DRAWS).items()))
@@ -91,6 +94,8 @@ def fake_steps(monkeypatch, count=3184, model_ns=497.538736, char_draws=None, co
     monkeypatch.setattr(trim, "characterise", characterise)
     monkeypatch.setattr(trim, "model_search", model_search)
     monkeypatch.setattr(trim, "transistor_count", transistor_count)
+    calls = []
+    return calls
 
 
 def signoff_env(monkeypatch, tmp_path):
@@ -374,3 +379,87 @@ def test_each_bench_deck_builds(deck):
     assert text.splitlines()[-1] == ".end" and text.count("\n.end\n") == 1
     assert text.index(".param code=21") > text.index(".include /h/cells.spice")
 
+
+
+HEADER = """* typ
+.lib /kit/cornerMOSlv.lib mos_tt
+.option seed=3
+.temp 27
+.param vdd=1.2
+.param vref=0.8
+"""
+
+
+def keyed(tmp_path, header_text, netlist_text="* cells\nx1 a b c\n", name="run"):
+    folder = tmp_path / name
+    folder.mkdir()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(netlist_text)
+    deck = trim.build_deck(header, netlist, 16, DECK, temp=27, vdd=1.2)
+    return trim.char_key(header, netlist, deck)
+
+
+def test_char_key_same_part_other_point(tmp_path):
+    """Two drift points of one corner and sample (header comment, .temp and vdd differ, folders differ) share a key."""
+    a = keyed(tmp_path, HEADER, name="a")
+    b = keyed(tmp_path, HEADER.replace("* typ", "* typ at -40 C").replace(".temp 27", ".temp -40")
+              .replace("vdd=1.2", "vdd=1.08"), name="b")
+    assert a == b
+
+
+@pytest.mark.parametrize("change", [("seed=3", "seed=4"), ("mos_tt", "mos_ss"), ("vref=0.8", "vref=0.81")])
+def test_char_key_other_part_or_corner(tmp_path, change):
+    assert keyed(tmp_path, HEADER, name="a") != keyed(tmp_path, HEADER.replace(*change), name="b")
+
+
+def test_char_key_other_netlist(tmp_path):
+    assert keyed(tmp_path, HEADER, name="a") != keyed(tmp_path, HEADER, "* cells\nx1 a b d\n", name="b")
+
+
+def fake_char_sim(calls, fail=False, delay=0.0):
+    def simulate(folder, deck):
+        calls.append(folder)
+        time.sleep(delay)
+        (folder / "run.log").write_text("Error: stand-in failure\n" if fail else "ngspice stand-in\n")
+        (folder / "dac.dat").write_text("0 1e-6\n")
+        return 0
+    return simulate
+
+
+def test_simulate_once_runs_once_and_copies_to_each(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim, "simulate", fake_char_sim(calls, delay=0.3))
+    folders = [tmp_path / f"run{i}" for i in range(3)]
+    for f in folders:
+        f.mkdir()
+    threads = [threading.Thread(target=trim.simulate_once, args=(tmp_path / "shared", "k1", f, "deck\n"))
+               for f in folders]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert calls == [tmp_path / "shared" / "k1"]
+    for f in folders:
+        assert (f / "dac.dat").read_text() == "0 1e-6\n" and (f / "char.sp").read_text() == "deck\n"
+        assert "k1" in (f / "shared.txt").read_text() and not (f / "done").exists()
+
+
+def test_simulate_once_failure_fails_every_run(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim, "simulate", fake_char_sim(calls, fail=True))
+    for i in range(2):
+        (tmp_path / f"run{i}").mkdir()
+        with pytest.raises(trim.BenchError, match="stand-in failure"):
+            trim.simulate_once(tmp_path / "shared", "k2", tmp_path / f"run{i}", "deck\n")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("mode, shared", [("trim", False), ("model", False), ("drift", True)])
+def test_main_shares_the_characterisation_in_drift_only(tmp_path, monkeypatch, mode, shared):
+    signoff_env(monkeypatch, tmp_path)
+    calls = fake_steps(monkeypatch)
+    monkeypatch.setattr(trim, "run_ramp", lambda *a, **k: {"freq_mhz": 2.0})
+    monkeypatch.setattr(trim, "trim_budget_pct", lambda freqs: (0.5, 12))
+    trim.main(["trim.py", mode])
+    assert calls == [tmp_path / "char_shared" if shared else None]

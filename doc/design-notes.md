@@ -526,6 +526,51 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   at slow): RP, the PGC reference's rhigh, is what is left; with RP an ideal resistor in a scratch copy, 5 of 32
   points and 5.2 s (note 29).
 
+## 33. CI's cost, third part: the count ran at trtol 1, the DC sweeps gmin-stepped at every code, and drift
+characterised each part nine times
+- Seen: each trim count cost about 185 CPU-s for its 40 us, 70% more timepoints a microsecond than the ramp
+  bench (note 29); each characterisation's DC sweep 2-84 s (mean 19 s), and the dac bench 27 s a run, most of it
+  gmin stepping.
+- Cause 1: ngspice-45 cuts trtol to 1 in any circuit with an XSPICE instance ("Reducing trtol to 1 for xspice 'A'
+  devices" in the count's log) unless the variable xtrtol is set; the count deck, alone among the decks, has such
+  instances (the bridges and d_cosim), so it ran with a truncation-error tolerance 7 times tighter than the decks it
+  is compared with. Fix: the count deck sets xtrtol to 7 ("Override trtol to 7"), the integration of benches/ramp.sp
+  and benches/char.sp.
+- Checked (typ, nominal, extracted core, code 14, the whole 40 us count deck of the same run folder both ways):
+  count 3216 and 38,485 ns both ways; the mean period over DCHG edges 10 to 74 502.4685 ns (trtol 1) against
+  502.4400 ns (trtol 7), -0.006%; RAMP's lowest and highest level after 10 us within 0.02 mV; the adc_bridge alone
+  in 6 us of the deck: 7,125 timepoints and 23,584 Newton iterations with xtrtol 7, the same as with no XSPICE
+  instance at all, against 12,208 and 36,283 without it.
+- Cause 2: a whole-code step of the DC sweep changes up to five trim bits by the full supply at once; Newton does
+  not converge from the point before (not with itl2 500, reltol 1e-2, abstol 1e-9 or vntol 1e-4 either; a sweep
+  whose points all have the same code converges at every point), and each point gmin-steps. Fix: between codes n
+  and n+1 each bit that changes moves linearly from its level at n to its level at n+1, and the sweep runs in 32nds
+  of a code; the integer points are the codes and only they are written to dac.dat. In eighths of a code one point
+  in each code's crossing still gmin-stepped at typ (52.8 s), in halves 47 points at slow.
+- Checked (DC part of the characterisation deck, nominal, extracted core): slow 6.7 s with one gmin stepping (the
+  first point), against 42 s and 32 gmin steppings; typ 6.6 s against about 5 s; the 32 charge currents within
+  4.4e-7 (typ) and 8.5e-8 (slow, eighths) of the whole-code sweep's. The dac bench at three corners, nominal: 65 s
+  for the three runs; step 1.4684 / 1.4654 / 1.4572% at typ / slow / fast, 1.47% at typ as before.
+- Also tried: KLU as the linear solver (ngspice-45 uses Sparse 1.3 unless told): the same timepoints and no faster
+  (the matrix factor and solve are about 13% of a characterisation transient; the device loads, PSP through OSDI,
+  are 82%). Classic gmin stepping (gminsteps 5 or 10) instead of the dynamic one: three times slower.
+- Cause 3: the drift bench characterised and searched the same part at each of its nine points of supply and
+  temperature (27 runs, 3 distinct characterisations: the search is at 27 C and 1.20 V whatever the point, so the
+  nine decks of a corner differed only in the header's own .temp and vdd, which the deck overrides). Fix: the runs
+  of the drift bench whose characterisation would be the same (benches/trim.py, char_key: the deck, the header
+  without comments, .temp and vdd, the netlist and the top level) simulate it once: the first run takes a lock and
+  simulates it in char_shared/ beside the run folders, the others wait and copy its files; each run still fits the
+  model, searches and simulates its held code itself. A part is trimmed once and then held, which is what the row
+  asks. The trim and model benches share nothing (one characterisation a run, each distinct). Checked (`signoff sim
+  signoff/rowramp.toml drift --corner typ`, 3 workers): 9 runs in 284 CPU-s against about 720; code 14 at every
+  point, as the trim bench's typ run; the nine frequencies as the last CI run's.
+- Cause 4: the characterisation's transients ran as long as the ramp bench's (6.5 us), for the two codes that need
+  only their settled periods. Fix: 5.8 us; at c1 (the longer period) the bias has settled (0.05%) by 4.3 us at every
+  corner, so two settled periods are measured even if a sample settles a period later. Checked (the model bench at
+  the three corners, nominal, extracted core, 6.5 us against 5.8 us): the same codes (14 / 21 / 8 at typ / slow /
+  fast), the model's frequency at them within 0.001%, its fit error within 0.0002 points, every fitted parameter
+  within 0.003 ns and 0.003 mV; 125 against 102 CPU-s for the three runs.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
