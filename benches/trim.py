@@ -18,14 +18,15 @@ folder) set. The search is at 27 C and 1.20 V whatever the row's point (architec
      from that count; the model's disagreement is its period at the code against the count's period
      (count x 10 ns / 64). The count deck prints the same two devices' mismatch draws as the characterisation,
      which must be equal (DR1: one draw for model and transistors).
+     The trim run also prints the bound of its trimmed error (trim_budget_pct, run_budget_pct): half the step of
+     its own model table at the searched code toward the target (trim_budget_step_code: the step's lower code),
+     plus its |model_err_pct| and one count.
      drift: held/: benches/ramp.sp at the code, at the row's supply and temperature (settled periods). A part
      is trimmed once and then held, so the nine points of one corner and sample share one characterisation:
      the first run simulates it in char_shared/ beside the run folders, the others wait and copy it.
      model: nothing more; the model's frequency at every code (model_freq_cK_mhz), the largest step between
      adjacent codes as a share of the frequency at code 16 (model_step_pct: the trimmed error can reach half of
-     it), the trimmed error's budget at the worst code that a 3-sigma sample can land on (trim_budget_pct, at
-     trim_budget_code: half the local step, the model's error and one count), and the model's fit at the two
-     characterised codes (model_fit_err_pct: the model's period against the
+     it), and the model's fit at the two characterised codes (model_fit_err_pct: the model's period against the
      characterisation's, the larger of the two).
 A run fails (exit 1, one line on stderr) when ngspice exits non-zero or its log says the run failed (log_failure):
 ngspice exits 0 after a .control section whatever happened in it, and an aborted transient leaves its partial data
@@ -335,36 +336,25 @@ def step_pct(freqs):
     return max(abs(freqs[c + 1] - freqs[c]) for c in range(31)) / freqs[UNTRIMMED] * 100
 
 
-# The trimmed error's budget at the codes a corner and a 3-sigma sample can land on: half the local step (the search
-# keeps the nearer of two codes), the model's disagreement with the transistors and one count. Sample spread of the
-# frequency, 1 sigma: the largest of the six corner-and-code sets of the ramp bench's mismatch rows (slow, code 2:
-# 3.4%, 10 samples, extracted core); model error: the largest |model_agreement| in CI (0.104%); one count in 3200.
-SIGMA_F_PCT = 3.4
-MODEL_ERR_PCT = 0.104
-COUNT_PCT = 100.0 / 3200
-
-
-def landing_codes(freqs, sigma_pct, target_mhz=TARGET_MHZ):
-    """The codes c at which the search can end for a sample whose frequencies are s * freqs, with s within
-    1 +- 3 sigma: the target lies between s*f(c) and s*f(c+1) (c = 0..30, frequencies rising with the code)."""
+def run_budget_pct(freqs, code, model_err_pct, count, target_mhz=TARGET_MHZ):
+    """(the trimmed error's bound in %, the lower code of its step): half the step of the run's own model table
+    between the searched code and its neighbour on the target's side (f(c+1)/f(c) - 1, c the lower of the two;
+    the search keeps the nearer code, so it leaves at most half of it), plus the run's |model_err_pct| and one
+    count (100 / count %). At an end of the table the one step there is taken."""
     if len(freqs) != 32 or not all(f > 0 for f in freqs):
         raise BenchError("a frequency table of 32 positive values is needed")
     if any(freqs[c + 1] <= freqs[c] for c in range(31)):
         raise BenchError("the frequency table does not rise with the code")
-    if not 0 <= sigma_pct < 33:
-        raise BenchError(f"sample spread {sigma_pct!r}% is not usable")
-    lo, hi = 1 - 3 * sigma_pct / 100, 1 + 3 * sigma_pct / 100
-    return [c for c in range(31) if lo * freqs[c] <= target_mhz and hi * freqs[c + 1] >= target_mhz]
-
-
-def trim_budget_pct(freqs, sigma_pct=SIGMA_F_PCT, model_err_pct=MODEL_ERR_PCT, count_pct=COUNT_PCT):
-    """(worst trimmed error in %, its code): the largest, over the landing codes, of half the local step
-    (f(c+1)/f(c) - 1)/2 plus the model's error and one count."""
-    codes = landing_codes(freqs, sigma_pct)
-    if not codes:
-        raise BenchError("no code can land on the target (the range does not reach it)")
-    worst = max(codes, key=lambda c: freqs[c + 1] / freqs[c])
-    return (freqs[worst + 1] / freqs[worst] - 1) / 2 * 100 + model_err_pct + count_pct, worst
+    if code not in range(32):
+        raise BenchError(f"code {code!r} is not 0..31")
+    if not count > 0:
+        raise BenchError(f"count must be positive, got {count!r}")
+    if not abs(model_err_pct) < 100:
+        raise BenchError(f"model error {model_err_pct!r}% is not usable")
+    lo = code - 1 if freqs[code] >= target_mhz else code
+    lo = min(max(lo, 0), 30)
+    half = (freqs[lo + 1] / freqs[lo] - 1) / 2 * 100
+    return half + abs(model_err_pct) + 100.0 / count, lo
 
 
 def fit_err_pct(char_figs, found):
@@ -404,8 +394,6 @@ def main(argv):
             lines += [f"model_freq_mhz = {found['model_freq_mhz']:.6f}",
                       f"model_freq_err_pct = {(found['model_freq_mhz'] - TARGET_MHZ) / TARGET_MHZ * 100:.4f}",
                       f"model_step_pct = {step_pct(freqs):.4f}"]
-            budget, budget_code = trim_budget_pct(freqs)
-            lines += [f"trim_budget_pct = {budget:.4f}", f"trim_budget_code = {budget_code}"]
             lines += [f"model_freq_c{c}_mhz = {f:.6f}" for c, f in enumerate(freqs)]
             lines += [f"{k} = {v:.6g}" for k, v in char_figs.items()
                       if not k.startswith(("char_period", "model_period", "model_fit"))]
@@ -417,6 +405,8 @@ def main(argv):
                       f"freq_err_pct = {figs['freq_err_pct']:.4f}",
                       f"model_freq_mhz = {figs['model_freq_mhz']:.6f}",
                       f"model_err_pct = {figs['model_err_pct']:.4f}", "draws_equal = 1"]
+            budget, lo = run_budget_pct(model_table(found), code, figs["model_err_pct"], figs["count"])
+            lines += [f"trim_budget_pct = {budget:.4f}", f"trim_budget_step_code = {lo}"]
         else:
             f = run_ramp(work / f"held_code{code}", header, netlist, code)["freq_mhz"]
             lines += [f"model_freq_mhz = {found['model_freq_mhz']:.6f}", f"freq_mhz = {f:.6f}",

@@ -1,32 +1,15 @@
-// rowramp: real-number model of the macro (the period equation, event by event).
-//
-// RAMP charges at Ichg(code)/C and discharges at Idchg(code)/C = KDCHG * Ichg(code)/C between the comparators'
-// trip levels. Each comparator trips where RAMP crosses its ladder tap plus the tap's disturbance at the crossing
-// (the input pair's kickback, design review DR8) plus its own offset, and the steering phase (DCHG) follows a
-// delay TD later; RAMP then runs on for the changeover time TSW while the steering switches hand the current over
-// (the switching charge, DR8). One period is then
-//
-//   Vtop = VH_TAP + DVTAP_H + VOS_H + s_c * (TD_H + TSW_H)       (peak)
-//   Vbot = VL_TAP + DVTAP_L + VOS_L - s_d * (TD_L + TSW_L)       (trough)
-//   T    = (Vtop - Vbot) * (1/s_c + 1/s_d),   s_c = Ichg/C, s_d = Idchg/C
-//
-// which is the specification's C*dV*(1/Ichg + 1/Idchg) + 10*td(VL) + 1.1*td(VH) with each delay taken at its real
-// slope and the terms it leaves out. The trim DAC is the table Ichg(code) = ICHG[code], measured at every code.
-//
-// Every parameter comes from the in-place characterisation that the trim and drift benches run on the macro's
-// netlist at the same corner and mismatch sample (benches/trim.py, benches/char.sp; DR1): none is typed in here.
-// The file is named by the plusarg +rowramp_params=PATH (default rowramp_model.params); a missing file, a missing
-// or repeated name, or a line that does not read as "NAME value" stops the simulation ($fatal).
-// Scaling: currents follow IREF / IREF_CHAR and the taps follow VREF / VREF_CHAR; offsets, steps and delays are
-// those characterised. The model runs while VDD is above half of VDD_CHAR; below it RAMP and DCHG are held low and a
-// supply that comes back starts the first ramp from VSS (bias settling after power-up is not modelled).
-// Inputs the equations can't run on stop the model instead of making a fast clock: an unknown or floating TRIM bit,
-// IREF or VREF at or below zero or not finite, or a code and VREF at which the parameters are not physical (a charge
-// or discharge slope at or below zero, the VL trip at or above the VH trip, the trough at or above the peak) make
-// DCHG 1'bx and hold RAMP where it is (a low supply still holds both low). When the inputs are good again the model
-// resumes from the held RAMP in the phase it stopped in: DCHG back to that phase's level, a ramp re-aimed at the new
-// slope, a delay with the time it had left.
-// Plain IEEE 1800 SystemVerilog (real ports, fork/join_any, disable): no simulator-specific construct.
+// rowramp: real-number model of the macro, its period equation event by event: RAMP charges at Ichg(code)/C and
+// discharges at KDCHG times that slope between the comparators' trip levels (tap, kickback and offset), and turns a
+// delay TD plus a changeover TSW after each trip, so T = (Vtop - Vbot) * (1/s_c + 1/s_d) with
+// Vtop = VH trip + s_c * (TD_H + TSW_H) and Vbot = VL trip - s_d * (TD_L + TSW_L).
+// Every parameter, the table ICHG[code] included, comes from the in-place characterisation of the same corner and
+// sample (benches/char.sp), read from the file +rowramp_params=PATH, and a missing or unreadable file stops the
+// simulation; currents scale with IREF, the taps with VREF, and below half the characterised supply RAMP and DCHG
+// are held low (bias settling is not modelled).
+// Inputs the equations can't run on hold RAMP where it is until an input changes: a missing or non-physical bias
+// (IREF or VREF at or below zero or not finite, a slope at or below zero, the VL trip at or above the VH trip)
+// holds DCHG at its level as the silicon would, with no current and no edge, and an unknown TRIM bit makes DCHG x,
+// each with one $warning that says why.
 `timescale 1ns / 1fs
 
 module rowramp_model (
@@ -174,6 +157,7 @@ module rowramp_model (
     phase_t phase = OFF;
     real    v0 = 0.0, t0 = 0.0, slope = 0.0, wait_ns = 0.0, t_left = 0.0, t_start = 0.0;
     bit     reached;
+    string  why = "";   // the reason the model is stopped for, "" while it runs
     localparam real NS = 1e-9;
     localparam real RAMP_STEP_NS = 1.0;   // RAMP is refreshed this often between events (for display only)
 
@@ -198,16 +182,24 @@ module rowramp_model (
         return x - x == 0.0;   // false for NaN and +-inf
     endfunction
 
-    // inputs and parameters the equations run on: a known code, positive finite references, both slopes positive
-    // and the trough below the peak (a NaN anywhere fails a comparison)
-    function automatic bit runnable();
+    // why the equations can't run on the present inputs, "" when they can: a known code, positive finite
+    // references, both slopes positive and the trough below the peak (a NaN anywhere fails a comparison)
+    function automatic string stop_reason();
         real sc, sd;
-        if ($isunknown(TRIM) || !(IREF > 0.0 && finite(IREF)) || !(VREF > 0.0 && finite(VREF))) return 0;
+        if ($isunknown(TRIM)) return "TRIM unknown";
+        if (!(IREF > 0.0 && finite(IREF))) return "IREF at or below zero or not finite";
+        if (!(VREF > 0.0 && finite(VREF))) return "VREF at or below zero or not finite";
         sc = slope_c(TRIM, IREF);
         sd = slope_d(TRIM, IREF);
-        if (!(sc > 0.0 && finite(sc) && sd > 0.0 && finite(sd))) return 0;
-        return trip_h(VREF) > trip_l(VREF)
-               && trip_h(VREF) + sc * (TD_H + TSW_H) > trip_l(VREF) - sd * (TD_L + TSW_L);
+        if (!(sc > 0.0 && finite(sc) && sd > 0.0 && finite(sd))) return "a ramp slope at or below zero";
+        if (!(trip_h(VREF) > trip_l(VREF))) return "the VL trip at or above the VH trip";
+        if (!(trip_h(VREF) + sc * (TD_H + TSW_H) > trip_l(VREF) - sd * (TD_L + TSW_L)))
+            return "the trough at or above the peak";
+        return "";
+    endfunction
+
+    function automatic bit runnable();
+        return stop_reason() == "";
     endfunction
 
     // a new segment from where RAMP is now, at the slope of the present inputs (none while they are not runnable)
@@ -228,11 +220,15 @@ module rowramp_model (
                 continue;
             end
             if (!runnable()) begin
-                // held: RAMP stays, DCHG unknown, until an input changes
+                // stopped: RAMP stays; DCHG x for an unknown code, else at its phase's level; one warning a reason
+                if (stop_reason() != why) begin
+                    why = stop_reason();
+                    $warning("rowramp_model: stopped at %.3f us: %s", $realtime * 1.0e-3, why);
+                end
                 segment(phase, 0.0, t_left);
-                DCHG = 1'bx;
+                DCHG = $isunknown(TRIM) ? 1'bx : dchg_of(phase);
                 @(TRIM or IREF or VREF or VDD or VSS);
-                if (powered() && runnable()) begin DCHG = dchg_of(phase); segment(phase, 0.0, t_left); end
+                if (powered() && runnable()) begin DCHG = dchg_of(phase); segment(phase, 0.0, t_left); why = ""; end
                 continue;
             end
             case (phase)

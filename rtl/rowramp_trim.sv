@@ -10,8 +10,9 @@
 //     with the code), 0 if none;
 //   - then r and r+1 (not past 31): the one not yet counted is counted, and the code whose count lies nearer 3200
 //     is kept (a tie keeps the lower code); count shows the kept code's count.
-// measure counts once at code_in. A watchdog ends a busy operation with error if 1024 tck pass without a DCHG edge
-// (the code goes to 16 in a search, stays at code_in in measure). test_mode falling abandons an operation.
+// measure counts once at code_in. A watchdog ends a busy operation with error if 1024 tck pass without a DCHG edge,
+// or with DCHG unknown in simulation (the code goes to 16 in a search, stays at code_in in measure). test_mode
+// falling abandons an operation.
 // start and measure act on their rising edges while idle with test_mode high; start wins if both rise together.
 // count holds a result when done is high; during an operation and after an error it holds a count in progress.
 
@@ -80,7 +81,8 @@ module rowramp_trim (
   endfunction
   wire pick_hi = distance(cnt_hi) < distance(cnt_lo);   // a tie keeps the lower code
 
-  wire wd_fire = busy_q & (&wd) & ~edge_p;           // 1024 tck without an edge
+  // 1024 tck without an edge; no edge term, so that an unknown DCHG (a stopped model in simulation) fires it too
+  wire wd_fire = busy_q & (&wd);
 
   always_ff @(posedge tck or negedge rst_n) begin
     if (!rst_n) begin

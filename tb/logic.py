@@ -34,6 +34,7 @@ BENCH_CASES = (
     "ramp_stops_search", "ramp_stops_measure", "test_mode_switch", "tie_keeps_lower_r0", "tie_keeps_lower_r10",
     "nearer_upper_r10", "tie_keeps_lower_r11", "nearer_upper_r11",
     "ignored_test_mode_low", "count_saturates", "trim_unknown", "iref_zero", "vref_zero",
+    "direct_iref_zero_search", "direct_vref_zero_count", "direct_trim_unknown",
 )
 RESET_CHECKS = (
     "stopped_reset_test_mode_high", "stopped_reset_test_mode_low", "stopped_reset_nvm_changed",

@@ -6,8 +6,9 @@
 // end marker. The reference figures come from the model alone: its DCHG edges are time-stamped here, and a code's
 // period is measured with the code applied through the product path (test_mode low, nvm_code), not the search.
 // A synthetic DCHG with exact periods stands in for the model where a case needs exact counts (the tie rule).
-// The model's DCHG is unknown while its inputs are bad (trim_unknown, iref_zero, vref_zero); the logic then sees the
-// level DCHG had before, as a flop sees a pin that has stopped moving.
+// The model stops on bad inputs: DCHG x for an unknown TRIM, held at its level for a missing bias (trim_unknown,
+// iref_zero, vref_zero; the logic sees the last known level there); the direct_* cases wire DCHG to the logic
+// with no filter, as an SoC simulation does.
 // Run with tb/logic.py (it compiles, runs and reads this log); the parameter file is +rowramp_params=PATH.
 `timescale 1ns/1fs
 
@@ -29,7 +30,7 @@ module rowramp_logic_tb;
   wire  [4:0]  code;
   wire  [14:0] count;
   wire  busy, done, error;
-  logic dchg_syn, use_syn;
+  logic dchg_syn, use_syn, use_direct;
   // DCHG's last known level: an unknown (the model stopped) keeps the level before it
   logic dchg_lvl = 1'b0;
   integer n_dchg_ev = 0;
@@ -38,7 +39,7 @@ module rowramp_logic_tb;
     if (DCHG === 1'b0 || DCHG === 1'b1) dchg_lvl = DCHG;
   end
   // a ramp whose DCHG is held: no edges reach the logic; use_syn swaps the model for the synthetic DCHG below
-  wire  dchg = dchg_hold ? 1'b0 : (use_syn ? dchg_syn : dchg_lvl);
+  wire  dchg = dchg_hold ? 1'b0 : (use_syn ? dchg_syn : (use_direct ? DCHG : dchg_lvl));
 
   rowramp_model model (.VDD(VDD), .VSS(VSS), .VREF(VREF), .IREF(IREF), .TRIM(code), .RAMP(RAMP), .DCHG(DCHG));
 
@@ -250,22 +251,25 @@ module rowramp_logic_tb;
           $sformatf("count of the kept code %.2f +-%.0f; got %0d", want_count, tol, count));
   endtask
 
-  // the model stopped on a bad input: DCHG unknown with no change and RAMP unmoved for dur_ns
-  task automatic check_held(input real dur_ns, input string what);
+  // the model stopped on a bad input: RAMP unmoved and DCHG with no change for dur_ns, x for an unknown code
+  // (want_x), else at a known level
+  task automatic check_held(input real dur_ns, input string what, input bit want_x);
     real    r0;
     integer ev0, e0;
-    bit     x0;
+    logic   d0;
+    string  lvl;
+    if (want_x) lvl = "x"; else lvl = "at a known level";
     #1;
-    r0 = RAMP; ev0 = n_dchg_ev; e0 = n_edges; x0 = (DCHG === 1'bx);
+    r0 = RAMP; ev0 = n_dchg_ev; e0 = n_edges; d0 = DCHG;
     #(dur_ns);
-    check(x0 && DCHG === 1'bx && n_dchg_ev == ev0 && n_edges == e0 && RAMP == r0,
-          $sformatf("%s: DCHG x with no change for %.0f us, RAMP held at %.4f V; got DCHG %b, %0d changes, RAMP %.4f V",
-                    what, dur_ns * 1.0e-3, r0, DCHG, n_dchg_ev - ev0, RAMP));
+    check((want_x ? d0 === 1'bx : !$isunknown(d0)) && DCHG === d0 && n_dchg_ev == ev0 && n_edges == e0 && RAMP == r0,
+          $sformatf("%s: DCHG %s with no change for %.0f us, RAMP held at %.4f V; got DCHG %b then %b, %0d changes, RAMP %.4f V",
+                    what, lvl, dur_ns * 1.0e-3, r0, d0, DCHG, n_dchg_ev - ev0, RAMP));
   endtask
 
   // an operation started on a stopped model: the watchdog ends it with error 1024 to 1030 TCK after busy rose,
   // not with done; a search puts the code back to 16, a count keeps code_in
-  task automatic check_stopped_op(input bit is_search, input string what);
+  task automatic check_stopped_op(input bit is_search, input string what, input bit want_x);
     integer e0;
     string  op;
     if (is_search) op = "search"; else op = "count";
@@ -274,7 +278,7 @@ module rowramp_logic_tb;
       begin
         #100;                                     // the operation has applied its code
         e0 = n_edges;
-        check_held(5.0e3, $sformatf("%s, during the %s", what, op));
+        check_held(5.0e3, $sformatf("%s, during the %s", what, op), want_x);
       end
     join
     check(op_started && op_ended && error === 1'b1 && done === 1'b0 && busy === 1'b0 && n_edges == e0,
@@ -295,12 +299,44 @@ module rowramp_logic_tb;
   integer codes [0:6];
   integer nvm_vals [0:7];
 
+  // DCHG straight from the model (use_direct) while an operation runs: which = 0 sets IREF to 0 and 1 VREF to 0,
+  // 20 us into it; 2 runs it with the code already unknown (code_in x). The operation must end with error, not
+  // done, 1024 to 1030 TCK after the model's last edge before the stop (after the start for 2); the input is
+  // restored after it.
+  task automatic direct_stop(input bit is_search, input integer which);
+    real    t_bad, t_ref, iref0, vref0;
+    string  op, why;
+    integer e_bad;
+    if (is_search) op = "search"; else op = "count";
+    if (which == 0) why = "IREF 0"; else if (which == 1) why = "VREF 0"; else why = "code unknown";
+    iref0 = iref_code[16]; vref0 = 0.80;
+    IREF = iref0; VREF = vref0;
+    use_direct = 1'b1;
+    fork
+      run_op(is_search, 200.0e3);
+      if (which != 2) begin
+        #(20.0e3);
+        e_bad = n_edges;
+        t_bad = $realtime;
+        if (which == 0) IREF = 0.0; else VREF = 0.0;
+      end
+    join
+    t_ref = which == 2 ? t_op_start : (e_bad > 0 ? edge_t[e_bad - 1] : t_bad);
+    check(op_started && op_ended && error === 1'b1 && done === 1'b0 && busy === 1'b0,
+          $sformatf("%s during a %s, DCHG direct: it ends with error, not done; got error %b done %b busy %b",
+                    why, op, error, done, busy));
+    check(t_op_end - t_ref >= WD_TCK * TCK_NS && t_op_end - t_ref <= (WD_TCK + 6) * TCK_NS,
+          $sformatf("%s: error 1024 to 1030 TCK after the last edge; got %.1f", why, (t_op_end - t_ref) / TCK_NS));
+    IREF = iref0; VREF = vref0;
+    use_direct = 1'b0;
+  endtask
+
   initial begin : main
     // ---- power-up: the supply steps from 0 at time 0, the logic is released at once and the search starts
     VDD = 0.0; VSS = 0.0; VREF = 0.80;
     IREF = IREF_NOM * (2.00 / 2.05) * 68.0 / 60.0;    // 2.00 MHz near code 8 by the (52 + code) law
     tck_en = 1'b1; rst_n = 1'b1; test_mode = 1'b1; start = 1'b0; measure = 1'b0; dchg_hold = 1'b0;
-    use_syn = 1'b0; syn_r = 10; syn_upper = 3190;
+    use_syn = 1'b0; use_direct = 1'b0; syn_r = 10; syn_upper = 3190;
     nvm_code = 5'd0; code_in = 5'd0;
     #0.5 rst_n = 1'b0;
     #0.5 VDD = 1.20;
@@ -649,15 +685,15 @@ module rowramp_logic_tb;
     IREF = iref_code[16];
     model_period(16, 16, period, ok);
     nvm_code = 5'bxxxxx;
-    check_held(20.0e3, "nvm_code unknown, test_mode low");
+    check_held(20.0e3, "nvm_code unknown, test_mode low", 1'b1);
     nvm_code = 5'b1z000;
-    check_held(5.0e3, "nvm_code 1z000");
+    check_held(5.0e3, "nvm_code 1z000", 1'b1);
     model_period(16, 16, p_k, ok);
     check(ok && abs_r(p_k - period) <= 1.0e-3 * period,
           $sformatf("nvm_code 16 again: the model runs at its period %.3f ns +-0.1%%; got %.3f ns", period, p_k));
     test_mode = 1'b1;
     code_in = 5'bxxxxx;
-    check_stopped_op(1'b0, "code_in unknown");
+    check_stopped_op(1'b0, "code_in unknown", 1'b1);
     code_in = 5'd16;
     run_op(1'b0, 100.0e3);
     check(op_started && op_ended && done === 1'b1 && error === 1'b0 && abs_r(count - 64.0 * period / TCK_NS) <= 1.0,
@@ -671,16 +707,16 @@ module rowramp_logic_tb;
     model_period(16, 64, period, ok);
     test_mode = 1'b1;
     IREF = 0.0;
-    check_held(10.0e3, "IREF 0");
-    check_stopped_op(1'b1, "IREF 0");
+    check_held(10.0e3, "IREF 0", 1'b0);
+    check_stopped_op(1'b1, "IREF 0", 1'b0);
     code_in = 5'd16;
-    check_stopped_op(1'b0, "IREF 0");
+    check_stopped_op(1'b0, "IREF 0", 1'b0);
     IREF = -IREF_NOM;
-    check_held(5.0e3, "IREF -10 uA");
+    check_held(5.0e3, "IREF -10 uA", 1'b0);
     IREF = $bitstoreal(64'h7ff8_0000_0000_0000);
-    check_held(5.0e3, "IREF NaN");
+    check_held(5.0e3, "IREF NaN", 1'b0);
     IREF = $bitstoreal(64'h7ff0_0000_0000_0000);
-    check_held(5.0e3, "IREF +inf");
+    check_held(5.0e3, "IREF +inf", 1'b0);
     IREF = iref_code[16];
     wait_edges(4, 20.0e3, ok);
     check(ok, "IREF back: the model runs again");
@@ -694,14 +730,14 @@ module rowramp_logic_tb;
     model_period(16, 16, period, ok);
     test_mode = 1'b1;
     VREF = 0.0;
-    check_held(10.0e3, "VREF 0");
-    check_stopped_op(1'b1, "VREF 0");
+    check_held(10.0e3, "VREF 0", 1'b0);
+    check_stopped_op(1'b1, "VREF 0", 1'b0);
     code_in = 5'd16;
-    check_stopped_op(1'b0, "VREF 0");
+    check_stopped_op(1'b0, "VREF 0", 1'b0);
     VREF = 0.01;
     check(model.trip_l(VREF) >= model.trip_h(VREF),
           $sformatf("VREF 10 mV: VL trip %.4f V at or above VH trip %.4f V", model.trip_l(VREF), model.trip_h(VREF)));
-    check_held(5.0e3, "VREF 10 mV");
+    check_held(5.0e3, "VREF 10 mV", 1'b0);
     VREF = 0.80;
     wait_edges(4, 20.0e3, ok);
     check(ok, "VREF back: the model runs again");
@@ -709,6 +745,25 @@ module rowramp_logic_tb;
     check(op_started && op_ended && done === 1'b1 && error === 1'b0 && abs_r(count - 64.0 * period / TCK_NS) <= 1.0,
           $sformatf("count at 16: done, %.2f +-1; got done %b error %b count %0d",
                     64.0 * period / TCK_NS, done, error, count));
+
+    // ---- DCHG wired straight from the model to the logic, no filter (an SoC simulation): an input that stops
+    // the model during an operation ends it with error within the watchdog's time of the last edge, never done
+    begin_case("direct_iref_zero_search");
+    direct_stop(1'b1, 0);
+    check(code === 5'd16, $sformatf("the search puts the code back to 16; got %0d", code));
+    begin_case("direct_vref_zero_count");
+    code_in = 5'd16;
+    direct_stop(1'b0, 1);
+    check(code === 5'd16, $sformatf("the count keeps code_in 16; got %0d", code));
+    begin_case("direct_trim_unknown");
+    code_in = 5'bxxxxx;
+    direct_stop(1'b0, 2);
+    code_in = 5'd16;
+    use_direct = 1'b1;
+    run_op(1'b0, 100.0e3);
+    check(op_started && op_ended && done === 1'b1 && error === 1'b0,
+          $sformatf("code_in 16 again, direct: the count is done; got done %b error %b", done, error));
+    use_direct = 1'b0;
 
     // ---- summary
     foreach (failed_cases[i]) $display("failed case: %s", failed_cases[i]);

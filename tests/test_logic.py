@@ -2,11 +2,13 @@
 missing, cut, voided or garbled log that must fail), and its exit on a run that cannot be judged.
 
 tests/cases/logic/ holds logs of real runs (Icarus 13, model/rowramp_model.sv with tests/cases/model/typ.params;
-the absolute paths in them cut to paths in the project); the three bench logs were run again on the current RTL
-and model after the cases trim_unknown, iref_zero and vref_zero were added (the model stopping on bad inputs):
-  bench_pass.log               the bench on rtl/rowramp_trim.sv: 199 checks, failures = 0
+the absolute paths in them cut to paths in the project); the bench logs were run again on the current RTL and
+model after the direct_* cases were added (the model's DCHG wired straight to the logic):
+  bench_pass.log               the bench on rtl/rowramp_trim.sv: 208 checks, failures = 0
   bench_search_reversed.log    the bench on a copy of the RTL with tests/faults/search_reversed.patch applied
                                (cnt < 3200): 41 failed checks in 19 cases
+  bench_watchdog_blind.log     the bench on a copy of the RTL with tests/faults/watchdog_blind.patch applied (the
+                               watchdog's edge term back): 3 failed checks, all in direct_trim_unknown
   bench_params_garbled.log     the bench with a copy of typ.params holding "VOS_L zero": the model's $fatal
   reset_pass.log               the reset test on rtl/rowramp_trim.sv: unknown_outputs = 0
   reset_count_not_reset.log    the reset test on a copy of the RTL whose count register has no reset: 15 unknown
@@ -51,6 +53,13 @@ def test_bench_reversed_search_log():
     assert "FAIL tie_keeps_lower_r10: search lands on code 10; got 31" in lines
 
 
+def test_bench_blind_watchdog_log():
+    failures, cases, lines = logic.parse_bench_log(text("bench_watchdog_blind.log"))
+    assert (failures, cases) == (3, ["direct_trim_unknown"])
+    assert ("FAIL direct_trim_unknown: code unknown during a count, DCHG direct: it ends with error, not done; "
+            "got error 0 done 0 busy 1") in lines
+
+
 def test_bench_case_list_matches_the_bench():
     # the runner's list is the bench's, in order, as the passing run printed it
     seen = [ln.split()[1] for ln in text("bench_pass.log").splitlines() if ln.startswith("CASE ")]
@@ -81,7 +90,7 @@ def cut_case(t, name):
     (lambda t: t.replace("PASS ", "VVP ERROR: %cmp/u operand width mismatch\nPASS ", 1), "simulation failed"),
     (lambda t: t.replace("CASE measure\n", "FATAL: tb.sv:1: time guard\nCASE measure\n"), "simulation failed"),
     (lambda t: cut_case(t, "count_saturates"), "missing ['count_saturates']"),
-    (lambda t: cut_case(t, "vref_zero"), "missing ['vref_zero']"),                 # the last case
+    (lambda t: cut_case(t, "direct_trim_unknown"), "missing ['direct_trim_unknown']"),   # the last case
     (lambda t: "".join(ln for ln in t.splitlines(True) if not ln.startswith("PASS ignored_test_mode_low")),
      "cases without a check: ['ignored_test_mode_low']"),
     (lambda t: t.replace("failures = 0\n", "CASE extra_case\nPASS extra_case: one\nfailures = 0\n"),
@@ -95,15 +104,28 @@ def test_bench_log_that_cannot_be_judged(mutate, said):
 
 
 def test_bench_stopped_model_cases():
-    # each bad input stops the model (DCHG x, RAMP held) and ends an operation with error, not done
+    # each bad input stops the model (RAMP held; DCHG x for an unknown code, at its level for a missing bias) and
+    # ends an operation with error, not done
     t = text("bench_pass.log")
-    for case, ops in (("trim_unknown", ("count",)), ("iref_zero", ("search", "count")),
-                      ("vref_zero", ("search", "count"))):
+    for case, ops, dchg in (("trim_unknown", ("count",), "x"), ("iref_zero", ("search", "count"), "at a known level"),
+                            ("vref_zero", ("search", "count"), "at a known level")):
         lines = [ln for ln in t.splitlines() if ln.startswith(f"PASS {case}: ")]
-        assert any("DCHG x with no change" in ln for ln in lines)
+        assert any(f"DCHG {dchg} with no change" in ln for ln in lines)
         for op in ops:
             assert any(f"the {op} ends with error, not done; got error 1 done 0 busy 0, 0 edges" in ln for ln in lines)
         assert any("again" in ln or "back" in ln for ln in lines)
+
+
+def test_bench_direct_cases():
+    # DCHG straight from the model: each stop ends the operation with error within the watchdog's time
+    t = text("bench_pass.log")
+    for case, what in (("direct_iref_zero_search", "IREF 0 during a search"),
+                       ("direct_vref_zero_count", "VREF 0 during a count"),
+                       ("direct_trim_unknown", "code unknown during a count")):
+        lines = [ln for ln in t.splitlines() if ln.startswith(f"PASS {case}: ")]
+        assert any(f"{what}, DCHG direct: it ends with error, not done; got error 1 done 0 busy 0" in ln
+                   for ln in lines)
+        assert any("error 1024 to 1030 TCK after the last edge" in ln for ln in lines)
 
 
 def test_bench_a_miss_in_a_stopped_model_case_is_counted():

@@ -124,48 +124,55 @@ def dac_law(scale=1.0, n0=52):
     return [scale * 2.0 * (n0 + c) / (n0 + 16) for c in range(32)]
 
 
-def test_landing_codes_known_answers():
-    # f(16) = 2.00 MHz exactly: with no spread the search ends between 16 and 17 (and at 15, whose upper
-    # neighbour is the target itself)
-    assert trim.landing_codes(dac_law(), 0) == [15, 16]
-    # 3 sigma = 6%: 0.94 f(c) <= 2 gives 52 + c <= 72.3, 1.06 f(c+1) >= 2 gives 52 + c + 1 >= 64.2
-    assert trim.landing_codes(dac_law(), 2.0) == list(range(12, 21))
-    # a table 10% fast lands about 6.8 codes lower
-    assert trim.landing_codes(dac_law(1.10), 0) == [9]
+def test_run_budget_known_answers_pass_and_fail():
+    # f(16) = 2.00 MHz exactly on the DAC law: at code 16 the target side is below it, the step 15->16 is 1/67;
+    # with the model's error (sign dropped) and one count of 3216
+    budget, lo = trim.run_budget_pct(dac_law(), 16, -0.03, 3216)
+    assert lo == 15 and budget == pytest.approx(100 / 67 / 2 + 0.03 + 100 / 3216, rel=1e-9)
+    assert budget < 0.9                                        # a run that meets the row
+    # a table 30% fast: the search ends at code 0, whose step 0->1 is 1/52: with 0.1% and one count, above 0.9%
+    budget, lo = trim.run_budget_pct(dac_law(1.3), 0, 0.1, 3190)
+    assert lo == 0 and budget == pytest.approx(100 / 52 / 2 + 0.1 + 100 / 3190, rel=1e-9)
+    assert budget > 0.9                                        # a run that misses it
 
 
-def test_trim_budget_known_answer_and_worst_code():
-    # f(16) = 2.00 MHz, no spread, no other term: the worst landing code is 15 (the larger step of 15 and 16):
-    # (68/67 - 1)/2 = 0.7463%
-    budget, code = trim.trim_budget_pct(dac_law(), 0, 0, 0)
-    assert code == 15 and budget == pytest.approx(100 / 67 / 2, rel=1e-9)
-    # the other terms add: 0.104% + 1/32 %
-    assert trim.trim_budget_pct(dac_law(), 0)[0] == pytest.approx(100 / 67 / 2 + 0.104 + 100 / 3200, rel=1e-9)
-    # a table 30% fast lands at code 0, where the step is 1/52: above 0.9%
-    budget, code = trim.trim_budget_pct(dac_law(1.3), 0, 0, 0)
-    assert code == 0 and budget == pytest.approx(100 / 52 / 2, rel=1e-9) and budget > 0.9
+def test_run_budget_takes_the_step_on_the_targets_side_either_way():
+    # the two steps around code 16 made unequal both ways; the target's side picks one
+    a = dac_law(1.001)        # f(16) just above 2.00 MHz: the step below it, 15->16
+    a[15] = 1.96
+    b = dac_law(0.999)        # f(16) just below: the step above it, 16->17
+    b[17] = 2.05
+    assert trim.run_budget_pct(a, 16, 0, 1e12) == (pytest.approx((a[16] / 1.96 - 1) / 2 * 100, rel=1e-6), 15)
+    assert trim.run_budget_pct(b, 16, 0, 1e12) == (pytest.approx((2.05 / b[16] - 1) / 2 * 100, rel=1e-6), 16)
+    # the ends of the table: code 31 below the target, code 0 above it
+    assert trim.run_budget_pct(dac_law(0.5), 31, 0, 1e12)[1] == 30
+    assert trim.run_budget_pct(dac_law(2.0), 0, 0, 1e12)[1] == 0
 
 
-def test_trim_budget_picks_the_larger_step_in_either_order():
-    # the landing codes are 15 and 16; either one's step made the larger
-    a = dac_law()
-    a[15] = 1.96                  # step 15->16 2.04%
-    b = dac_law()
-    b[17] = 2.05                  # step 16->17 2.5%
-    assert trim.trim_budget_pct(a, 0, 0, 0) == (pytest.approx((2.0 / 1.96 - 1) / 2 * 100, rel=1e-9), 15)
-    assert trim.trim_budget_pct(b, 0, 0, 0) == (pytest.approx(1.25, rel=1e-9), 16)
-
-
-@pytest.mark.parametrize("freqs, sigma", [
-    ([2.0] * 31, 1.0),                          # not 32 codes
-    (dac_law()[:31] + [-1.0], 1.0),             # a negative frequency
-    (dac_law()[::-1], 1.0),                     # falling with the code
-    (dac_law(), -1.0),                          # a negative spread
-    (dac_law(3.0), 1.0),                        # the range does not reach 2.00 MHz
+@pytest.mark.parametrize("freqs, code, err, count", [
+    ([2.0] * 31, 16, 0.0, 3200),                 # not 32 codes
+    (dac_law()[:31] + [-1.0], 16, 0.0, 3200),    # a negative frequency
+    (dac_law()[::-1], 16, 0.0, 3200),            # falling with the code
+    (dac_law()[:20] + [dac_law()[19]] + dac_law()[21:], 16, 0.0, 3200),   # flat between 19 and 20
+    (dac_law(), 32, 0.0, 3200),                  # no such code
+    (dac_law(), 16, 0.0, 0),                     # no count
+    (dac_law(), 16, float("nan"), 3200),         # a model error that is not a number
 ])
-def test_trim_budget_rejects_bad_input(freqs, sigma):
+def test_run_budget_rejects_bad_input(freqs, code, err, count):
     with pytest.raises(trim.BenchError):
-        trim.trim_budget_pct(freqs, sigma)
+        trim.run_budget_pct(freqs, code, err, count)
+
+
+def test_main_trim_prints_the_runs_budget(tmp_path, monkeypatch, capsys):
+    signoff_env(monkeypatch, tmp_path)
+    fake_steps(monkeypatch, count=3200, model_ns=500.0)
+    assert trim.main(["trim.py", "trim"]) == 0
+    figs = trim.parse_figures(capsys.readouterr().out)
+    freqs = [1e3 / (624.48 * 68 / (68 + 1.25 * c)) for c in range(32)]
+    freqs[8], freqs[24] = 1e3 / 544.6631, 1e3 / 435.2519
+    lo = 13 if freqs[14] >= 2.0 else 14
+    want = (freqs[lo + 1] / freqs[lo] - 1) / 2 * 100 + 0.0 + 100 / 3200
+    assert figs["trim_budget_step_code"] == lo and figs["trim_budget_pct"] == pytest.approx(want, abs=1e-4)
 
 
 def test_step_pct_known_answer_and_bad_table():
@@ -460,6 +467,5 @@ def test_main_shares_the_characterisation_in_drift_only(tmp_path, monkeypatch, m
     signoff_env(monkeypatch, tmp_path)
     calls = fake_steps(monkeypatch)
     monkeypatch.setattr(trim, "run_ramp", lambda *a, **k: {"freq_mhz": 2.0})
-    monkeypatch.setattr(trim, "trim_budget_pct", lambda freqs: (0.5, 12))
     trim.main(["trim.py", mode])
     assert calls == [tmp_path / "char_shared" if shared else None]

@@ -148,10 +148,11 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   IEEE 1800 SystemVerilog (Icarus compiles it). Its parameters come from a file (+rowramp_params=PATH) that the
   trim bench's characterisation writes for each corner and sample; tests/cases/model/typ.params is one such file
   (typical corner, sample 1). A comparator's trip offset and its delay are fitted from two slopes (codes 4 and 24),
-  so each alone is loosely set (their sum at a slope is what the period needs). An unknown or floating TRIM bit, an
-  IREF or VREF at or below zero (or not a number), or a parameter set that gives no physical ramp stops the model:
-  DCHG = x and RAMP held until an input changes, then it resumes (the logic bench's cases trim_unknown, iref_zero,
-  vref_zero).
+  so each alone is loosely set (their sum at a slope is what the period needs). An IREF or VREF at or below zero (or
+  not a number), or a parameter set that gives no physical ramp, stops the model as the silicon stops: RAMP held,
+  DCHG held at its level, one $warning saying why; an unknown or floating TRIM bit stops it with DCHG = x. It resumes
+  when an input changes. Wired straight to the trim logic, any such stop ends a search or a count with error 1024
+  tck after the last edge (the logic bench's cases trim_unknown, iref_zero, vref_zero and direct_*).
 
 ## Known limits
 

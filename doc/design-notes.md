@@ -571,6 +571,23 @@ characterised each part nine times
   fast), the model's frequency at them within 0.001%, its fit error within 0.0002 points, every fitted parameter
   within 0.003 ns and 0.003 mV; 125 against 102 CPU-s for the three runs.
 
+## 34. A stopped model hung the trim logic when wired as an SoC wires it
+- Seen: with the model's DCHG straight into rowramp_trim's dchg (no filter), IREF set to 0 during a search, VREF to
+  0 during a count, or an unknown code left busy high for good with error low: the model made DCHG x, the
+  synchroniser carried it to edge_p, and the watchdog's fire condition busy & (&wd) & ~edge_p stayed x, so it never
+  fired. The logic bench did not see it: it handed the logic DCHG's last known level (note 26).
+- Fix, both sides: the model holds DCHG at its phase's level for a missing or non-physical bias (the silicon has no
+  current and makes no edge) and gives x only for an unknown trim bit, with one $warning a stop that says why; the
+  watchdog fires on busy & (&wd) alone, so an unknown DCHG (wd counts through it) ends the operation with error
+  1024 tck after the last edge, as a stopped ramp does on silicon. An edge in the same cycle as the 1024th no longer
+  holds it off: that edge would end a period of over 10 us, an error anyway.
+- Checked (python3 tb/logic.py): logic-bench cases direct_iref_zero_search, direct_vref_zero_count and
+  direct_trim_unknown with DCHG connected directly, each ending with error 1024-1027 tck after the model's last edge;
+  the existing cases kept, trim_unknown expecting x and iref_zero and vref_zero a held level (32 cases, 208 checks,
+  0 failures); the reset test unchanged (unknown_outputs = 0). The planted fault watchdog_blind
+  (tests/faults/watchdog_blind.patch, the edge term back) fails direct_trim_unknown (3 failed checks: busy still
+  high 20,000 tck later).
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
