@@ -379,8 +379,11 @@ was drawn, on the schematic; where a later fix changed their standing, a line sa
   fast parts up the table but the slow ones past code 29. What remains is the spread itself. Not yet run: which
   devices set it (the charge current's mirror, one 2u/4u unit N1 under the reference N0, is the first suspect).
   If the spread came down to about 1% (1 sigma) and the model agreed within 0.035%, fast parts would land at code 8
-  or above (0.83% + 0.035% + 0.031%). Not done yet: the row trim_budget (model
-  bench, three corners) prints the figure and stands in signoff/pending.
+  or above (0.83% + 0.035% + 0.031%).
+- Inputs and the runs that made them: the sample spread (2.5-3.4%, 1 sigma) from the ramp bench's mismatch rows of
+  the clean-clone .ci/run of commit 71afd51 (2026-12-23, extracted core); the model's error (0.104% at most) from the
+  trim bench's model_agreement in the same run; the steps from the DAC law and the model bench's tables of that run.
+- The row trim_budget takes its figure from each trim run since (note 35); this analysis stays beside it.
 
 ## 28. The bias repair, first attempt (not kept): cascodes from a replica, a stiff PGC, the switches resized
 - Tried (a branch of the work, not merged; schematic and extracted core, `signoff sim` of the ramp bench and of new
@@ -587,6 +590,35 @@ characterised each part nine times
   0 failures); the reset test unchanged (unknown_outputs = 0). The planted fault watchdog_blind
   (tests/faults/watchdog_blind.patch, the edge term back) fails direct_trim_unknown (3 failed checks: busy still
   high 20,000 tck later).
+
+## 35. The trimmed row's bound came from typed-in constants
+- Seen: trim_budget (model bench) was computed from a 3.4% spread and a 0.104% model error typed into
+  benches/trim.py from an earlier run, so it could not move when the circuit or the model moved.
+- Fix: each trim run (three corners x 10 samples) prints its own bound, trim_budget_pct: half the step of its own
+  model table between the searched code and its neighbour on the target's side, plus its |model_err_pct| and one
+  count (benches/trim.py run_budget_pct; tests/test_trim.py: a table that meets 0.9%, one that misses it, the step
+  on either side, a table that is short, negative, falling or flat, a bad code, count or error). The row reads it
+  from the trim bench's 30 runs (the runs of trimmed_freq: no run added); the model bench no longer prints it.
+- Checked: run_budget_pct on the 30 trim-run folders of the clean-clone .ci/run of 25227be (2026-12-24): 0.677% to
+  0.945%, over 0.9% in 2 runs (fast, sample 6: code 5, model error -0.085%, 0.945%; fast, sample 8: code 6,
+  -0.092%, 0.925%). The fast parts land at codes 5-10, where half a step alone is 0.80-0.88%.
+
+## 36. Code steps on the running macro: settling, and the count window after the skip
+- Built: benches/step.sp steps the code on the running macro with PWL trim bits (1 ns, 1 kOhm), 15 -> 16 -> 15 and
+  0 -> 31 -> 0, at each corner (nominal, extracted core), 78 slow periods after each step; benches/step.py prints
+  the whole periods before the period stays within 0.05% of its settled value (the mean of the segment's last 8
+  periods, which must agree within 0.05%) and the mean period over DCHG edges 10 to 74 after the step (the trim
+  logic's count window) against the settled one (tests/test_step.py: known records, both orders, bad inputs).
+- Seen (`signoff sim signoff/rowramp.toml step`, three corners, then slow again with the segments 1 us longer):
+  the period settles 4-5 whole periods after 15 -> 16, 6-7 after 16 -> 15, 8-10 after 0 -> 31 and 0-4 after
+  31 -> 0 (typ / slow / fast); the count window's mean is within 0.0017% of the settled period at every step and
+  corner.
+  Cause of the slow settling: the DAC's gate line PGC lifted by the switching inverters' charge (note 16). The
+  stiff PGC that settles within 2 periods (notes 28 and 30) costs every transient 22% more and is not in the tree,
+  so code_step_settle (at most 2 periods) stands in signoff/pending; code_step_count_window (0.05%) is met: the trim
+  logic's 9-period skip covers the upset.
+- First try: 76 slow periods a segment left 75 edges after the 0 -> 31 step at slow (one short); now 78.
+- Cost: six runs of 88-95 us, about 1,700 CPU-s (CI time table).
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
