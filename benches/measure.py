@@ -567,21 +567,29 @@ def measure(bench, folder):
     return figs, missing
 
 
+def guarded(label, fn):
+    """(fn(), None) with numpy's warnings and floating-point faults as errors, or (None, one line that says why,
+    starting with label) for a MeasureError or any other failure."""
+    try:
+        with warnings.catch_warnings(), np.errstate(all="raise"):
+            warnings.simplefilter("error")
+            return fn(), None
+    except MeasureError as e:
+        return None, f"{label}: {e}"
+    except Exception as e:  # any other failure is a figure not measured, still one line
+        return None, f"{label}: {type(e).__name__}: {e}".replace("\n", " ")
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac"):
         print("usage: measure.py ramp|dac [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        with warnings.catch_warnings(), np.errstate(all="raise"):
-            warnings.simplefilter("error")
-            figs, missing = measure(argv[1], folder)
-    except MeasureError as e:
-        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+    result, why = guarded(f"measure.py {argv[1]}", lambda: measure(argv[1], folder))
+    if why is not None:
+        print(why, file=sys.stderr)
         return 1
-    except Exception as e:  # any other failure is a figure not measured, still one line
-        print(f"measure.py {argv[1]}: {type(e).__name__}: {e}".replace("\n", " "), file=sys.stderr)
-        return 1
+    figs, missing = result
     for name, reason in missing.items():
         print(f"measure.py {argv[1]}: {name} not measured: {reason}".replace("\n", " "), file=sys.stderr)
     for name, v in figs.items():

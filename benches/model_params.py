@@ -28,11 +28,15 @@ Each is a straight line in the slope; the two codes give TDX and X exactly. Then
   TD    = mean over the codes of the delay from the trip to PH: td_h - (VH + X_H - LH)/s_c and
           td_l - (LL - VL - X_L)/s_d
   TSW   = TDX - TD (RAMP runs on after PH while the switches change over: the switching charge, DR8)
-  C_RAMP = mean over the codes of Ichg(code) / s_c,   KDCHG = mean of s_d / s_c
+  C = Ichg(code) / s_c and KDCHG = s_d / s_c at each code, as a straight line in the code through the two:
+               C_RAMP and KDCHG at code 16, C_RAMP_PER_CODE and KDCHG_PER_CODE their change a code (the DC
+               current is taken with RAMP held at 0.38 V, the ramp's with RAMP moving through its window, and the
+               two differ by a share that changes with the code)
   ICHG_k = Ichg(k) from dac.dat, the whole table (the sum of the bits' weights misses the DAC's slight
            superlinearity, 0.05% at code 31)
 Printed besides: each code's measured period and the model's (model_fit_err_pct, the larger of the two; the
-model is fitted at these codes, so this shows only the spread of C and KDCHG between them), and the parts.
+model is fitted at these codes, so this shows only what the fit leaves, the taps' mean over the codes), and the
+parts.
 """
 import os
 import sys
@@ -142,9 +146,16 @@ def fit(parts, ichg):
     dvtap_l = float(np.mean([r["dvtap_l"] for r in rows]))
     td_h = float(np.mean([r["td_h"] - (r["vh"] + x_h - r["lh"]) / r["sc"] for r in rows]))
     td_l = float(np.mean([r["td_l"] - (r["ll"] - r["vl"] - x_l) / r["sd"] for r in rows]))
+    # C (Ichg / rising slope) and KDCHG (falling / rising slope) at each code, and a straight line through the two
+    # in the code, held by its value at code 16 and its change a code
+    cs = [ichg[r["code"]] / r["sc"] for r in rows]
+    ks = [r["sd"] / r["sc"] for r in rows]
+    c_per, k_per = (cs[1] - cs[0]) / (c2 - c1), (ks[1] - ks[0]) / (c2 - c1)
     params = {
-        "C_RAMP": float(np.mean([ichg[r["code"]] / r["sc"] for r in rows])),
-        "KDCHG": float(np.mean([r["sd"] / r["sc"] for r in rows])),
+        "C_RAMP": float(cs[0] + c_per * (16 - c1)),
+        "C_RAMP_PER_CODE": float(c_per),
+        "KDCHG": float(ks[0] + k_per * (16 - c1)),
+        "KDCHG_PER_CODE": float(k_per),
         "VL_TAP": float(np.mean([r["vl"] for r in rows])),
         "VH_TAP": float(np.mean([r["vh"] for r in rows])),
         "DVTAP_L": dvtap_l, "DVTAP_H": dvtap_h,
@@ -157,11 +168,21 @@ def fit(parts, ichg):
     return params, rows
 
 
+def c_ramp(params, code):
+    """C at a code (F): the model's straight line in the code."""
+    return params["C_RAMP"] + params["C_RAMP_PER_CODE"] * (code - 16)
+
+
+def kdchg(params, code):
+    """KDCHG at a code: the model's straight line in the code."""
+    return params["KDCHG"] + params["KDCHG_PER_CODE"] * (code - 16)
+
+
 def model_period(params, code, vref_ratio=1.0, iref_ratio=1.0):
     """The period of model/rowramp_model.sv (period_s) at a code, from its parameters, in seconds."""
     i = params[f"ICHG_{code}"] * iref_ratio
-    sc = i / params["C_RAMP"]
-    sd = params["KDCHG"] * sc
+    sc = i / c_ramp(params, code)
+    sd = kdchg(params, code) * sc
     vtop = params["VH_TAP"] * vref_ratio + params["DVTAP_H"] + params["VOS_H"] + sc * (params["TD_H"] + params["TSW_H"])
     vbot = params["VL_TAP"] * vref_ratio + params["DVTAP_L"] + params["VOS_L"] - sd * (params["TD_L"] + params["TSW_L"])
     return (vtop - vbot) * (1 / sc + 1 / sd)
@@ -172,11 +193,13 @@ def check_params(params):
     bad = [k for k, v in params.items() if not np.isfinite(v)]
     if bad:
         raise ParamError(f"not finite: {', '.join(bad)}")
-    if not (params["C_RAMP"] > 0 and params["KDCHG"] > 0 and params["VH_TAP"] > params["VL_TAP"]
+    if not (min(c_ramp(params, 0), c_ramp(params, 31)) > 0 and min(kdchg(params, 0), kdchg(params, 31)) > 0
+            and params["VH_TAP"] > params["VL_TAP"]
             and params["ICHG_0"] > 0 and params["TD_L"] + params["TSW_L"] >= 0
             and params["TD_H"] + params["TSW_H"] >= 0):
         raise ParamError("parameters out of range: " + ", ".join(f"{k} = {params[k]:.6g}" for k in
-                         ("C_RAMP", "KDCHG", "VL_TAP", "VH_TAP", "ICHG_0", "TD_L", "TSW_L", "TD_H", "TSW_H")))
+                         ("C_RAMP", "C_RAMP_PER_CODE", "KDCHG", "KDCHG_PER_CODE", "VL_TAP", "VH_TAP", "ICHG_0",
+                          "TD_L", "TSW_L", "TD_H", "TSW_H")))
 
 
 def write_params(path, params, header):
@@ -230,8 +253,10 @@ def main(argv):
         print(f"char_period_c{r['code']}_ns = {r['period'] * 1e9:.4f}")
         print(f"model_period_c{r['code']}_ns = {tm * 1e9:.4f}")
     print(f"model_fit_err_pct = {max(errs, key=abs):.4f}")
-    for k in ("C_RAMP", "KDCHG", "VOS_L", "VOS_H", "DVTAP_L", "DVTAP_H", "TD_L", "TD_H", "TSW_L", "TSW_H"):
-        scale, unit = {"C_RAMP": (1e12, "pf"), "KDCHG": (1, ""), "TD_L": (1e9, "ns"), "TD_H": (1e9, "ns"),
+    for k in ("C_RAMP", "C_RAMP_PER_CODE", "KDCHG", "KDCHG_PER_CODE", "VOS_L", "VOS_H", "DVTAP_L", "DVTAP_H",
+              "TD_L", "TD_H", "TSW_L", "TSW_H"):
+        scale, unit = {"C_RAMP": (1e12, "pf"), "C_RAMP_PER_CODE": (1e15, "ff"), "KDCHG": (1, ""),
+                       "KDCHG_PER_CODE": (1, ""), "TD_L": (1e9, "ns"), "TD_H": (1e9, "ns"),
                        "TSW_L": (1e9, "ns"), "TSW_H": (1e9, "ns")}.get(k, (1e3, "mv"))
         print(f"{k.lower()}{'_' + unit if unit else ''} = {params[k] * scale:.6g}")
     return 0

@@ -21,7 +21,6 @@ A segment needs at least EDGES_NEEDED (76) rising edges after its step.
 """
 import os
 import sys
-import warnings
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -78,15 +77,9 @@ def main(argv):
         print("usage: step.py [DIR]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        with warnings.catch_warnings(), np.errstate(all="raise"):
-            warnings.simplefilter("error")
-            figs = measure(folder)
-    except M.MeasureError as e:
-        print(f"step.py: {e}", file=sys.stderr)
-        return 1
-    except Exception as e:  # any other failure: nothing measured, one line
-        print(f"step.py: {type(e).__name__}: {e}".replace("\n", " "), file=sys.stderr)
+    figs, why = M.guarded("step.py", lambda: measure(folder))
+    if why is not None:
+        print(why, file=sys.stderr)
         return 1
     for name, v in figs.items():
         print(f"{name} = {v:d}" if isinstance(v, int) else f"{name} = {v:.6g}")

@@ -1,7 +1,8 @@
-// rowramp: real-number model of the macro, its period equation event by event: RAMP charges at Ichg(code)/C and
-// discharges at KDCHG times that slope between the comparators' trip levels (tap, kickback and offset), and turns a
-// delay TD plus a changeover TSW after each trip, so T = (Vtop - Vbot) * (1/s_c + 1/s_d) with
-// Vtop = VH trip + s_c * (TD_H + TSW_H) and Vbot = VL trip - s_d * (TD_L + TSW_L).
+// rowramp: real-number model of the macro, its period equation event by event: RAMP charges at Ichg(code)/C(code)
+// and discharges at KDCHG(code) times that slope between the comparators' trip levels (tap, kickback and offset),
+// and turns a delay TD plus a changeover TSW after each trip, so T = (Vtop - Vbot) * (1/s_c + 1/s_d) with
+// Vtop = VH trip + s_c * (TD_H + TSW_H) and Vbot = VL trip - s_d * (TD_L + TSW_L), C and KDCHG straight lines in
+// the code.
 // Every parameter, the table ICHG[code] included, comes from the in-place characterisation of the same corner and
 // sample (benches/char.sp), read from the file +rowramp_params=PATH, and a missing or unreadable file stops the
 // simulation; currents scale with IREF, the taps with VREF, and below half the characterised supply RAMP and DCHG
@@ -25,9 +26,11 @@ module rowramp_model (
     real VDD_CHAR;    // V    supply of the characterisation
     real VREF_CHAR;   // V    bench reference voltage of the characterisation
     real IREF_CHAR;   // A    bench reference current of the characterisation
-    real C_RAMP;      // F    the ramp node's capacitance seen by the charge current (Ichg / mean rising slope)
+    real C_RAMP;      // F    the ramp node's capacitance seen by the charge current (Ichg / rising slope), code 16
+    real C_RAMP_PER_CODE;  // F  its change a code (the DC current and the ramp's differ by a share that moves)
     real ICHG [0:31]; // A    charge current at each code (file names ICHG_0 .. ICHG_31)
-    real KDCHG;       // 1    Idchg / Ichg (the discharge mirror's ratio, 9 by design)
+    real KDCHG;       // 1    Idchg / Ichg (the discharge mirror's ratio, 9 by design), code 16
+    real KDCHG_PER_CODE;   // 1  its change a code
     real VL_TAP;      // V    the VL tap (ladder), mean over a period
     real VH_TAP;      // V    the VH tap, mean over a period
     real DVTAP_L;     // V    the VL tap's disturbance as RAMP crosses it (kickback, DR8)
@@ -39,7 +42,7 @@ module rowramp_model (
     real TSW_L;       // s    changeover at the bottom: RAMP keeps falling this long after the steering phase
     real TSW_H;       // s    changeover at the top: RAMP keeps rising this long after the steering phase
 
-    localparam int NPARAM = 47;
+    localparam int NPARAM = 49;
     string  pfile;
     integer fd, nread, n, nseen;
     string  line, name, rest;
@@ -65,6 +68,8 @@ module rowramp_model (
         if (nm == "TSW_L") return 13;
         if (nm == "TSW_H") return 14;
         for (int c = 0; c < 32; c++) if (nm == $sformatf("ICHG_%0d", c)) return 15 + c;
+        if (nm == "C_RAMP_PER_CODE") return 47;
+        if (nm == "KDCHG_PER_CODE") return 48;
         return -1;
     endfunction
 
@@ -85,6 +90,8 @@ module rowramp_model (
             12: TD_H = v;
             13: TSW_L = v;
             14: TSW_H = v;
+            47: C_RAMP_PER_CODE = v;
+            48: KDCHG_PER_CODE = v;
             default: ICHG[k - 15] = v;
         endcase
     endtask
@@ -111,8 +118,9 @@ module rowramp_model (
         nseen = 0;
         for (int k = 0; k < NPARAM; k++) nseen += seen[k];
         if (nseen != NPARAM) $fatal(1, "rowramp_model: %0d of %0d parameters in %s", nseen, NPARAM, pfile);
-        if (!(C_RAMP > 0.0 && ICHG[0] > 0.0 && KDCHG > 0.0 && VH_TAP > VL_TAP && IREF_CHAR > 0.0 && VREF_CHAR > 0.0
-              && VDD_CHAR > 0.0 && TD_L + TSW_L >= 0.0 && TD_H + TSW_H >= 0.0))
+        if (!(c_ramp(0) > 0.0 && c_ramp(31) > 0.0 && kdchg(0) > 0.0 && kdchg(31) > 0.0 && ICHG[0] > 0.0
+              && VH_TAP > VL_TAP && IREF_CHAR > 0.0 && VREF_CHAR > 0.0 && VDD_CHAR > 0.0
+              && TD_L + TSW_L >= 0.0 && TD_H + TSW_H >= 0.0))
             $fatal(1, "rowramp_model: parameters out of range in %s", pfile);
         loaded = 1;
     end
@@ -122,12 +130,20 @@ module rowramp_model (
         return ICHG[code] * iref / IREF_CHAR;
     endfunction
 
+    function automatic real c_ramp(input logic [4:0] code);  // F
+        return C_RAMP + C_RAMP_PER_CODE * (real'(code) - 16.0);
+    endfunction
+
+    function automatic real kdchg(input logic [4:0] code);
+        return KDCHG + KDCHG_PER_CODE * (real'(code) - 16.0);
+    endfunction
+
     function automatic real slope_c(input logic [4:0] code, input real iref);  // V/s, charging
-        return ichg(code, iref) / C_RAMP;
+        return ichg(code, iref) / c_ramp(code);
     endfunction
 
     function automatic real slope_d(input logic [4:0] code, input real iref);  // V/s, discharging
-        return KDCHG * ichg(code, iref) / C_RAMP;
+        return kdchg(code) * ichg(code, iref) / c_ramp(code);
     endfunction
 
     function automatic real trip_h(input real vref);  // V: RAMP level at which the VH comparator trips

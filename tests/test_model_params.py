@@ -18,16 +18,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 P = load("model_params", "benches/model_params.py")
 
 NS = 1e-9
-TRUE = dict(C_RAMP=3.3e-12, KDCHG=8.7, VL=0.3997, VH=0.6997, X_L=4.0e-3, X_H=-2.0e-3,
-            TDX_L=2.1e-9, TDX_H=3.3e-9, TD_L=2.4e-9, TD_H=3.1e-9)
+TRUE = dict(C_RAMP=3.3e-12, C_RAMP_PER_CODE=-0.14e-15, KDCHG=8.7, KDCHG_PER_CODE=2.5e-3, VL=0.3997, VH=0.6997,
+            X_L=4.0e-3, X_H=-2.0e-3, TDX_L=2.1e-9, TDX_H=3.3e-9, TD_L=2.4e-9, TD_H=3.1e-9)
 ICHG = 1.8e-6 + np.arange(32) * 34.5e-9      # a plain DAC table, A
 
 
 def ramp_record(code, t=TRUE, ichg=ICHG, periods=8, kick_l=0.0, kick_h=0.0, vdd=1.2):
     """Columns of a char_cN.dat: the model's piecewise-linear ramp at a code, from a trough at 1 us.
     kick_l, kick_h: the taps step by this much for 8 ns about the moment RAMP crosses them."""
-    sc = ichg[code] / t["C_RAMP"]
-    sd = t["KDCHG"] * sc
+    sc = ichg[code] / (t["C_RAMP"] + t["C_RAMP_PER_CODE"] * (code - 16))
+    sd = (t["KDCHG"] + t["KDCHG_PER_CODE"] * (code - 16)) * sc
     trip_h, trip_l = t["VH"] + t["X_H"], t["VL"] + t["X_L"]
     vtop, vbot = trip_h + sc * t["TDX_H"], trip_l - sd * t["TDX_L"]
     corners = [(0.0, vbot, 0.0, 0.0)]          # (time, ramp, dchg, ph)
@@ -89,6 +89,9 @@ def test_fit_gives_the_parameters_back(tmp_path):
     params, rows = P.characterise(write_folder(tmp_path / "a"))
     assert params["C_RAMP"] == pytest.approx(TRUE["C_RAMP"], rel=1e-6)
     assert params["KDCHG"] == pytest.approx(TRUE["KDCHG"], rel=1e-6)
+    # C and KDCHG move with the code: each line's slope comes back, sign included
+    assert params["C_RAMP_PER_CODE"] == pytest.approx(TRUE["C_RAMP_PER_CODE"], rel=1e-3)
+    assert params["KDCHG_PER_CODE"] == pytest.approx(TRUE["KDCHG_PER_CODE"], rel=1e-3)
     assert params["VL_TAP"] == pytest.approx(TRUE["VL"], abs=1e-9)
     assert params["VH_TAP"] == pytest.approx(TRUE["VH"], abs=1e-9)
     assert params["DVTAP_L"] == pytest.approx(0.0, abs=1e-9) and params["DVTAP_H"] == pytest.approx(0.0, abs=1e-9)
@@ -107,11 +110,25 @@ def test_fit_gives_the_parameters_back(tmp_path):
     assert P.model_period(params, 16) == pytest.approx(np.mean(np.diff(up)), rel=2e-6)
 
 
+def test_a_constant_c_gives_no_slope_and_a_moving_one_fits_a_third_code(tmp_path):
+    flat = dict(TRUE, C_RAMP_PER_CODE=0.0, KDCHG_PER_CODE=0.0)
+    params, _ = P.characterise(write_folder(tmp_path / "f", t=flat))
+    assert params["C_RAMP_PER_CODE"] == pytest.approx(0.0, abs=1e-21)
+    assert params["KDCHG_PER_CODE"] == pytest.approx(0.0, abs=1e-9)
+    # C falling 0.14 fF a code and KDCHG rising 0.0025 (as at fast, nominal): the fitted lines give the period at
+    # code 2, outside the two characterised codes, as the record has it
+    params, _ = P.characterise(write_folder(tmp_path / "m"))
+    d, _ = ramp_record(2)
+    up, _ = P.M.crossings(d["time"], d["dchg"], 0.6)
+    assert P.model_period(params, 2) == pytest.approx(np.mean(np.diff(up)), rel=2e-6)
+
+
 def test_codes_in_either_order_give_the_same_fit(tmp_path):
     a, _ = P.characterise(write_folder(tmp_path / "a", codes=(8, 24)))
     b, _ = P.characterise(write_folder(tmp_path / "b", codes=(24, 8)))
-    for k in ("C_RAMP", "KDCHG", "VOS_L", "VOS_H", "TD_L", "TD_H", "TSW_L", "TSW_H"):
-        assert a[k] == pytest.approx(b[k], rel=1e-9, abs=1e-15)
+    for k in ("C_RAMP", "C_RAMP_PER_CODE", "KDCHG", "KDCHG_PER_CODE", "VOS_L", "VOS_H", "TD_L", "TD_H", "TSW_L",
+              "TSW_H"):
+        assert a[k] == pytest.approx(b[k], rel=1e-9, abs=1e-20)
 
 
 def test_a_tap_kick_is_a_disturbance_not_an_offset(tmp_path):
@@ -167,5 +184,5 @@ def test_main_writes_a_file_the_model_reads(tmp_path, capsys):
     assert P.main(["model_params.py", str(folder)]) == 0
     text = (folder / "model.params").read_text().splitlines()
     names = [l.split()[0] for l in text if not l.startswith("#")]
-    assert len(names) == len(set(names)) == 47          # the model's NPARAM
+    assert len(names) == len(set(names)) == 49          # the model's NPARAM
     assert "model_fit_err_pct" in capsys.readouterr().out

@@ -620,6 +620,26 @@ characterised each part nine times
 - First try: 76 slow periods a segment left 75 edges after the 0 -> 31 step at slow (one short); now 78.
 - Cost: six runs of 88-95 us, about 1,700 CPU-s (CI time table).
 
+## 37. The model's error: one C for two codes (the trimmed row, attempt 2: a tighter model)
+- Seen: the model's period was off by about the same amount at both characterised codes with opposite signs (fast,
+  nominal: -0.066% at code 4, +0.061% at code 24; the model bench of 25227be), and the trim runs' model errors
+  followed it (fast: -0.03 to -0.09% at codes 5-11, the largest near code 4). The fit took one C_RAMP (Ichg / rising
+  slope) and one KDCHG as the mean over the two codes; at fast they differ by 0.13% and 0.6% between codes 4 and 24:
+  the DC charge current is taken with RAMP held at 0.38 V and the ramp's flows with RAMP moving through its window,
+  and the mirrors' output conductance makes the two differ by a share that changes with the code.
+- Fix: C and KDCHG as straight lines in the code through the two characterised codes (model parameters C_RAMP and
+  KDCHG at code 16, C_RAMP_PER_CODE and KDCHG_PER_CODE; benches/model_params.py, model/rowramp_model.sv), so the
+  model gives both characterised periods (fast, nominal: 535.4340 / 401.4621 ns against 535.4342 / 401.4619 ns;
+  slow and typ within 0.0001 ns) and interpolates between them. tests/test_model_params.py: the two slopes come back
+  from a record made with them, zero from one made without, and the period at a third code outside the two.
+- Checked (`signoff sim signoff/rowramp.toml trim --corner fast --samples 10`, extracted core): the model's error
+  -0.032 to +0.013% (was -0.092 to -0.015%), trim_budget 0.809 to 0.875% (was up to 0.945%, over 0.9% in two runs),
+  trimmed_freq +0.09 to +0.76%. The model search again on the typ and slow characterisations of the .ci/run of
+  d26a9a0 (Icarus, no new transistor run): the same code in 19 of 20 runs, their bounds 0.68-0.81%; slow sample 4
+  lands on 21 instead of 22, where the two codes' counts lie 20 tck either side of 3200 (a tie keeps the lower).
+- What is left (note 27): a part 3 sigma fast would land at code 2-3, where half a step alone is 0.93%, so the
+  3-sigma analysis still misses 0.9% with any model; the row holds over the 30 fixed-seed samples.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
