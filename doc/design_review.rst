@@ -4,10 +4,10 @@ rowramp -- design-review table
 
 The project's own table of its design reviews: DR1-DR10 (held on the plan before any circuit existed), the second
 review's cases (R2-1, R2-2), the third's (R3-1 to R3-10: corners and mismatch, the drawn core), the fourth's (R4-1 to
-R4-3: the model, the trim logic and their faults), and the review of the built design and the next-phase plan
-(DR11-DR29). For each: the failing case, its severity (high: a row or an integrator's use can fail; medium: a margin
+R4-3: the model, the trim logic and their faults), the review of the built design and the next-phase plan
+(DR11-DR29), and the review of the first repairs landing (DR30-DR35). For each: the failing case, its severity (high: a row or an integrator's use can fail; medium: a margin
 or a claim is wrong; low: a comment or a figure), the fix or the reason for none, the test or run that covers it, and
-its standing. Severities of DR1-R4-3 are assigned here; those of DR11-DR29 are the review's. "Run" names the command
+its standing. Severities of DR1-R4-3 are assigned here; those of DR11-DR35 are the review's. "Run" names the command
 that made a figure, and each figure says whether it comes from the schematic or the extracted core (the ramp core is
 drawn and extracted; the ladder, comparators and latch are schematics). Standings: handled (the test exists and
 passes), open (a figure or a part of the fix still misses), not built yet (a later step).
@@ -194,13 +194,17 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium
      - analysis (design note 27): with the sample spread of 2.5-3.4% (1 sigma) a 3-sigma fast part lands at code 2-3, where half a step is 0.93%; the 52 fixed units that the +22% range needs leave no code below 13 within 0.9%; centring alone cannot close it; a smaller spread and a tighter model would. Attempt 1 (design note 31): the devices that set the spread found one group at a time (the IREF mirror 1.54%, the charge mirror 1.33%, cmp_vl 0.67%, cmp_vh 0.34%), and both mirrors made series stacks of their unit devices: the spread fell to 0.97-1.10% (with note 30's regulator) but every transient cost more, so it was taken out; the analysis with a 1.1% spread still gives about 0.95% at fast, since the model's error (0.1%) must fall as well
-     - row trim_budget (model bench, three corners; benches/trim.py trim_budget_pct with tests/test_trim.py): the worst half step at the codes a corner and a 3-sigma sample can land on, plus the model's error and one count, at most 0.9%
-     - open: the row stands in signoff/pending with its figure (one attempt recorded)
+       Attempt 2 (design note 37): a tighter model, C and KDCHG straight lines in the code, exact at both
+       characterised codes; the model's error at fast fell from up to 0.092% to 0.032%
+     - row trim_budget from each of the 30 trim runs (DR30: half its own model step at the searched code toward the
+       target, its model error, one count; benches/trim.py run_budget_pct, tests/test_trim.py): 0.670-0.875% (fast, sample 6), every run within 0.9% (the clean-clone .ci/run of 3df9b51, 2026-12-24; with one C for two codes, in the run of 25227be, 0.677-0.945%, 2 runs over)
+     - handled for the row (met in every run); the 3-sigma analysis (note 27) still gives about 1.0% for a part 3 sigma
+       fast, at code 2-3, whatever the model; the range and spare-code margins are not changed
    * - DR14
      - the model turns an unknown or unbiased macro into a fast clock (TRIM = x, IREF = 0, VREF = 0: DCHG toggles every 5-12 ns, a search ends done)
      - high
-     - model/rowramp_model.sv stops on an unknown trim bit, a bias at or below zero or not finite, or a non-physical slope or trip order: DCHG = x and RAMP held until an input changes, then resumes (design note 26)
-     - logic bench cases trim_unknown, iref_zero, vref_zero (python3 tb/logic.py: 29 cases, 199 checks, 0 failures; the old model fails 28 checks of them); the model search's output unchanged to the last digit on good parameters
+     - model/rowramp_model.sv stops on an unknown trim bit, a bias at or below zero or not finite, or a non-physical slope or trip order, and holds RAMP until an input changes, then resumes (design note 26); since DR31, DCHG is x only for an unknown trim bit and holds its level for a bias stop (design note 34)
+     - logic bench cases trim_unknown, iref_zero, vref_zero and, with DCHG wired straight to the logic, direct_iref_zero_search, direct_vref_zero_count, direct_trim_unknown (python3 tb/logic.py: 32 cases, 208 checks, 0 failures)
      - handled
    * - DR15
      - the core breaks the kit's antenna rule: Ant.b on Metal3 to TopMetal2, T0-T4 run about 190 um to small gates (ratios 250-932 against 200)
@@ -215,9 +219,11 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        the extracted core; the second (design note 30: PGC held by a shunt regulator, the dump switches cascoded
        through their own inverters) settled every step within 2 periods at every corner and the IREF step in 2-3
        with no overshoot, but cost every transient 22% more, and was taken out; the trim logic's 9-period skip stays
-     - neither attempt's code-step and IREF-step benches are in this tree; the loops' stability is argued in the
-       design notes (Loops and start-up)
-     - open (two attempts recorded)
+     - rows code_step_settle (at most 2 periods) and code_step_count_window (0.05%) on benches/step.sp (15 -> 16
+       -> 15 and 0 -> 31 -> 0 on the running macro, three corners, extracted core; design note 36): code_step_settle 6-10 whole periods (fast, 0 -> 31) against 2; code_step_count_window -0.0017 to +0.0001% (the clean-clone .ci/run of 3df9b51, 2026-12-24); the
+       loops' step-response rows are not built (pending loop_step_rows), their stability is argued in the design
+       notes (Loops and start-up)
+     - open: code_step_settle in signoff/pending with its figure (two attempts recorded); the count window met
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low
@@ -247,7 +253,8 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
-     - open: 13,570 CPU-s measured on a clean clone (was about 19,300-21,084), 3,570 over the 10,000; the d_cosim
+     - handled: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included (CI time below; design note 33). Before: 13,570 CPU-s on a clean clone (was about
+       19,300-21,084), 3,570 over the 10,000; the d_cosim
        count alone about 5,500 (design note 23). Tried since and not kept (design note 29): transients from a held
        operating point (one characterisation's operating point failed in a clean-clone CI run), trtol 14 (6 of 69
        ramp runs stopped); taken out for their cost: the regulated PGC (22% more time per iteration) and the mirror
@@ -307,88 +314,128 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - kept, with its measured reason in flow/make_tracks.tcl and the README: one run each (2 threads), the platform's tracks 329 s wall and 540 CPU-s, these 158 s and 231 CPU-s, both with 0 violations and positive slack at both corners
      - the routed GDS through the kit's KLayout DRC once (run_drc.py, 151 s): every rule clean but the 9 minimum-density rules (no fill in the block: Activ 19.4% against 35%, Metal1-5 0.6-16.4% against 35%, TopMetal 13% against 25%)
      - handled; fill is open for integration
+   * - DR30
+     - the trimmed row's bound came from typed-in constants (a 3.4% spread, a 0.104% model error), so it could not move with the circuit or the model
+     - high
+     - each trim run prints its own bound: half the step of its own model table at the searched code toward the target, its model error, one count (benches/trim.py run_budget_pct; design note 35); the model bench no longer prints one; the 3-sigma analysis stays in note 27 with its inputs' runs named
+     - row trim_budget on the 30 trim runs; tests/test_trim.py (a table that meets and one that misses 0.9%, the step on either side, short, negative, falling or flat tables, a bad code, count or error)
+     - handled
+   * - DR31
+     - a stopped model hung the trim logic when wired directly: DCHG x kept the watchdog's fire condition x, busy high for good
+     - high
+     - the model holds DCHG at its level for a missing or non-physical bias, x only for an unknown trim bit, one $warning a stop; the watchdog fires on busy and 1024 tck alone (design note 34)
+     - logic-bench cases direct_iref_zero_search, direct_vref_zero_count, direct_trim_unknown (error 1024-1027 tck after the last edge); planted fault watchdog_blind (the edge term back) caught by logic_bench; the reset test and the flow run again (flow: 0 violations, setup / hold slack 4.91 / 0.183 ns slow, 6.03 / 0.123 ns fast (the clean-clone .ci/run of 3df9b51, 2026-12-24))
+     - handled
+   * - DR32
+     - no transistor run stepped the code on a powered macro, so nothing showed that the logic's 9-period skip covers the upset
+     - medium
+     - the code-step bench (benches/step.sp, DR16) prints the mean period over DCHG edges 10 to 74 after each step against the settled period (design note 36)
+     - row code_step_count_window, at most 0.05%, three corners, both chains: -0.0017 to +0.0001% (the clean-clone .ci/run of 3df9b51, 2026-12-24)
+     - handled
+   * - DR33
+     - CI still 3,580 CPU-s over its 10,000
+     - high
+     - see DR21: the count at the other decks' trtol, DC sweeps in 32nds of a code, drift's points of a part sharing one characterisation, characterisation transients 5.8 us (design note 33)
+     - /usr/bin/time on the clean-clone .ci/run; CI time below
+     - handled
+   * - DR34
+     - doc/crossings.md predates the core's last changes (antenna bridges, ND's move, the integration settings)
+     - low
+     - not run again: the core did not change in this step; `make crossings` with the next core change
+     - none in this step
+     - open
+   * - DR35
+     - the core spends most of its area on tracks (274 x 412 um)
+     - low
+     - a compact floorplan with the drawing of the leaves (a later step)
+     - none yet
+     - not built yet
 
 CI time (DR10, DR21)
 ====================
 
-Before: the .ci/run on a clean clone of commit 9f314ff, 8 cores, 44 min 56 s; the review's own measurement of the
-same run, 21,084 CPU-s in 48.5 min. After: `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean
-clone of commit 71afd51, 8 cores (another worker's two simulations shared the machine for most of the run):
-exit 0 in 32 min 22 s, 13,435 s user + 134 s system = 13,570 CPU-s; the same on commit c1c57c3 (documents and test
-inputs' names changed): exit 0 in 32 min 19 s, 13,754 CPU-s, the same figures. Times by bench are the sums over each bench's
-run folders of the time from a run's first file to its last (one ngspice thread a run, so at most the run's CPU plus
-what the shared machine took from it); the flow runs 2 threads.
+Each column is one `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, user plus
+system time of every process: 71afd51 (2026-12-23; exit 0 in 32 min 22 s, 13,570 CPU-s), 25227be (2026-12-24; the
+cuts of design note 33; exit 0 in 19 min 8 s, 7,530 CPU-s), d26a9a0 (with the code-step bench; exit 0 in 22 min
+38 s, 9,172 CPU-s) and 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s). Times by bench
+are the sums over each bench's run folders of the time from a run's first file to its last (one ngspice thread a
+run, so at most the run's CPU plus what the shared machine took from it); a drift run's span includes the time it
+waits for its corner's shared characterisation, so drift is given as the three shared characterisations plus the 27
+held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,084 CPU-s) are in the git history.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 8 14 14 14 14
+   :widths: 40 8 13 13 13 13
 
    * - bench
      - runs
-     - before, a run
-     - before, in all
-     - after, a run
-     - after, in all
-   * - trim (characterisation; the model search in Icarus; the 64-period count with the logic in d_cosim)
+     - 71afd51
+     - 25227be
+     - d26a9a0
+     - 3df9b51
+   * - trim (characterisation; model search; the 64-period count in d_cosim)
      - 30
-     - 400 s
-     - 12,007 s
-     - 286 s
-     - 8,591 s
-   * - drift (characterisation, model search, the held code, 6.5 us)
+     - 8,591 s (286 s a run)
+     - 4,813 s (160 s)
+     - 4,693 s (156 s)
+     - 4,520 s (151 s)
+   * - drift (characterisation, search, the held code, 6.5 us)
      - 27
-     - 110 s
-     - 2,963 s
-     - 71 s
-     - 1,925 s
+     - 1,925 s (71 s a run)
+     - 97 + 454 s
+     - 101 + 463 s
+     - 96 + 456 s
    * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
      - 69
-     - 30.6 s
-     - 2,112 s
-     - 21.9 s
      - 1,512 s
-   * - dac (ramp_core: 3 corners x 10 samples and the nominal run, every unit its own device)
+     - 1,292 s
+     - 1,239 s
+     - 1,188 s
+   * - step (code steps, 3 corners x 2 chains, 88-95 us each)
+     - 6
+     - not built
+     - not built
+     - 1,765 s
+     - 1,632 s
+   * - dac (ramp_core: 3 corners x 10 samples and the nominal run)
      - 31
-     - 52.4 s
-     - 1,624 s
-     - 26.9 s
      - 835 s
+     - 301 s
+     - 294 s
+     - 303 s
    * - model (3 corners)
      - 3
-     - 78 s
-     - 233 s
-     - 56 s
      - 169 s
+     - 127 s
+     - 104 s
+     - 100 s
    * - cmp_vl_delay, cmp_vh_delay
      - 6
-     - 24.9 s
-     - 149 s
-     - 31 s
      - 187 s
+     - 181 s
+     - 167 s
+     - 151 s
    * - logic (Icarus)
      - 1
-     - 8 s
-     - 8 s
      - 13 s
-     - 13 s
+     - 11 s
+     - 11 s
+     - 11 s
    * - flow (2 threads; wall)
      - 1
-     - 110 s
-     - about 220 CPU-s
      - 149 s
-     - about 230 CPU-s
-   * - faults (rowramp 3, ramp_core 2; wall of each configuration's fault check)
-     - 5
-     - 222 s
+     - 135 s
+     - 151 s
+     - 138 s
+   * - the whole .ci/run (tests, builds, antenna, DRC, LVS, faults included)
      -
-     - 125 s
-     -
+     - 13,570 CPU-s
+     - 7,530 CPU-s
+     - 9,172 CPU-s
+     - 8,809 CPU-s
 
-What moved it (design note 23): gear integration with 5 ns steps and chgtol 1e-15 (the ramp bench 39 to 23 CPU-s
-at typ, the same figures within 0.006% and 0.02 mV), the DC tables by one DC sweep (the dac bench halved; the
-characterisation's DC part 2-84 s, mean 19 s, where it was 58 s), and the count with the code applied before the
-supply rises and a run 4 periods shorter. What is left: each count costs about 185 CPU-s for its 40 us, of which
-about a third is ngspice-45's extra steps with any event-driven instance in the circuit (the adc_bridge that hands
-DCHG to the logic; the tester clock itself costs nothing measurable); the characterisation, repeated in each of the
-57 trim and drift runs, about 55 s. On a 2-core machine the run would take about 113 minutes, inside CI's 120 but
-not inside the 10,000 CPU-s asked.
+What moved it (design note 33): the count deck at the other decks' truncation tolerance (ngspice-45 cut trtol to 1
+in any circuit with an XSPICE instance: 224 against 148 CPU-s for one count alone at typ), DC sweeps in 32nds of a
+code with the bits moving linearly (no gmin stepping: 6.7 against 42 s at slow), the drift bench's nine points of a
+part sharing one characterisation (27 to 3), and characterisation transients of 5.8 us (6.5 before). The code-step
+bench then added about 1,650 CPU-s. On a 2-core machine the 8,809 CPU-s are about 75 minutes.

@@ -173,6 +173,15 @@ def test_unknown_run_folder(tree, tmp_path):
     assert_fails(tree, tmp_path / "out", "folder name not understood")
 
 
+def test_drift_shared_characterisation_folder_is_left_out(tree, tmp_path):
+    # the drift bench's own folder of shared characterisations is not a run; any other unknown folder still fails
+    (tree / MACRO / "drift" / "char_shared" / "0123abcd").mkdir(parents=True)
+    mp.drift_points(tree / MACRO / "drift")
+    (tree / MACRO / "drift" / "char_other").mkdir()
+    with pytest.raises(mp.PlotError, match="folder name not understood"):
+        mp.drift_points(tree / MACRO / "drift")
+
+
 def test_schematic_core_is_not_called_extracted(tree, tmp_path):
     (tree / MACRO / "drift" / "typ_temp_27_vdd_1.2" / "cells.spice").write_text(
         "* The cells of bench drift\n* ramp_core\n.subckt ramp_core VDD VSS\n.ends\n")

@@ -95,14 +95,15 @@ def check_extracted(folder):
         raise PlotError(f"{path}: the ramp core is not extracted (no '* ramp_core, extracted by' line)")
 
 
-def subfolders(folder, pattern):
-    """{name: match} of the folders in `folder`; a folder whose name is not the bench's pattern is an error."""
+def subfolders(folder, pattern, skip=()):
+    """{name: match} of the folders in `folder`, those named in skip left out (a bench's own working folder); a
+    folder whose name is not the bench's pattern is an error."""
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"missing folder {folder}")
     out = {}
     for p in sorted(folder.iterdir()):
-        if p.is_dir():
+        if p.is_dir() and p.name not in skip:
             m = pattern.match(p.name)
             if not m:
                 raise PlotError(f"{p}: folder name not understood")
@@ -174,7 +175,8 @@ def transistor_freqs(ramp_dir):
 def drift_points(drift_dir):
     """{corner: {(temp, vdd): (freq_mhz, code)}}; the nine points of DRIFT_TEMPS x DRIFT_VDDS must all be there."""
     out = {c: {} for c in CORNERS}
-    for name, m in subfolders(drift_dir, DRIFT_DIR).items():
+    # char_shared: the drift bench's characterisations, one a corner and sample (benches/trim.py)
+    for name, m in subfolders(drift_dir, DRIFT_DIR, skip=("char_shared",)).items():
         key = (float(m.group(2)), float(m.group(3)))
         if key in out[m.group(1)]:
             raise PlotError(f"{Path(drift_dir) / name}: temperature and supply given twice for {m.group(1)}")

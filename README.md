@@ -34,18 +34,15 @@ The datasheet is doc/datasheet.md (pins, conditions, the electrical characterist
 figure, the main curves); the tester's procedure is doc/trim-procedure.md.
 
 Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
-on a clean clone (2026-12-23, commit 71afd51, 8 cores, exit 0 in 32 min, 13,570 CPU-s; corners typ: tt 1.20 V 27 °C;
-slow: ss 1.08 V −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples where the
-row asks). The ramp core (trim DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted
+on a clean clone (2026-12-24, commit 3df9b51, 8 cores, exit 0 in 21 min 36 s, 8,809 CPU-s; corners typ: tt 1.20 V
+27 °C; slow: ss 1.08 V −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples
+where the row asks). The ramp core (trim DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted
 (capacitance only); the ladder, comparators and latch are schematics with estimated wire loads. So "extracted core"
 below means: the core from its layout, the rest from the schematic. "model" is the real-number model
 (model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner and sample.
 Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
-project row but one, trim_budget (the trimmed row's margin by analysis, 1.007% at fast against 0.9%), which stands in
-signoff/pending. The commits after 71afd51 change documents, a docstring and the names of test inputs only; .ci/run on a clean
-clone of c1c57c3 gave the same table (exit 0, 32 min, 13,754 CPU-s). The commits after 5cfbfa9 add the steering phases' overlap rows, name the simulated core's devices by their nets
-and record the changes tried and taken out (design notes 29-32); the circuits, benches and count are those of
-71afd51 (the ramp bench now also saves PHB), so the figures below stand.
+project row but one, code_step_settle (the period settles 6–10 periods after a code step against 2), which stands in
+signoff/pending with the rows not yet built. CI's cost by bench: doc/design_review.rst, "CI time".
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
@@ -59,31 +56,36 @@ and record the changes tried and taken out (design notes 29-32); the circuits, b
 | range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.097 MHz | slow, sample 3 of 10 | met (extracted core) |
 | supply_current at code 16 | ≤ 170 µA | 149.9 µA | typ | met (extracted core) |
 | start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
-| trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.87 to +0.69% | fast, sample 8 | met (extracted core; code from the model) |
-| model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.091 to +0.033% | fast, sample 8 | met (model against extracted core) |
+| trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.62 to +0.76% | fast, sample 8 | met (extracted core; code from the model) |
+| model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.038 to +0.013% | typ, sample 5 | met (model against extracted core) |
 | held_code_drift, the model-searched code held at 9 points of supply and temperature | ±3% | −1.22 to +1.22% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |
 | dac_step (ramp_core), 10 samples a corner | ≤ 1.6% | ≤ 1.511% | slow, sample 3 | met (extracted core, every unit its own device) |
-| logic_bench: failed checks of the trim logic's bench around the model | 0 | 0 | 199 checks in 29 cases | met |
+| logic_bench: failed checks of the trim logic's bench around the model | 0 | 0 | 208 checks in 32 cases | met |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
-| flow_setup_slow / flow_hold_slow (5% derate) | ≥ 0 ns | 4.64 / 0.121 ns | the kit's slow stdcell corner | met (flow) |
-| flow_setup_fast / flow_hold_fast (5% derate) | ≥ 0 ns | 5.91 / 0.134 ns | the kit's fast stdcell corner | met (flow) |
+| flow_setup_slow / flow_hold_slow (5% derate) | ≥ 0 ns | 4.91 / 0.183 ns | the kit's slow stdcell corner | met (flow) |
+| flow_setup_fast / flow_hold_fast (5% derate) | ≥ 0 ns | 6.03 / 0.123 ns | the kit's fast stdcell corner | met (flow) |
 | flow_routed: violations after detailed routing | 0 | 0 | | met (flow) |
 
-The project's own rows, all met in the same runs but trim_budget (extracted core, the model, or the comparators' schematic block
-benches): the model's largest frequency step between codes 1.407–1.420% of f(16) (limit 1.6%, model_freq_step);
-undershoot / overshoot under mismatch, codes 2 and 29, 3 corners × 10 samples: ≤ 22.3 mV (fast code 29, sample 7) /
-≤ 6.2 mV (fast code 29, sample 2) against 30 / 10 mV; DCHG pulses before the first ramp: 0 in every run (code 16 at
-each corner, and the 60 mismatch runs); the DAC's slew assist off at the end of each run (its enable ≤ 6.7 µV, limit
-0.1 V); cmp_vh's delay from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's
-delay to the steering gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom
-Vds − Vdsat ≥ 50.8 mV (cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ; the VL tap's kick at the crossing ≤ 4.24 mV (fast code 29, sample 6; limit 5 mV,
-vl_tap_kick); the steering phases both above VDD/2 after the supply reaches 90% for at most 0.335 ns (slow, code 16; a
-`signoff sim` of the ramp bench; rows phases_complementary and phases_complementary_mismatch, limit 1 ns). Not met: trim_budget, the worst trimmed error that half a step, the model's error and one count allow
-at a code where a corner and a 3-sigma sample can land, 1.007% at fast (code 2), 0.94% typ, 0.86% slow against
-0.9% (model; doc/design-notes.md note 27). Planted faults: each caught: cmp_vh's inputs swapped (cmp_vh_delay_typ: 111.6 ns),
-the search's comparison reversed in the RTL (logic_bench: 41 failed checks), one unit short in the DAC's 8-group
-(dac_step_nominal in ramp_core; and, through the in-place characterisation, the model's step model_freq_step:
-2.76–2.78% at the three corners), a missing via in the core (lvs).
+The project's own rows, all met in the same runs but code_step_settle (extracted core, the model, or the comparators'
+schematic block benches): the model's largest frequency step between codes 1.411–1.422% of f(16) (limit 1.6%,
+model_freq_step); trim_budget, each trim run's bound (half the step of its own model table at the searched code
+toward the target, its model error, one count), 0.670–0.875% (fast, sample 6; limit 0.9%); undershoot / overshoot
+under mismatch, codes 2 and 29, 3 corners × 10 samples: ≤ 22.3 mV (fast code 29, sample 7) / ≤ 6.2 mV (fast code 29,
+sample 2) against 30 / 10 mV; DCHG pulses before the first ramp: 0 in every run (code 16 at each corner, and the 60
+mismatch runs); the DAC's slew assist off at the end of each run (its enable ≤ 6.7 µV, limit 0.1 V); cmp_vh's delay
+from its trip level 4.21 / 4.48 / 4.18 ns (typ / slow / fast; budgets 6 / 7 / 7 ns); cmp_vl's delay to the steering
+gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's headroom Vds − Vdsat ≥ 50.8 mV
+(cmp_vl's first tail at slow; rule 50 mV); dac_step_nominal 1.47% at typ; the VL tap's kick at the crossing ≤ 4.24 mV
+(fast code 29, sample 6; limit 5 mV, vl_tap_kick); the steering phases both above VDD/2 after the supply reaches 90%
+for at most 0.35 ns (slow, code 29, sample 5; phases_complementary and phases_complementary_mismatch, limit 1 ns);
+after a code step on the running macro (15 → 16 → 15 and 0 → 31 → 0, three corners, benches/step.sp) the mean period
+over DCHG edges 10 to 74, the trim logic's count window, within −0.0017 to +0.0001% of the settled period
+(code_step_count_window, limit 0.05%). Not met: code_step_settle, the whole periods after a step before the period
+stays within 0.05%: 6–10 (fast, 0 → 31) against 2 (design note 36). Planted faults: each caught: cmp_vh's inputs
+swapped (cmp_vh_delay_typ: 111.6 ns), the search's comparison reversed in the RTL (logic_bench: 41 failed checks), the
+watchdog blind to an unknown DCHG (logic_bench: 3 failed checks, case direct_trim_unknown), one unit short in the
+DAC's 8-group (dac_step_nominal in ramp_core; and, through the in-place characterisation, the model's step
+model_freq_step: 2.77–2.78% at the three corners), a missing via in the core (lvs).
 
 At typ, code 16 (`make ramp`; extracted core): 2.047 MHz, discharge share 10.43%, nonlinearity 0.31%, undershoot
 14.4 mV, overshoot 2.5 mV, supply current 149.9 µA, start 1.60 µs, periods settled to 0.05% after 3.7 µs, the VL tap
@@ -146,8 +148,9 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | layout/res_marks.py, layout/sim_netlist.py, layout/plot_layout.py, layout/antenna.py | the rhigh marker layers Magic leaves out of the GDS; the extracted core as the macro benches simulate it (dummies dropped, parallel units merged, devices named by their nets, every capacitor kept; `make extracted`); the layout plot; the reader of the kit's antenna report (`make antenna`) |
 | benches/ramp.sp | the whole macro from a supply ramp at a code; benches/measure.py reads its waveforms |
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
-| benches/trim.py | the trim, drift and model command benches: the in-place characterisation, the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
-| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24, one ngspice session on the macro's netlist) and the model's parameters from it |
+| benches/trim.py | the trim, drift and model command benches: the in-place characterisation (once for the nine drift points of a corner), the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
+| benches/step.sp, benches/step.py | the code-step bench (15 → 16 → 15 and 0 → 31 → 0 on the running macro, PWL trim bits) and its measurement: the periods until the period settles, and the mean over the trim logic's count window after each step |
+| benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24, one ngspice session on the macro's netlist) and the model's parameters from it (C and KDCHG as straight lines in the code) |
 | benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
 | model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |
 | rtl/rowramp_trim.sv | the trim logic (synthesisable SystemVerilog): counter, successive-approximation search, measure mode, watchdog, nvm_code pass-through |

@@ -68,7 +68,7 @@ Every figure below names its source:
 | frequency, untrimmed (code 16) | all corners | 1.857 MHz (slow) | | 2.273 MHz (fast) | 1.50–2.50 MHz | CI, extracted core |
 | frequency at code 2 | all corners, 10 samples each | | | 1.925 MHz | ≤ 2.00 MHz | CI, extracted core |
 | frequency at code 29 | all corners, 10 samples each | 2.097 MHz | | | ≥ 2.00 MHz | CI, extracted core |
-| trimmed frequency error (search at 27 °C, 1.20 V; one count on transistors) | 3 corners × 10 samples | −0.87% | | +0.69% | ±1.0% | CI, extracted core (count in d_cosim) |
+| trimmed frequency error (search at 27 °C, 1.20 V; one count on transistors) | 3 corners × 10 samples | −0.62% | | +0.76% | ±1.0% | CI, extracted core (count in d_cosim) |
 | frequency error, trimmed code held | 3 corners × 9 supply/temperature points | −1.22% | | +1.22% | ±3% (stretch ±2%) | CI, extracted core |
 | discharge-on time, share of the period | codes 2 and 29, all corners | 9.95% | 10.43% (typ, 16) | 11.13% | 9–12% | CI, extracted core |
 | rising-ramp nonlinearity, 5–85% of the period | codes 2 and 29, all corners | | 0.31% (typ, 16) | 0.43% | ≤ 1% | CI, extracted core |
@@ -79,12 +79,14 @@ Every figure below names its source:
 | DCHG pulses before the first ramp | from power-up, all runs | | 0 | | 0 | CI, extracted core |
 | periods within 0.05% of the one before, from | typ, code 16 | | 3.7 µs | | | CI, extracted core |
 | trim DAC step, share of the code-16 current | 3 corners × 10 samples | | 1.47% (typ, nominal) | 1.511% | ≤ 1.6% | CI (ramp_core), extracted core, every unit its own device |
-| model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.091% | | +0.033% | ±1% | CI, model against extracted core |
-| model's largest frequency step between codes, share of f(16) | 3 corners | 1.407% | | 1.420% | ≤ 1.6% (project row) | CI, model |
+| model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.038% | | +0.013% | ±1% | CI, model against extracted core |
+| model's largest frequency step between codes, share of f(16) | 3 corners | 1.411% | | 1.422% | ≤ 1.6% (project row) | CI, model |
 | VL comparator delay to the steering phase | block bench, typ / slow / fast | 2.14 ns | 2.32 ns | 2.66 ns | 2.5 / 3.0 / 2.5 ns | CI, schematic |
 | VH comparator delay from its trip level | block bench, typ / slow / fast | 4.18 ns | 4.21 ns | 4.48 ns | 6 / 7 / 7 ns | CI, schematic |
 | VL tap's largest excursion over a period (comparator kickback) | codes 2 and 29, all corners, 10 samples | 2.5 mV | 3.4 mV (typ, 16) | 4.24 mV | ≤ 5 mV (project row) | CI, extracted core |
-| trimmed error's budget: half the step at a code a corner and a 3-sigma sample can land on, the model's error, one count | 3 corners | 0.86% (slow) | 0.94% | 1.007% (fast) | ≤ 0.9% (project row, not met) | CI, model |
+| trimmed error's bound of each trim run: half the step of its model table at the searched code, its model error, one count | 3 corners × 10 samples | 0.670% | | 0.875% (fast) | ≤ 0.9% (project row) | CI, model and extracted core |
+| period after a code step (15 → 16 → 15, 0 → 31 → 0): whole periods before it stays within 0.05% | 3 corners | 0 | | 10 (fast, 0 → 31) | ≤ 2 (project row, not met) | CI, extracted core |
+| mean period over DCHG edges 10–74 after a code step, against the settled one | 3 corners | −0.0017% | | +0.0001% | ±0.05% (project row) | CI, extracted core |
 
 ## Curves
 
@@ -115,15 +117,17 @@ The trim DAC's step between adjacent codes, share of the code-16 charge current,
 The tester's procedure, the count window (3169–3232 tck for ±1%) and what an error means: doc/trim-procedure.md.
 
 - The search (CI, trim bench, 3 corners × 10 samples): the trim logic searches against the model, characterised in
-  place for that corner and sample; the codes found were 11–17 at typ, 17–23 at slow and 5–11 at fast. One
-  search took 178–228 µs of simulated time (5 or 6 counts of 74 periods).
-- The confirming count (measure mode at the code, the macro on transistors with the logic in d_cosim): 3178–3228
-  tck, that is −0.87% to +0.69% from 2.00 MHz; the model's period agreed with the count's within −0.091% to
-  +0.033%.
+  place for that corner and sample; the codes found were 11–17 at typ, 17–23 at slow and 5–11 at fast.
+- The confirming count (measure mode at the code, the macro on transistors with the logic in d_cosim): 3176–3220
+  tck, that is −0.62% to +0.76% from 2.00 MHz; the model's period agreed with the count's within −0.038% to
+  +0.013%.
 - The frequency step between adjacent codes is 1/(52 + code) of the frequency: 1.9% at code 0, 1.47% at 16, 1.2%
-  at 31. The search lands within half a step plus the model's error, so at the low codes, where the fast corner
-  trims (5–11), that is up to about 0.9%; with a 3-sigma sample a fast part can land at code 2, where the budget
-  (half a step, the model's error and one count) is 1.007% (design note 27; the project row trim_budget is not met).
+  at 31. The search lands within half a step plus the model's error: each trim run's bound (half its own step at
+  the searched code, its model error and one count) was 0.670–0.875%, the largest at fast (code 5). A part 3 sigma
+  fast would land at code 2–3, where half a step alone is 0.93% (design note 27: analysis, not a run).
+- After a code step the period takes up to 10 periods to settle within 0.05% (0 → 31 at fast), so the logic skips 9
+  periods after applying a code; the count window's mean then lies within 0.002% of the settled period (design
+  note 36).
 
 ## Layout and the trim logic
 
