@@ -20,7 +20,7 @@ rowramp in-place characterisation: the macro's blocks measured in the macro, one
 .param code=16
 .param trise=200n
 * the two codes of the transients (bracketing the codes that the trim lands on, 5 to 23), and the run length: the
-* bias settles by 4.3 us, then two settled periods at c1 at every corner even if it settles a period later (3 at c2)
+* bias settles by 4.3 us (every corner, nominal), then two settled periods at c1 even if it settles a period later
 .param c1=4 c2=24 tstop=5.8u
 .param rfix=1e12 vfix=0.38
 .csparam vdd_p={vdd}

@@ -15,7 +15,7 @@ stored code.
 Every figure below names its source:
 
 - **CI**: `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` in `.ci/run` on a clean clone,
-  2026-12-23, commit 71afd51, 8 cores (the run the README gives). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
+  2026-12-24, commit 3df9b51, 8 cores (the run the README gives). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
   passives bcs); 10 fixed-seed mismatch samples a corner where a row asks.
 - **extracted core**: transistors, with the ramp core (trim DAC, mirrors, capacitor) extracted from its layout
   (Magic, capacitance only) and the ladder, comparators and latch from their schematics with estimated wire loads.
@@ -166,8 +166,9 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
   fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
 - **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
   9 whole periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
-  short and 70% long for about 4 µs.
-- **Thin margins** (CI figures, extracted core): the trimmed error −0.87% (fast, sample 8) against ±1%; the discharge
+  short and 70% long for about 4 µs (design note 16, a scratch run); on the code-step bench the period stays within
+  0.05% of its settled value 6–10 periods after 15 → 16, 16 → 15 or 0 → 31 (CI, extracted core; design note 36).
+- **Thin margins** (CI figures, extracted core): the trimmed error +0.76% (fast, sample 8) against ±1%; each trim run's bound 0.875% at most (fast, sample 6) against 0.9%; the discharge
   share at fast, code 2, 11.13% against 12%; cmp_vl's first tail headroom at slow 50.8 mV against the 50 mV rule.
 - **The model** (model/rowramp_model.sv) is characterised at 27 °C and 1.20 V (the search point); it does not model
   bias settling (its first DCHG edge comes at about 0.9 µs in the logic bench's powerup case, the macro

@@ -567,6 +567,8 @@ characterised each part nine times
   asks. The trim and model benches share nothing (one characterisation a run, each distinct). Checked (`signoff sim
   signoff/rowramp.toml drift --corner typ`, 3 workers): 9 runs in 284 CPU-s against about 720; code 14 at every
   point, as the trim bench's typ run; the nine frequencies as the last CI run's.
+- Met on the way: doc/plots/make_plots.py refused the drift bench's new char_shared folder ("folder name not
+  understood"); it now leaves that one name out (any other unknown folder still fails; tests/test_plots.py).
 - Cause 4: the characterisation's transients ran as long as the ramp bench's (6.5 us), for the two codes that need
   only their settled periods. Fix: 5.8 us; at c1 (the longer period) the bias has settled (0.05%) by 4.3 us at every
   corner, so two settled periods are measured even if a sample settles a period later. Checked (the model bench at
@@ -605,7 +607,7 @@ characterised each part nine times
 
 ## 36. Code steps on the running macro: settling, and the count window after the skip
 - Built: benches/step.sp steps the code on the running macro with PWL trim bits (1 ns, 1 kOhm), 15 -> 16 -> 15 and
-  0 -> 31 -> 0, at each corner (nominal, extracted core), 78 slow periods after each step; benches/step.py prints
+  0 -> 31 -> 0, at each corner (nominal, extracted core), 77-78 slow periods after each step; benches/step.py prints
   the whole periods before the period stays within 0.05% of its settled value (the mean of the segment's last 8
   periods, which must agree within 0.05%) and the mean period over DCHG edges 10 to 74 after the step (the trim
   logic's count window) against the settled one (tests/test_step.py: known records, both orders, bad inputs).
@@ -617,7 +619,8 @@ characterised each part nine times
   stiff PGC that settles within 2 periods (notes 28 and 30) costs every transient 22% more and is not in the tree,
   so code_step_settle (at most 2 periods) stands in signoff/pending; code_step_count_window (0.05%) is met: the trim
   logic's 9-period skip covers the upset.
-- First try: 76 slow periods a segment left 75 edges after the 0 -> 31 step at slow (one short); now 78.
+- First try: segments of 76 slow periods left 75 edges after the 0 -> 31 step at slow (one short of 76); now
+  77-78 edges after each step at slow.
 - Cost: six runs of 88-95 us, about 1,700 CPU-s (CI time table).
 
 ## 37. The model's error: one C for two codes (the trimmed row, attempt 2: a tighter model)
