@@ -253,7 +253,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
-     - handled: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included (CI time below; design note 33). Before: 13,570 CPU-s on a clean clone (was about
+     - open: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included, but 10,703 CPU-s on the same tree's run of db05016 (a busier host; CI time below; design note 33). Before: 13,570 CPU-s on a clean clone (was about
        19,300-21,084), 3,570 over the 10,000; the d_cosim
        count alone about 5,500 (design note 23). Tried since and not kept (design note 29): transients from a held
        operating point (one characterisation's operating point failed in a clean-clone CI run), trtol 14 (6 of 69
@@ -337,7 +337,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - see DR21: the count at the other decks' trtol, DC sweeps in 32nds of a code, drift's points of a part sharing one characterisation, characterisation transients 5.8 us (design note 33)
      - /usr/bin/time on the clean-clone .ci/run; CI time below
-     - handled
+     - open: see DR21 (8,809 and 10,703 CPU-s on the same tree)
    * - DR34
      - doc/crossings.md predates the core's last changes (antenna bridges, ND's move, the integration settings)
      - low
@@ -357,7 +357,8 @@ CI time (DR10, DR21)
 Each column is one `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, user plus
 system time of every process: 71afd51 (2026-12-23; exit 0 in 32 min 22 s, 13,570 CPU-s), 25227be (2026-12-24; the
 cuts of design note 33; exit 0 in 19 min 8 s, 7,530 CPU-s), d26a9a0 (with the code-step bench; exit 0 in 22 min
-38 s, 9,172 CPU-s) and 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s). Times by bench
+38 s, 9,172 CPU-s), 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s) and db05016
+(comments and documents changed only; the same command without CI=true; exit 0 in 26 min 6 s, 10,703 CPU-s). Times by bench
 are the sums over each bench's run folders of the time from a run's first file to its last (one ngspice thread a
 run, so at most the run's CPU plus what the shared machine took from it); a drift run's span includes the time it
 waits for its corner's shared characterisation, so drift is given as the three shared characterisations plus the 27
@@ -365,7 +366,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 8 13 13 13 13
+   :widths: 34 6 12 12 12 12 12
 
    * - bench
      - runs
@@ -373,69 +374,87 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 25227be
      - d26a9a0
      - 3df9b51
+     - db05016
    * - trim (characterisation; model search; the 64-period count in d_cosim)
      - 30
      - 8,591 s (286 s a run)
      - 4,813 s (160 s)
      - 4,693 s (156 s)
      - 4,520 s (151 s)
+     - 5,217 s (174 s)
    * - drift (characterisation, search, the held code, 6.5 us)
      - 27
      - 1,925 s (71 s a run)
      - 97 + 454 s
      - 101 + 463 s
      - 96 + 456 s
+     - 124 + 614 s
    * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
      - 69
      - 1,512 s
      - 1,292 s
      - 1,239 s
      - 1,188 s
+     - 1,437 s
    * - step (code steps, 3 corners x 2 chains, 88-95 us each)
      - 6
      - not built
      - not built
      - 1,765 s
      - 1,632 s
+     - 2,193 s
    * - dac (ramp_core: 3 corners x 10 samples and the nominal run)
      - 31
      - 835 s
      - 301 s
      - 294 s
      - 303 s
+     - 297 s
    * - model (3 corners)
      - 3
      - 169 s
      - 127 s
      - 104 s
      - 100 s
+     - 136 s
    * - cmp_vl_delay, cmp_vh_delay
      - 6
      - 187 s
      - 181 s
      - 167 s
      - 151 s
+     - 219 s
    * - logic (Icarus)
      - 1
      - 13 s
      - 11 s
      - 11 s
      - 11 s
+     - 14 s
    * - flow (2 threads; wall)
      - 1
      - 149 s
      - 135 s
      - 151 s
      - 138 s
+     - 192 s
    * - the whole .ci/run (tests, builds, antenna, DRC, LVS, faults included)
      -
      - 13,570 CPU-s
      - 7,530 CPU-s
      - 9,172 CPU-s
      - 8,809 CPU-s
+     - 10,703 CPU-s
 
 What moved it (design note 33): the count deck at the other decks' truncation tolerance (ngspice-45 cut trtol to 1
 in any circuit with an XSPICE instance: 224 against 148 CPU-s for one count alone at typ), DC sweeps in 32nds of a
 code with the bits moving linearly (no gmin stepping: 6.7 against 42 s at slow), the drift bench's nine points of a
 part sharing one characterisation (27 to 3), and characterisation transients of 5.8 us (6.5 before). The code-step
 bench then added about 1,650 CPU-s. On a 2-core machine the 8,809 CPU-s are about 75 minutes.
+
+Not within the budget every time: the run of db05016 simulated the same circuits, benches and seeds as that of
+3df9b51 (only comments and documents differ) and cost 10,703 CPU-s, 703 over the 10,000. Every bench took 15-35%
+more alike, the Icarus-only logic bench too (11 to 14 s), so the difference is the shared host's speed during the
+run (the typ ramp deck alone afterwards: 18.7 CPU-s, as fast as any earlier measurement), not the tree. A margin of
+12% on a quiet host is therefore not enough, and the cost stands open (DR21) until the code-step bench or the count
+costs less (the step bench's segments are sized for the slow corner and run 10-20% long at typ and fast).

@@ -42,7 +42,9 @@ below means: the core from its layout, the rest from the schematic. "model" is t
 (model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner and sample.
 Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
 project row but one, code_step_settle (the period settles 6–10 periods after a code step against 2), which stands in
-signoff/pending with the rows not yet built. CI's cost by bench: doc/design_review.rst, "CI time".
+signoff/pending with the rows not yet built. CI's cost by bench: doc/design_review.rst, "CI time"; the same tree
+(db05016, documents and comments changed only) cost 10,703 CPU-s in a clean-clone .ci/run on a busier host (26 min
+6 s), over the 10,000 asked, so the CI budget stands open in signoff/pending.
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
