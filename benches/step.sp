@@ -1,17 +1,21 @@
 rowramp code-step bench: the macro from a supply ramp at code ca, stepped to cb and back, periods after each step
 * Sources and loads as benches/ramp.sp. The trim bits are PWL sources (1 ns edges, 1 kOhm) that step the code on
 * the running macro twice: chain 1 is 15 -> 16 -> 15 (every bit changes: the worst +1 and -1 steps), chain 2 is
-* 0 -> 31 -> 0. The segments hold 77-78 periods after each step at the slowest corner (slow, settled: 538.5 ns at
-* code 16, 546.1 ns at 15, 447.4 ns at 31, 693.8 ns at 0; this bench's slow runs), so that the trim logic's count
-* window (edges 10 to 74 after the step) and a settled tail fit before the next step or the end, one or two edges
-* past the 76 that benches/step.py needs; benches/step.py measures it.
+* 0 -> 31 -> 0. The segments hold 77-78 periods after each step at the slow corner (settled: 538.5 ns at code 16,
+* 546.1 ns at 15, 447.4 ns at 31, 693.8 ns at 0; this bench's slow runs), so that the trim logic's count window
+* (edges 10 to 74 after the step) and a settled tail fit before the next step or the end, one or two edges past the
+* 76 that benches/step.py needs; benches/step.py measures it. The periods shorten with the corner's supply (typ
+* 0.907, fast 0.817 of slow's at every one of the four codes, 1.20 and 1.32 V against 1.08 V), so the segments
+* scale by ks, 1 at 1.08 V, 0.91 at 1.20 V, 0.82 at 1.32 V: 78-81 periods at typ and fast. A segment short of its
+* 76 edges fails the measurement.
 .param chain=1
 .param trise=200n tfirst=5u
 .param ca={chain == 1 ? 15 : 0}
 .param cb={chain == 1 ? 16 : 31}
+.param ks={min(1, 1 - 0.75*(vdd - 1.08))}
 * segment lengths: 77-78 slow periods of the code after the step
-.param tseg1={chain == 1 ? 42u : 35.5u}
-.param tseg2={chain == 1 ? 43u : 54u}
+.param tseg1={ks * (chain == 1 ? 42u : 35.5u)}
+.param tseg2={ks * (chain == 1 ? 43u : 54u)}
 .param t1={tfirst} t2={tfirst + tseg1} tstop={tfirst + tseg1 + tseg2}
 .csparam vdd_p={vdd}
 .csparam tstop_p={tstop}

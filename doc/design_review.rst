@@ -180,9 +180,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        extracted core (design note 28); a second (NCD and NCAS from IREF-fed replicas, no rhigh divider) let the dac
        bench's DC sweep find a false operating point of its NCD loop in one slow sample, and showed that the cascoded
        input diodes cannot hold 50 mV at today's sizes whatever the bias does (design note 32); neither was kept
-     - both attempts' headroom benches (Vds - vdss over settled periods, codes 2 and 29, three corners) are not in
-       this tree; the rows stand in signoff/pending as not built
-     - open (two attempts recorded)
+     - rows headroom_dac_ref, _dac_cas, _dac_unit, _dac_unit_cas, _mir_bot, _mir_cas, _mir_p, _bias (at least 50
+       mV; benches/headroom.py: Vds - vdss of every rated device over the settled periods, codes 2 and 29, three
+       corners, extracted core; design note 38): worst -37 / -105 / 30 / 224 / -23 / -154 / 69 / 123 mV, five unmet
+       (`signoff sim signoff/rowramp.toml headroom`, nominal, 2026-12-24)
+     - open: the five unmet rows in signoff/pending with their figures (two attempts recorded; the cascoded input
+       diodes need new sizes, a redraw of the core)
    * - DR12
      - steering switches run as saturated cascodes (SWC up to 0.395 V, SWD 0.336 V at slow, code 29); keep-alive levels not where the comments say
      - medium

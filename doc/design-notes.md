@@ -643,6 +643,26 @@ characterised each part nine times
 - What is left (note 27): a part 3 sigma fast would land at code 2-3, where half a step alone is 0.93%, so the
   3-sigma analysis still misses 0.9% with any model; the row holds over the 30 fixed-seed samples.
 
+## 38. The headroom rows, built on today's bias: unmet at the cascoded input diodes
+- Built: benches/headroom.py, a command bench that runs benches/ramp.sp at the row's code with each rated device's
+  Vds and PSP's saturation voltage vdss saved (the devices found in the simulated core by their nets, in eight
+  groups: trim_dac's IREF reference and legs, their cascodes, the PMOS units, the fixed units' cascode; the mirror's
+  bottom devices, its cascodes, P1/P2; the three bias-line diodes), and prints the smallest Vds - vdss of each group
+  over the measured periods; eight rows at least 50 mV, codes 2 and 29, three corners (signoff/rowramp.toml).
+  tests/test_headroom.py: a record with a known answer, dips outside the measured periods, both orders, missing and
+  garbled inputs, the finder on small netlists, a run without the row's code.
+- Seen (`signoff sim signoff/rowramp.toml headroom --corner typ,slow,fast --samples 0`, extracted core, nominal;
+  mV, worst of codes 2 and 29, typ / slow / fast): IREF reference -24 / -37 / -10; its cascodes 42 / -48 / -105;
+  PMOS units 99 / 148 / 30; fixed units' cascode 385 / 224 / 572; mirror bottoms -23 / -19 / -15; mirror cascodes
+  -19 / 56 / -154; P1/P2 166 / 69 / 264; bias diodes 206 / 300 / 123. Three groups meet 50 mV. The figures agree
+  with note 32's "before" (the same tree under that attempt's bench) within 1 mV, the PMOS units within 8 mV.
+- Cause: the worst devices are the cascoded input diodes (MNR/MNRC on IREF, N0/N0C on IOUT) and the PGC leg at
+  slow: at today's sizes Vgs - vdss(bottom) - vdss(cascode) is short of the 100 mV that the rule asks of such a
+  stack at some corner whatever the bias lines do (note 32). The PMOS units fall to 30 mV only at fast, with PG
+  high. No fix in this tree: the window needs narrower bottom devices under wider cascodes, which is a redraw of
+  the core; the five unmet rows stand in signoff/pending with these figures.
+- Cost: six runs, about 240 CPU-s (25 s of transient each at typ, 4 s of it the saved device quantities).
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
