@@ -123,17 +123,7 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: loop_step.py [DIR]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR") or "."
-    figs, why = M.guarded("loop_step.py", lambda: measure(folder))
-    if why is not None:
-        print(why, file=sys.stderr)
-        return 1
-    for name, v in figs.items():
-        print(f"{name} = {v:d}" if isinstance(v, int) else f"{name} = {v:.6g}")
-    return 0
+    return M.post_main("loop_step.py", argv, measure)
 
 
 if __name__ == "__main__":

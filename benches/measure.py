@@ -580,6 +580,22 @@ def guarded(label, fn):
         return None, f"{label}: {type(e).__name__}: {e}".replace("\n", " ")
 
 
+def post_main(script, argv, measure_folder):
+    """The command line of a post measurement (step.py, loop_step.py): [DIR], default $SIGNOFF_DIR, else the current
+    folder; "name = number" lines, or one line on stderr and exit 1."""
+    if len(argv) > 2:
+        print(f"usage: {script} [DIR]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR") or "."
+    figs, why = guarded(script, lambda: measure_folder(folder))
+    if why is not None:
+        print(why, file=sys.stderr)
+        return 1
+    for name, v in figs.items():
+        print(f"{name} = {v:d}" if isinstance(v, int) else f"{name} = {v:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("ramp", "dac"):
         print("usage: measure.py ramp|dac [DIR]", file=sys.stderr)

@@ -191,8 +191,11 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - medium
      - not changed yet: in the attempt of design note 28, SWC and SWD as transmission gates dropped 44 and 88 mV at
        slow, code 29, and kicked RAMP by about 3 mV more
-     - none in this tree
-     - open (one attempt recorded)
+     - the size comments in xschem/ramp_mirror.sch give the levels of a run at codes 2 and 29, three corners,
+       extracted core (design note 39: SWC 0.04-0.24 V over the ramp's middle and 0.395 V at its top, SWD
+       0.07-0.30 V, at slow, code 29; KC and KD swing with the steering); P2's headroom is row headroom_mir_p (69 mV
+       at slow, met)
+     - open: the sizes are not changed (one attempt recorded, design note 28)
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium
@@ -223,10 +226,14 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        through their own inverters) settled every step within 2 periods at every corner and the IREF step in 2-3
        with no overshoot, but cost every transient 22% more, and was taken out; the trim logic's 9-period skip stays
      - rows code_step_settle (at most 2 periods) and code_step_count_window (0.05%) on benches/step.sp (15 -> 16
-       -> 15 and 0 -> 31 -> 0 on the running macro, three corners, extracted core; design note 36): code_step_settle 6-10 whole periods (fast, 0 -> 31) against 2; code_step_count_window -0.0017 to +0.0001% (the clean-clone .ci/run of 3df9b51, 2026-12-24); the
-       loops' step-response rows are not built (pending loop_step_rows), their stability is argued in the design
-       notes (Loops and start-up)
-     - open: code_step_settle in signoff/pending with its figure (two attempts recorded); the count window met
+       -> 15 and 0 -> 31 -> 0 on the running macro, three corners, extracted core; design note 36): code_step_settle 6-10 whole periods (fast, 0 -> 31) against 2; code_step_count_window -0.0017 to +0.0001% (the clean-clone .ci/run of 3df9b51, 2026-12-24);
+       rows loop_step_overshoot (at most 10%), loop_step_settle (at most 2 periods) and loop_step_assist_off (0.1
+       V) on benches/loop_step.sp (IREF and VDD stepped 2% and back at code 16, three corners, extracted core; each
+       loop node's mean over whole DCHG periods, benches/loop_step.py; design note 40): overshoot at most 2.68%
+       (NCAS, slow), settled within 2 periods at every corner (PG and IOUT at typ and fast), the assist's enable at
+       most 0.38 mV (`signoff sim signoff/rowramp.toml loop_step`, nominal, 2026-12-24)
+     - open: code_step_settle in signoff/pending with its figure (two attempts recorded); the count window and the
+       loop rows met (loop_step_settle with no margin: 2 periods at typ and fast)
    * - DR17
      - the VL tap kick is 3-4x what was planned
      - low

@@ -10,8 +10,8 @@ N2 (9 units) + N2C sink Idchg = 9 Ichg = 21.2 uA. All NMOS bottom devices see th
 so the 1:4:36 ratios hold whatever RAMP or VDD does (NMOS Early voltage here only 4-7 V).
 Steering (the paper's N4/P4): SWC (PMOS, gate PH) puts Ichg on RAMP while charging, SWCK (gate PHB) diverts it
 to the NMOS diode KC while discharging; SWD (NMOS, gate PH) pulls Idchg from RAMP while discharging, SWDK (gate PHB)
-diverts it to the PMOS diode KD while charging. KC and KD sit near mid-ramp, so P2 and N2C never turn off and
-their drains move little at each change of phase. No reset switch.} 0 -700 0 0 0.3 0.3 {}
+diverts it to the PMOS diode KD while charging. KC and KD keep P2 and N2C conducting in the other phase, so
+neither turns off; their levels swing with the steering (MKC, MKD below), not held at mid-ramp. No reset switch.} 0 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -250 0 0 {name=p3 lab=IIN}
@@ -59,19 +59,19 @@ C {lab_pin.sym} 420 -670 0 0 {name=l25 lab=PB}
 C {lab_pin.sym} 380 -700 0 0 {name=l26 lab=PB}
 C {lab_pin.sym} 420 -730 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 420 -700 0 0 {name=l28 lab=VDD}
-T {P1: diode, w=8u l=10u: long L (Early voltage about 65 V), weak inversion (low Vdsat)} 340 -810 0 0 0.2 0.2 {}
+T {P1: diode, w=8u l=10u: long L (Early voltage about 65 V)} 340 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=P2 l=10u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 0 {name=l29 lab=PC}
 C {lab_pin.sym} 780 -700 0 0 {name=l30 lab=PB}
 C {lab_pin.sym} 820 -730 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 820 -700 0 0 {name=l32 lab=VDD}
-T {P2: charge source as P1; saturated with 0.35 V across it (slow, 1.08 V, RAMP 0.70 V)} 740 -810 0 0 0.2 0.2 {}
+T {P2: charge source as P1; 0.31 V across it at the ramp's top, 69 mV above Vdsat (slow, code 29)} 740 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=SWC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 0 {name=l33 lab=PC}
 C {lab_pin.sym} 1180 -700 0 0 {name=l34 lab=PH}
 C {lab_pin.sym} 1220 -670 0 0 {name=l35 lab=RAMP}
 C {lab_pin.sym} 1220 -700 0 0 {name=l36 lab=VDD}
-T {SWC: Ichg to RAMP while charging (PH low); short and narrow for little charge injection} 1140 -810 0 0 0.2 0.2 {}
+T {SWC: Ichg to RAMP while charging (PH low); short and narrow for little charge injection; drops 0.04-0.24 V over RAMP 0.42-0.68 V, 0.40 V at the top (slow, code 29): saturated there} 1140 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=SWCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 0 {name=l37 lab=PC}
 C {lab_pin.sym} 1580 -700 0 0 {name=l38 lab=PHB}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 1620 -330 0 0 {name=l41 lab=KC}
 C {lab_pin.sym} 1580 -300 0 0 {name=l42 lab=KC}
 C {lab_pin.sym} 1620 -270 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 -300 0 0 {name=l44 lab=VSS}
-T {MKC: keep-alive diode, w=1u l=10u: V(KC) near mid-ramp at Ichg} 1540 -410 0 0 0.2 0.2 {}
+T {MKC: keep-alive diode, w=1u l=10u: V(KC) 0.14-0.64 V (slow), -0.06-0.63 V (fast) while it takes Ichg} 1540 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=SWD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l45 lab=RAMP}
 C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=PH}
 C {lab_pin.sym} 1220 -270 0 0 {name=l47 lab=ND}
 C {lab_pin.sym} 1220 -300 0 0 {name=l48 lab=VSS}
-T {SWD: Idchg from RAMP while discharging (PH high); w=2u: a few tens of mV at 21 uA} 1140 -410 0 0 0.2 0.2 {}
+T {SWD: Idchg from RAMP while discharging (PH high); w=2u: drops 0.07-0.30 V over RAMP 0.68-0.42 V (slow, code 29; saturated), 0.01-0.04 V at fast} 1140 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=SWDK l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l49 lab=KD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l50 lab=PHB}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 2020 -670 0 0 {name=l53 lab=KD}
 C {lab_pin.sym} 1980 -700 0 0 {name=l54 lab=KD}
 C {lab_pin.sym} 2020 -730 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 -700 0 0 {name=l56 lab=VDD}
-T {MKD: keep-alive diode, w=10u l=1u: V(KD) near mid-ramp at Idchg} 1940 -810 0 0 0.2 0.2 {}
+T {MKD: keep-alive diode, w=10u l=1u: V(KD) 0.43-0.88 V (slow), 0.68-1.19 V (fast) while it gives Idchg} 1940 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 -700 0 0 {name=RB1 w=0.5u l=186u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -730 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 2400 -670 0 0 {name=l58 lab=NCAS}

@@ -152,6 +152,8 @@ list of unmet rows and unbuilt parts, with the reason for each.
 | benches/dac.sp | the core's charge current at all 32 codes (DC, RAMP held at mid-ramp) |
 | benches/trim.py | the trim, drift and model command benches: the in-place characterisation (once for the nine drift points of a corner), the trim logic's search against the model, then one transistor count at the code (trim), the code held over supply and temperature (drift), or the model's figures alone (model) |
 | benches/step.sp, benches/step.py | the code-step bench (15 → 16 → 15 and 0 → 31 → 0 on the running macro, PWL trim bits) and its measurement: the periods until the period settles, and the mean over the trim logic's count window after each step |
+| benches/headroom.py | the headroom command bench: benches/ramp.sp at the row's code with Vds and PSP's vdss of every rated mirror, reference, cascode and unit device saved (found in the core by their nets), and the smallest Vds - vdss of each group over the settled periods |
+| benches/loop_step.sp, benches/loop_step.py | the bias-loop step bench (IREF and VDD stepped 2% and back at code 16) and its measurement: each loop node's mean over whole periods, its overshoot and settling, the slew assist's enable |
 | benches/char.sp, benches/model_params.py | the in-place characterisation (the DC charge current at every code in one sweep, transients at codes 4 and 24, one ngspice session on the macro's netlist) and the model's parameters from it (C and KDCHG as straight lines in the code) |
 | benches/count.sp, benches/logic/ | the macro at the searched code with the trim logic counting in ngspice's d_cosim (Icarus; count_top.sv), and the model search's top (search_top.sv) |
 | model/rowramp_model.sv | the real-number SystemVerilog model: the period equation event by event, parameters from a file that the characterisation writes |

@@ -663,6 +663,43 @@ characterised each part nine times
   the core; the five unmet rows stand in signoff/pending with these figures.
 - Cost: six runs, about 240 CPU-s (25 s of transient each at typ, 4 s of it the saved device quantities).
 
+## 39. The steering switches' and keep-alive diodes' comments claimed levels they do not have
+- Seen (benches/ramp.sp at codes 2 and 29, three corners, nominal, extracted core, with RAMP, PH, PC, ND, KC and KD
+  saved; run by hand in the headroom bench's run folders): SWC drops 0.04-0.24 V while RAMP rises through
+  0.42-0.68 V and up to 0.395 V at the window's top at slow, code 29 (0.02-0.10 V at fast); SWD 0.07-0.30 V at slow,
+  code 29 (0.01-0.04 V at fast); KC runs 0.14-0.64 V at slow and -0.06-0.63 V at fast while it takes Ichg, KD
+  0.43-0.88 V and 0.68-1.19 V while it gives Idchg; P2 has 0.31 V across it at the ramp's top (slow, code 29), 69
+  mV above its vdss (the headroom bench). The comments said "a few tens of mV", "near mid-ramp", "weak inversion"
+  and "0.35 V".
+- Cause: the comments were written from the sizing estimate at typ, not from a run at the worst corner: at slow
+  (1.08 V, -40 C) SWC's gate drive near the ramp's top, and SWD's, fall near their thresholds, so both run
+  saturated there.
+- Fix, in part: the comments in xschem/ramp_mirror.sch now give these levels (no device changed). The switches are
+  not resized: a wider SWC and SWD put more charge on RAMP at every edge (the undershoot and overshoot rows) and
+  change the drawn core; the first attempt (note 28, transmission gates) dropped 44 and 88 mV at slow but kicked
+  RAMP by about 3 mV more. The ramp rows hold with the switches as they are (the ramp bench).
+
+## 40. Bias-loop steps: the trim bits stayed at the old supply through the VDD step
+- Built: benches/loop_step.sp (code 16 from a supply ramp, then IREF +2% and back and VDD +2% and back, 10 ns
+  edges, 3.5 us after each step, 18.5 us a run) and benches/loop_step.py (each loop node's mean over whole DCHG
+  periods: IREF's diode, NCD, NCAS, PG, PGC, IOUT; its change, overshoot past the new settled value as a share of
+  the change, and the whole periods before it stays within 5% of the change, 0.2 mV at least; the slew assist's
+  enable from the first step on); rows loop_step_overshoot, loop_step_settle, loop_step_assist_off; tests in
+  tests/test_loop_step.py (known overshoot and settle counts, both orders, a node that does not move, bad inputs).
+- Met on the way: the first deck drove the trim bits from PWL sources at the nominal supply, so through the VDD
+  step a high bit sat 24 mV below VDD and the step was also a trim-input step. Fix: the bits are sources that
+  follow the supply source.
+- Also: NCD and NCAS move by 1-9 uV on the IREF steps, where a share of the change means nothing (a 19 uV blip
+  would read as 1,900%); a node and step with a change under 0.2 mV prints no overshoot and is held by the 0.2 mV
+  settle band alone.
+- Seen (`signoff sim signoff/rowramp.toml loop_step --corner typ,slow,fast --samples 0`, extracted core, nominal):
+  nothing rings; overshoot at most 2.68% (NCAS after VDD back, slow); every node within its band after at most 2
+  whole periods (PG and IOUT after the IREF steps at typ and fast; 1 at slow); the assist's enable at most 0.38 mV.
+  IREF +-2% moves PG by about 1.9 mV, PGC 6.9 mV, IOUT 2 mV; VDD +-2% moves PG and PGC by about 24 mV, NCD and NCAS
+  by about 8 mV. loop_step_settle meets its 2 periods with no margin.
+- Cost: three runs, 82-146 CPU-s each on this host (a ramp run took 31-40 s here against 17-19 s on the hosts of
+  the CI time table).
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
@@ -673,7 +710,7 @@ block:
   no_dchg_before_first_ramp rows.
 - The latch's cross-coupled NOR gates, and the arming pair (note 11), are positive-feedback loops by design.
 - The cascoded reference diodes (MNR under MNRC, N0 under N0C) are local loops of two devices with one dominant node
-  each; no amplifier.
+  each; no amplifier. Their step response, and the bias lines', is held by the loop-step rows (note 40).
 - The slew assist (trim_dac.sch) is a one-way loop: its sensor sees PG and switches a current onto PG once, as PG
   falls through the threshold; the row slew_assist_off holds its enable at 0 V at the end of every run at every
   corner (it has let go), and the power-up bench shows it acting (note 10).
