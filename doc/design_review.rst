@@ -263,7 +263,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
-     - open: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included, but 10,703 CPU-s on the same tree's run of db05016 (a busier host; CI time below; design note 33). Before: 13,570 CPU-s on a clean clone (was about
+     - open: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included, but 10,703 CPU-s on the same tree's run of db05016 (a busier host; CI time below; design note 33), and 22,895 CPU-s (52 min 30 s) on the run of 7c4c243 on a host 1.9 times slower a run, with the headroom and loop-step benches added. Before: 13,570 CPU-s on a clean clone (was about
        19,300-21,084), 3,570 over the 10,000; the d_cosim
        count alone about 5,500 (design note 23). Tried since and not kept (design note 29): transients from a held
        operating point (one characterisation's operating point failed in a clean-clone CI run), trtol 14 (6 of 69
@@ -367,8 +367,10 @@ CI time (DR10, DR21)
 Each column is one `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, user plus
 system time of every process: 71afd51 (2026-12-23; exit 0 in 32 min 22 s, 13,570 CPU-s), 25227be (2026-12-24; the
 cuts of design note 33; exit 0 in 19 min 8 s, 7,530 CPU-s), d26a9a0 (with the code-step bench; exit 0 in 22 min
-38 s, 9,172 CPU-s), 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s) and db05016
-(comments and documents changed only; the same command without CI=true; exit 0 in 26 min 6 s, 10,703 CPU-s). Times by bench
+38 s, 9,172 CPU-s), 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s), db05016
+(comments and documents changed only; the same command without CI=true; exit 0 in 26 min 6 s, 10,703 CPU-s) and 7c4c243
+(2026-12-24, with the headroom and loop-step benches and the code-step segments scaled by the corner's supply, on
+another host: exit 0 in 52 min 30 s, 22,895 CPU-s). Times by bench
 are the sums over each bench's run folders of the time from a run's first file to its last (one ngspice thread a
 run, so at most the run's CPU plus what the shared machine took from it); a drift run's span includes the time it
 waits for its corner's shared characterisation, so drift is given as the three shared characterisations plus the 27
@@ -376,7 +378,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 6 12 12 12 12 12
+   :widths: 30 5 11 11 11 11 11 11
 
    * - bench
      - runs
@@ -385,6 +387,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - d26a9a0
      - 3df9b51
      - db05016
+     - 7c4c243
    * - trim (characterisation; model search; the 64-period count in d_cosim)
      - 30
      - 8,591 s (286 s a run)
@@ -392,6 +395,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 4,693 s (156 s)
      - 4,520 s (151 s)
      - 5,217 s (174 s)
+     - 12,822 s (427 s)
    * - drift (characterisation, search, the held code, 6.5 us)
      - 27
      - 1,925 s (71 s a run)
@@ -399,6 +403,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 101 + 463 s
      - 96 + 456 s
      - 124 + 614 s
+     - 220 + 1,091 s
    * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
      - 69
      - 1,512 s
@@ -406,13 +411,15 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 1,239 s
      - 1,188 s
      - 1,437 s
-   * - step (code steps, 3 corners x 2 chains, 88-95 us each)
+     - 3,876 s
+   * - step (code steps, 3 corners x 2 chains, 88-95 us each at slow; 9% and 18% shorter at typ and fast from 7c4c243)
      - 6
      - not built
      - not built
      - 1,765 s
      - 1,632 s
      - 2,193 s
+     - 3,470 s
    * - dac (ramp_core: 3 corners x 10 samples and the nominal run)
      - 31
      - 835 s
@@ -420,6 +427,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 294 s
      - 303 s
      - 297 s
+     - 720 s
    * - model (3 corners)
      - 3
      - 169 s
@@ -427,6 +435,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 104 s
      - 100 s
      - 136 s
+     - 216 s
    * - cmp_vl_delay, cmp_vh_delay
      - 6
      - 187 s
@@ -434,6 +443,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 167 s
      - 151 s
      - 219 s
+     - 294 s
    * - logic (Icarus)
      - 1
      - 13 s
@@ -441,6 +451,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 11 s
      - 11 s
      - 14 s
+     - 25 s
    * - flow (2 threads; wall)
      - 1
      - 149 s
@@ -448,6 +459,23 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 151 s
      - 138 s
      - 192 s
+     - 350 s
+   * - headroom (Vds - vdss of every rated device, 3 corners x codes 2 and 29)
+     - 6
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - 208 s
+   * - loop_step (IREF and VDD steps, 3 corners, 18.5 us each)
+     - 3
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - 397 s
    * - the whole .ci/run (tests, builds, antenna, DRC, LVS, faults included)
      -
      - 13,570 CPU-s
@@ -455,6 +483,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 9,172 CPU-s
      - 8,809 CPU-s
      - 10,703 CPU-s
+     - 22,895 CPU-s
 
 What moved it (design note 33): the count deck at the other decks' truncation tolerance (ngspice-45 cut trtol to 1
 in any circuit with an XSPICE instance: 224 against 148 CPU-s for one count alone at typ), DC sweeps in 32nds of a
@@ -468,3 +497,11 @@ more alike, the Icarus-only logic bench too (11 to 14 s), so the difference is t
 run (the typ ramp deck alone afterwards: 18.7 CPU-s, as fast as any earlier measurement), not the tree. A margin of
 12% on a quiet host is therefore not enough, and the cost stands open (DR21) until the code-step bench or the count
 costs less (the step bench's segments are sized for the slow corner and run 10-20% long at typ and fast).
+
+The run of 7c4c243 was on a slower host: the typ, code 16 ramp deck of that run alone on the quiet machine afterwards
+took 35.4 CPU-s against 18.7 before (1.9 times), and with eight runs at once every run took more again (the ramp
+bench 56 s a run, 35 alone). Its circuits and every row's figure are those of 3df9b51; what it adds is the headroom
+bench (6 runs) and the loop-step bench (3 runs), and the code-step bench's segments are 9% shorter at typ and 18% at
+fast (its figures unchanged). On a 2-core machine of this speed the whole CI would take about three hours: the budget
+stands open, and the count (30 runs of about 40 us on transistors with the logic co-simulated, 10,012 s of the
+12,822 here) is where it goes.

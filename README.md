@@ -34,17 +34,19 @@ The datasheet is doc/datasheet.md (pins, conditions, the electrical characterist
 figure, the main curves); the tester's procedure is doc/trim-procedure.md.
 
 Every figure below is from the `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` of .ci/run
-on a clean clone (2026-12-24, commit 3df9b51, 8 cores, exit 0 in 21 min 36 s, 8,809 CPU-s; corners typ: tt 1.20 V
-27 °C; slow: ss 1.08 V −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10 fixed-seed mismatch samples
-where the row asks). The ramp core (trim DAC, mirrors, capacitor) is drawn and every macro run simulates it extracted
-(capacitance only); the ladder, comparators and latch are schematics with estimated wire loads. So "extracted core"
-below means: the core from its layout, the rest from the schematic. "model" is the real-number model
-(model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner and sample.
-Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification met, and every
-project row but one, code_step_settle (the period settles 6–10 periods after a code step against 2), which stands in
-signoff/pending with the rows not yet built. CI's cost by bench: doc/design_review.rst, "CI time"; the same tree
-(db05016, documents and comments changed only) cost 10,703 CPU-s in a clean-clone .ci/run on a busier host (26 min
-6 s), over the 10,000 asked, so the CI budget stands open in signoff/pending.
+on a clean clone (2026-12-24, commit 7c4c243, 8 cores, exit 0 in 52 min 30 s, 22,895 CPU-s on a host 1.9 times
+slower a run than that of the earlier runs; every figure of the rows below is the same as in the run of 3df9b51;
+corners typ: tt 1.20 V 27 °C; slow: ss 1.08 V −40 °C, passives wcs; fast: ff 1.32 V 85 °C, passives bcs; 10
+fixed-seed mismatch samples where the row asks). The ramp core (trim DAC, mirrors, capacitor) is drawn and every
+macro run simulates it extracted (capacitance only); the ladder, comparators and latch are schematics with estimated
+wire loads. So "extracted core" below means: the core from its layout, the rest from the schematic. "model" is the
+real-number model (model/rowramp_model.sv) with its parameters from the in-place characterisation of the same corner
+and sample. Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: every locked row of the specification
+met, and every project row but six: code_step_settle (the period settles 6–10 periods after a code step against 2)
+and five of the eight headroom rows (Vds − Vdsat of the core's mirror, reference, cascode and unit devices, below 50
+mV at the cascoded input diodes), which stand in signoff/pending. CI's cost by bench: doc/design_review.rst, "CI
+time"; 8,809 CPU-s on the host of 3df9b51, 22,895 on that of 7c4c243, over the 10,000 asked, so the CI budget
+stands open in signoff/pending.
 
 | row (specification) | limit | figure | where | standing |
 |---|---|---|---|---|
@@ -82,7 +84,14 @@ gate 2.32 / 2.66 / 2.14 ns (budgets 2.5 / 3.0 / 2.5 ns); every comparator tail's
 for at most 0.35 ns (slow, code 29, sample 5; phases_complementary and phases_complementary_mismatch, limit 1 ns);
 after a code step on the running macro (15 → 16 → 15 and 0 → 31 → 0, three corners, benches/step.sp) the mean period
 over DCHG edges 10 to 74, the trim logic's count window, within −0.0017 to +0.0001% of the settled period
-(code_step_count_window, limit 0.05%). Not met: code_step_settle, the whole periods after a step before the period
+(code_step_count_window, limit 0.05%); after IREF and VDD steps of 2% on the running macro (code 16, three corners,
+benches/loop_step.sp) the bias-loop nodes (IREF's diode, NCD, NCAS, PG, PGC, IOUT, as means over whole periods)
+overshoot by at most 2.68% of their change (NCAS, slow; limit 10%, loop_step_overshoot) and settle within 2 whole
+periods (limit 2, loop_step_settle), and the slew assist's enable stays at 0.38 mV or less (loop_step_assist_off,
+limit 0.1 V); headroom, Vds − vdss over the settled periods, codes 2 and 29, three corners (benches/headroom.py, limit
+50 mV): met by the fixed units' cascode (224 mV), P1/P2 (69 mV, slow) and the bias-line diodes (123 mV); not met by
+the IREF reference (−37 mV, slow), its cascodes (−105 mV, fast), the PMOS units (30 mV, fast), the mirror's bottom
+devices (−23 mV, typ) and its cascodes (−154 mV, fast) (design note 38). Not met: code_step_settle, the whole periods after a step before the period
 stays within 0.05%: 6–10 (fast, 0 → 31) against 2 (design note 36). Planted faults: each caught: cmp_vh's inputs
 swapped (cmp_vh_delay_typ: 111.6 ns), the search's comparison reversed in the RTL (logic_bench: 41 failed checks), the
 watchdog blind to an unknown DCHG (logic_bench: 3 failed checks, case direct_trim_unknown), one unit short in the

@@ -15,7 +15,7 @@ stored code.
 Every figure below names its source:
 
 - **CI**: `signoff run signoff/rowramp.toml` and `signoff run signoff/ramp_core.toml` in `.ci/run` on a clean clone,
-  2026-12-24, commit 3df9b51, 8 cores (the run the README gives). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
+  2026-12-24, commit 7c4c243, 8 cores (the run the README gives; its figures are those of the run of 3df9b51, the same circuits). Corners typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C, passives wcs), fast (ff, 1.32 V, 85 °C,
   passives bcs); 10 fixed-seed mismatch samples a corner where a row asks.
 - **extracted core**: transistors, with the ramp core (trim DAC, mirrors, capacitor) extracted from its layout
   (Magic, capacitance only) and the ladder, comparators and latch from their schematics with estimated wire loads.
