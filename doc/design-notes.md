@@ -700,6 +700,21 @@ characterised each part nine times
 - Cost: three runs, 82-146 CPU-s each on this host (a ramp run took 31-40 s here against 17-19 s on the hosts of
   the CI time table).
 
+## 41. The steering switches, second attempt (not kept): wider switches, on the schematic core
+- Tried (a scratch copy, not in the tree): SWC and SWCK 4u instead of 1u, SWD and SWDK 6u instead of 2u (l 0.13u),
+  the core simulated from its schematic in both copies (`signoff sim` of the ramp bench at slow and fast, codes 2,
+  16 and 29, nominal; the levels from benches/ramp.sp by hand with PC, ND and PH saved).
+- Seen, before / after, at slow, code 29: SWC drops 0.040-0.241 V over RAMP 0.42-0.68 V (0.385 V at most) / 0.011-
+  0.184 V (0.337 V); SWD 0.076-0.299 V (0.335 V) / 0.024-0.217 V (0.272 V); at fast, code 2, SWC 0.081 / 0.031 V
+  at most over the middle. The price: overshoot above VH 2.2 / 4.4 mV at fast, code 29, 0.7 / 3.2 mV at fast, code
+  2 (the mismatch row's worst, 6.2 mV of 10, plus that 2.2 mV is about 8.4 mV: an estimate, not run); undershoot
+  0.7-1.4 mV more; frequency 0.3-0.8% lower at every code.
+- Why not kept: four times the width buys only a quarter less drop at slow. Near the ramp's top neither switch has
+  gate drive to spare, whatever its width: SWC's source (PC, about 0.75 V) against its gate at 0 V with its body
+  at VDD (Vsb about 0.33 V raises its threshold), SWD's gate at 1.08 V against a source near 0.65 V. The levers are
+  SWC's body on its source (the review's suggestion; a well of its own in the core), not width; not tried yet.
+  Recorded as the second attempt; the sizes stay.
+
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
 through NMOS mirrors; the cascode lines NCD and NCAS come from VDD through rhigh into diodes, and PGC from VDD through
