@@ -195,9 +195,9 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
        extracted core (design note 39: SWC 0.04-0.24 V over the ramp's middle and 0.395 V at its top, SWD
        0.07-0.30 V, at slow, code 29; KC and KD swing with the steering); P2's headroom is row headroom_mir_p (69 mV
        at slow, met)
-     - open: the sizes are not changed (two attempts recorded: transmission gates, design note 28; four and three
-       times the width, design note 41, a quarter less drop at slow for 2.5 mV more overshoot; the lever is SWC's
-       body, not its width)
+     - open: the sizes are not changed (three attempts recorded: transmission gates, design note 28, 44 and 88 mV
+       at slow for about 3 mV more kick; four and three times the width, and SWC's body on its source, design note
+       41, each about a quarter less drop at slow, 0.18-0.19 V left at the top of the ramp's middle)
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium

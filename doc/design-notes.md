@@ -700,7 +700,7 @@ characterised each part nine times
 - Cost: three runs, 82-146 CPU-s each on this host (a ramp run took 31-40 s here against 17-19 s on the hosts of
   the CI time table).
 
-## 41. The steering switches, second attempt (not kept): wider switches, on the schematic core
+## 41. The steering switches, second and third attempts (not kept): wider switches, SWC's body on its source
 - Tried (a scratch copy, not in the tree): SWC and SWCK 4u instead of 1u, SWD and SWDK 6u instead of 2u (l 0.13u),
   the core simulated from its schematic in both copies (`signoff sim` of the ramp bench at slow and fast, codes 2,
   16 and 29, nominal; the levels from benches/ramp.sp by hand with PC, ND and PH saved).
@@ -712,8 +712,16 @@ characterised each part nine times
 - Why not kept: four times the width buys only a quarter less drop at slow. Near the ramp's top neither switch has
   gate drive to spare, whatever its width: SWC's source (PC, about 0.75 V) against its gate at 0 V with its body
   at VDD (Vsb about 0.33 V raises its threshold), SWD's gate at 1.08 V against a source near 0.65 V. The levers are
-  SWC's body on its source (the review's suggestion; a well of its own in the core), not width; not tried yet.
-  Recorded as the second attempt; the sizes stay.
+  SWC's body on its source (the review's suggestion), not width.
+- Third attempt, the same way: SWC and SWCK at their own sizes (1u) with their body on their common source PC (a
+  well of their own), SWD as it is. At slow, code 29, SWC drops 0.026-0.190 V over the ramp's middle (0.357 V at
+  most), against 0.040-0.241 V (0.385 V); at fast, code 2, 0.028 V at most over the middle; overshoot, undershoot
+  and frequency within 0.04 mV, 0.04 mV and 0.1% of the base at every code (the schematic carries no well
+  capacitance, which the drawn well would add on PC). RAMP stands at most 0.34 V above PC while SWC is off (fast),
+  short of the drain junction's turn-on. Not kept: near the ramp's top SWC's gate drive is still short at slow
+  (PC about 0.75 V against a threshold of about 0.55 V at -40 C), so the drop stays near 0.2 V. The one of the three
+  that came to tens of mV is the transmission gate of note 28 (44 and 88 mV at slow, code 29), at about 3 mV more
+  kick on RAMP: the next step, with the overshoot rows' margin (6.2 mV of 10 under mismatch) to take it.
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
