@@ -192,12 +192,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - not changed yet: in the attempt of design note 28, SWC and SWD as transmission gates dropped 44 and 88 mV at
        slow, code 29, and kicked RAMP by about 3 mV more
      - the size comments in xschem/ramp_mirror.sch give the levels of a run at codes 2 and 29, three corners,
-       extracted core (design note 39: SWC 0.04-0.24 V over the ramp's middle and 0.395 V at its top, SWD
-       0.07-0.30 V, at slow, code 29; KC and KD swing with the steering); P2's headroom is row headroom_mir_p (69 mV
-       at slow, met)
+       extracted core (design note 39: at slow, code 29, SWC 0.395 V at the ramp's bottom, 0.14 V at its middle,
+       0.045 V at its top; SWD 0.355 V at the top, 0.20 V at the middle; KC and KD swing with the steering); P2's
+       headroom is row headroom_mir_p (69 mV at slow, met)
      - open: the sizes are not changed (three attempts recorded: transmission gates, design note 28, 44 and 88 mV
        at slow for about 3 mV more kick; four and three times the width, and SWC's body on its source, design note
-       41, each about a quarter less drop at slow, 0.18-0.19 V left at the top of the ramp's middle)
+       41, schematic core: SWC's drop at the ramp's bottom 0.337 and 0.357 V against 0.385 V at slow)
    * - DR13
      - the trimmed row's margin rests on luck: at fast, codes 5-11, half a step (0.86-0.88%) plus the model's error and one count reaches 1%
      - medium

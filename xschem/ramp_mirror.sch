@@ -71,7 +71,7 @@ C {lab_pin.sym} 1220 -730 0 0 {name=l33 lab=PC}
 C {lab_pin.sym} 1180 -700 0 0 {name=l34 lab=PH}
 C {lab_pin.sym} 1220 -670 0 0 {name=l35 lab=RAMP}
 C {lab_pin.sym} 1220 -700 0 0 {name=l36 lab=VDD}
-T {SWC: Ichg to RAMP while charging (PH low); short and narrow for little charge injection; drops 0.04-0.24 V over RAMP 0.42-0.68 V, 0.40 V at the top (slow, code 29): saturated there} 1140 -810 0 0 0.2 0.2 {}
+T {SWC: Ichg to RAMP while charging (PH low); short and narrow for little charge injection; saturated while RAMP is low (its gate drive holds PC near 0.77 V): drops 0.40 V at the ramp's bottom, 0.14 V at its middle, 0.05 V at its top (slow, code 29)} 1140 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=SWCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 0 {name=l37 lab=PC}
 C {lab_pin.sym} 1580 -700 0 0 {name=l38 lab=PHB}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1220 -330 0 0 {name=l45 lab=RAMP}
 C {lab_pin.sym} 1180 -300 0 0 {name=l46 lab=PH}
 C {lab_pin.sym} 1220 -270 0 0 {name=l47 lab=ND}
 C {lab_pin.sym} 1220 -300 0 0 {name=l48 lab=VSS}
-T {SWD: Idchg from RAMP while discharging (PH high); w=2u: drops 0.07-0.30 V over RAMP 0.68-0.42 V (slow, code 29; saturated), 0.01-0.04 V at fast} 1140 -410 0 0 0.2 0.2 {}
+T {SWD: Idchg from RAMP while discharging (PH high); w=2u: saturated while RAMP is high: drops 0.36 V at the ramp's top, 0.20 V at its middle, 0.07 V at its bottom (slow, code 29); at most 0.04 V at fast} 1140 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=SWDK l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l49 lab=KD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l50 lab=PHB}

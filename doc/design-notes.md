@@ -665,19 +665,22 @@ characterised each part nine times
 
 ## 39. The steering switches' and keep-alive diodes' comments claimed levels they do not have
 - Seen (benches/ramp.sp at codes 2 and 29, three corners, nominal, extracted core, with RAMP, PH, PC, ND, KC and KD
-  saved; run by hand in the headroom bench's run folders): SWC drops 0.04-0.24 V while RAMP rises through
-  0.42-0.68 V and up to 0.395 V at the window's top at slow, code 29 (0.02-0.10 V at fast); SWD 0.07-0.30 V at slow,
-  code 29 (0.01-0.04 V at fast); KC runs 0.14-0.64 V at slow and -0.06-0.63 V at fast while it takes Ichg, KD
-  0.43-0.88 V and 0.68-1.19 V while it gives Idchg; P2 has 0.31 V across it at the ramp's top (slow, code 29), 69
-  mV above its vdss (the headroom bench). The comments said "a few tens of mV", "near mid-ramp", "weak inversion"
-  and "0.35 V".
-- Cause: the comments were written from the sizing estimate at typ, not from a run at the worst corner: at slow
-  (1.08 V, -40 C) SWC's gate drive near the ramp's top, and SWD's, fall near their thresholds, so both run
-  saturated there.
-- Fix, in part: the comments in xschem/ramp_mirror.sch now give these levels (no device changed). The switches are
-  not resized: a wider SWC and SWD put more charge on RAMP at every edge (the undershoot and overshoot rows) and
-  change the drawn core; the first attempt (note 28, transmission gates) dropped 44 and 88 mV at slow but kicked
-  RAMP by about 3 mV more. The ramp rows hold with the switches as they are (the ramp bench).
+  saved; run by hand in the headroom bench's run folders): at slow, code 29, SWC drops 0.395 V at the ramp's bottom
+  (RAMP 0.38 V, as charging starts), 0.14 V at its middle and 0.045 V at its top; SWD drops 0.355 V at the top
+  (RAMP 0.70 V, as discharging starts), 0.20 V at the middle and 0.07 V at the bottom; at fast, SWC 0.26-0.33 V at
+  the bottom and at most 0.04 V from the middle up, SWD at most 0.04 V. KC runs 0.14-0.64 V at slow and -0.06-0.63
+  V at fast while it takes Ichg, KD 0.43-0.88 V and 0.68-1.19 V while it gives Idchg; P2 has 0.31 V across it while
+  charging (slow, code 29), 69 mV above its vdss (the headroom bench). The comments said "a few tens of mV", "near
+  mid-ramp", "weak inversion" and "0.35 V".
+- Cause: the comments were written from the sizing estimate at typ, not from a run at the worst corner. At slow
+  (1.08 V, -40 C) each switch passes its current only with its source held by its own gate drive: SWC's source PC
+  stays near 0.77 V (its gate at 0 V, its body at VDD), so while RAMP is below that less a Vdsat SWC runs
+  saturated and drops the difference; SWD's source ND stays near 0.35 V (its gate at VDD), so it runs saturated
+  while RAMP is high. Each then acts as a cascode; what the levels bear on is P2's headroom (VDD - PC) and the N2
+  stack's (ND), which the headroom rows hold (headroom_mir_p met, 69 mV; N2C in headroom_mir_cas).
+- Fix, in part: the comments in xschem/ramp_mirror.sch now give these levels (no device changed); an earlier
+  version of them (commit 7c4c243) put SWC's largest drop at the ramp's top, where it is smallest; corrected
+  from the same runs. The switches are not resized (note 41).
 
 ## 40. Bias-loop steps: the trim bits stayed at the old supply through the VDD step
 - Built: benches/loop_step.sp (code 16 from a supply ramp, then IREF +2% and back and VDD +2% and back, 10 ns
@@ -701,27 +704,24 @@ characterised each part nine times
   the CI time table).
 
 ## 41. The steering switches, second and third attempts (not kept): wider switches, SWC's body on its source
-- Tried (a scratch copy, not in the tree): SWC and SWCK 4u instead of 1u, SWD and SWDK 6u instead of 2u (l 0.13u),
-  the core simulated from its schematic in both copies (`signoff sim` of the ramp bench at slow and fast, codes 2,
-  16 and 29, nominal; the levels from benches/ramp.sp by hand with PC, ND and PH saved).
-- Seen, before / after, at slow, code 29: SWC drops 0.040-0.241 V over RAMP 0.42-0.68 V (0.385 V at most) / 0.011-
-  0.184 V (0.337 V); SWD 0.076-0.299 V (0.335 V) / 0.024-0.217 V (0.272 V); at fast, code 2, SWC 0.081 / 0.031 V
-  at most over the middle. The price: overshoot above VH 2.2 / 4.4 mV at fast, code 29, 0.7 / 3.2 mV at fast, code
-  2 (the mismatch row's worst, 6.2 mV of 10, plus that 2.2 mV is about 8.4 mV: an estimate, not run); undershoot
-  0.7-1.4 mV more; frequency 0.3-0.8% lower at every code.
-- Why not kept: four times the width buys only a quarter less drop at slow. Near the ramp's top neither switch has
-  gate drive to spare, whatever its width: SWC's source (PC, about 0.75 V) against its gate at 0 V with its body
-  at VDD (Vsb about 0.33 V raises its threshold), SWD's gate at 1.08 V against a source near 0.65 V. The levers are
-  SWC's body on its source (the review's suggestion), not width.
-- Third attempt, the same way: SWC and SWCK at their own sizes (1u) with their body on their common source PC (a
-  well of their own), SWD as it is. At slow, code 29, SWC drops 0.026-0.190 V over the ramp's middle (0.357 V at
-  most), against 0.040-0.241 V (0.385 V); at fast, code 2, 0.028 V at most over the middle; overshoot, undershoot
-  and frequency within 0.04 mV, 0.04 mV and 0.1% of the base at every code (the schematic carries no well
-  capacitance, which the drawn well would add on PC). RAMP stands at most 0.34 V above PC while SWC is off (fast),
-  short of the drain junction's turn-on. Not kept: near the ramp's top SWC's gate drive is still short at slow
-  (PC about 0.75 V against a threshold of about 0.55 V at -40 C), so the drop stays near 0.2 V. The one of the three
+- Tried (a scratch copy, not in the tree): SWC and SWCK 4u instead of 1u, SWD and SWDK 6u instead of 2u (l 0.13u);
+  then SWC and SWCK at 1u with their body on their common source PC (a well of their own), SWD as it is. The core
+  simulated from its schematic in each copy (`signoff sim` of the ramp bench at slow and fast, codes 2, 16 and 29,
+  nominal; the levels from benches/ramp.sp by hand with PC, ND and PH saved).
+- Seen at slow, code 29 (base / wider / body on source): SWC's drop at the ramp's bottom 0.385 / 0.337 / 0.357 V,
+  at its middle 0.140 / 0.082 / 0.093 V, at its top 0.046 / 0.028 / 0.030 V; SWD's at the top 0.335 / 0.272 /
+  0.335 V, at the middle 0.195 / 0.115 / 0.195 V; P2's headroom VDD - PC 0.319 / 0.355 / 0.347 V. The wider switches
+  cost overshoot above VH (fast, code 29: 2.2 against 4.4 mV; fast, code 2: 0.7 against 3.2 mV; the mismatch row's
+  worst, 6.2 mV of 10, plus that 2.2 mV is about 8.4 mV: an estimate, not run), 0.7-1.4 mV more undershoot and a
+  frequency 0.3-0.8% lower at every code; the body tie left overshoot, undershoot and frequency within 0.04 mV, 0.04
+  mV and 0.1% of the base (the schematic carries no well capacitance, which a drawn well would add on PC), and RAMP
+  stands at most 0.34 V above PC while SWC is off (fast), short of the drain junction's turn-on.
+- Why not kept: neither comes near tens of mV where the drop is largest (the ramp's bottom for SWC, its top for
+  SWD): there the switch is saturated because its source is held by its own gate drive (note 39), and width or a
+  body tie lowers that drive's need only a little (SWC 0.03-0.05 V at the bottom). The one of the three attempts
   that came to tens of mV is the transmission gate of note 28 (44 and 88 mV at slow, code 29), at about 3 mV more
-  kick on RAMP: the next step, with the overshoot rows' margin (6.2 mV of 10 under mismatch) to take it.
+  kick on RAMP: the next step, with the overshoot rows' margin (6.2 mV of 10 under mismatch) to take it. The sizes
+  stay.
 
 ## Loops and start-up
 The macro has no feedback amplifier and no self-biased block. Every bias comes from the bench reference current IREF
