@@ -661,7 +661,8 @@ characterised each part nine times
   stack at some corner whatever the bias lines do (note 32). The PMOS units fall to 30 mV only at fast, with PG
   high. No fix in this tree: the window needs narrower bottom devices under wider cascodes, which is a redraw of
   the core; the five unmet rows stand in signoff/pending with these figures.
-- Cost: six runs, about 240 CPU-s (25 s of transient each at typ, 4 s of it the saved device quantities).
+- Cost: six runs, about 240 CPU-s on the host of the 7c4c243 CI run (the typ, code 2 run alone there: 29 CPU-s, 4 s
+  of it the saved device quantities).
 
 ## 39. The steering switches' and keep-alive diodes' comments claimed levels they do not have
 - Seen (benches/ramp.sp at codes 2 and 29, three corners, nominal, extracted core, with RAMP, PH, PC, ND, KC and KD
@@ -700,8 +701,8 @@ characterised each part nine times
   whole periods (PG and IOUT after the IREF steps at typ and fast; 1 at slow); the assist's enable at most 0.38 mV.
   IREF +-2% moves PG by about 1.9 mV, PGC 6.9 mV, IOUT 2 mV; VDD +-2% moves PG and PGC by about 24 mV, NCD and NCAS
   by about 8 mV. loop_step_settle meets its 2 periods with no margin.
-- Cost: three runs, 82-146 CPU-s each on this host (a ramp run took 31-40 s here against 17-19 s on the hosts of
-  the CI time table).
+- Cost: three runs, 82-146 CPU-s each on the host of the 7c4c243 CI run (a ramp run took 31-40 s there against
+  17-19 s on the hosts of the earlier CI runs).
 
 ## 41. The steering switches, second and third attempts (not kept): wider switches, SWC's body on its source
 - Tried (a scratch copy, not in the tree): SWC and SWCK 4u instead of 1u, SWD and SWDK 6u instead of 2u (l 0.13u);
