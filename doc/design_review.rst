@@ -265,7 +265,7 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - high
      - integration settings, DC sweeps, the count's code before power-up (design note 23)
      - /usr/bin/time on the clean-clone .ci/run; "CI time" below
-     - open: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included, but 10,703 CPU-s on the same tree's run of db05016 (a busier host; CI time below; design note 33), and 22,895 CPU-s (52 min 30 s) on the run of 7c4c243 on a host 1.9 times slower a run, with the headroom and loop-step benches added. Before: 13,570 CPU-s on a clean clone (was about
+     - open: 8,809 CPU-s measured on the clean-clone .ci/run of 3df9b51, 2026-12-24 (21 min 36 s on 8 cores), the code-step bench included, but 10,703 CPU-s on the same tree's run of db05016 (a busier host; CI time below; design note 33), and 22,895 and 21,473 CPU-s (52 min 30 s, 50 min 8 s) on the runs of 7c4c243 and a9deaef on a host 1.9 times slower a run, with the headroom and loop-step benches added. Before: 13,570 CPU-s on a clean clone (was about
        19,300-21,084), 3,570 over the 10,000; the d_cosim
        count alone about 5,500 (design note 23). Tried since and not kept (design note 29): transients from a held
        operating point (one characterisation's operating point failed in a clean-clone CI run), trtol 14 (6 of 69
@@ -372,7 +372,9 @@ cuts of design note 33; exit 0 in 19 min 8 s, 7,530 CPU-s), d26a9a0 (with the co
 38 s, 9,172 CPU-s), 3df9b51 (the model's C and KDCHG by code; exit 0 in 21 min 36 s, 8,809 CPU-s), db05016
 (comments and documents changed only; the same command without CI=true; exit 0 in 26 min 6 s, 10,703 CPU-s) and 7c4c243
 (2026-12-24, with the headroom and loop-step benches and the code-step segments scaled by the corner's supply, on
-another host: exit 0 in 52 min 30 s, 22,895 CPU-s). Times by bench
+another host: exit 0 in 52 min 30 s, 22,895 CPU-s) and a9deaef (2026-12-24, documents and comments changed only,
+the same host, `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` without CI=true: exit 0 in 50 min 8 s, 21,473
+CPU-s). Times by bench
 are the sums over each bench's run folders of the time from a run's first file to its last (one ngspice thread a
 run, so at most the run's CPU plus what the shared machine took from it); a drift run's span includes the time it
 waits for its corner's shared characterisation, so drift is given as the three shared characterisations plus the 27
@@ -380,7 +382,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 5 11 11 11 11 11 11
+   :widths: 28 5 10 10 10 10 10 10 10
 
    * - bench
      - runs
@@ -390,6 +392,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 3df9b51
      - db05016
      - 7c4c243
+     - a9deaef
    * - trim (characterisation; model search; the 64-period count in d_cosim)
      - 30
      - 8,591 s (286 s a run)
@@ -398,6 +401,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 4,520 s (151 s)
      - 5,217 s (174 s)
      - 12,822 s (427 s)
+     - 11,244 s (375 s)
    * - drift (characterisation, search, the held code, 6.5 us)
      - 27
      - 1,925 s (71 s a run)
@@ -406,6 +410,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 96 + 456 s
      - 124 + 614 s
      - 220 + 1,091 s
+     - 209 + 1,163 s
    * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
      - 69
      - 1,512 s
@@ -414,6 +419,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 1,188 s
      - 1,437 s
      - 3,876 s
+     - 2,862 s
    * - step (code steps, 3 corners x 2 chains, 88-95 us each at slow; 9% and 18% shorter at typ and fast from 7c4c243)
      - 6
      - not built
@@ -422,6 +428,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 1,632 s
      - 2,193 s
      - 3,470 s
+     - 3,364 s
    * - dac (ramp_core: 3 corners x 10 samples and the nominal run)
      - 31
      - 835 s
@@ -430,6 +437,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 303 s
      - 297 s
      - 720 s
+     - 780 s
    * - model (3 corners)
      - 3
      - 169 s
@@ -438,6 +446,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 100 s
      - 136 s
      - 216 s
+     - 218 s
    * - cmp_vl_delay, cmp_vh_delay
      - 6
      - 187 s
@@ -446,6 +455,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 151 s
      - 219 s
      - 294 s
+     - 289 s
    * - logic (Icarus)
      - 1
      - 13 s
@@ -453,6 +463,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 11 s
      - 11 s
      - 14 s
+     - 25 s
      - 25 s
    * - flow (2 threads; wall)
      - 1
@@ -462,6 +473,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 138 s
      - 192 s
      - 350 s
+     - 317 s
    * - headroom (Vds - vdss of every rated device, 3 corners x codes 2 and 29)
      - 6
      - not built
@@ -470,6 +482,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - not built
      - not built
      - 208 s
+     - 262 s
    * - loop_step (IREF and VDD steps, 3 corners, 18.5 us each)
      - 3
      - not built
@@ -478,6 +491,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - not built
      - not built
      - 397 s
+     - 363 s
    * - the whole .ci/run (tests, builds, antenna, DRC, LVS, faults included)
      -
      - 13,570 CPU-s
@@ -486,6 +500,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 8,809 CPU-s
      - 10,703 CPU-s
      - 22,895 CPU-s
+     - 21,473 CPU-s
 
 What moved it (design note 33): the count deck at the other decks' truncation tolerance (ngspice-45 cut trtol to 1
 in any circuit with an XSPICE instance: 224 against 148 CPU-s for one count alone at typ), DC sweeps in 32nds of a

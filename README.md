@@ -45,7 +45,8 @@ and sample. Verdicts: ramp_core **SIGNOFF PASS**; rowramp **SIGNOFF OPEN**: ever
 met, and every project row but six: code_step_settle (the period settles 6–10 periods after a code step against 2)
 and five of the eight headroom rows (Vds − Vdsat of the core's mirror, reference, cascode and unit devices, below 50
 mV at the cascoded input diodes), which stand in signoff/pending. CI's cost by bench: doc/design_review.rst, "CI
-time"; 8,809 CPU-s on the host of 3df9b51, 22,895 on that of 7c4c243, over the 10,000 asked, so the CI budget
+time"; 8,809 CPU-s on the host of 3df9b51, 22,895 on that of 7c4c243 (21,473 in a second clean-clone run there, of
+a9deaef, documents changed only: exit 0 in 50 min 8 s, the same figures), over the 10,000 asked, so the CI budget
 stands open in signoff/pending.
 
 | row (specification) | limit | figure | where | standing |
