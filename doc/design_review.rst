@@ -5,9 +5,9 @@ rowramp -- design-review table
 The project's own table of its design reviews: DR1-DR10 (held on the plan before any circuit existed), the second
 review's cases (R2-1, R2-2), the third's (R3-1 to R3-10: corners and mismatch, the drawn core), the fourth's (R4-1 to
 R4-3: the model, the trim logic and their faults), the review of the built design and the next-phase plan
-(DR11-DR29), and the review of the first repairs landing (DR30-DR35). For each: the failing case, its severity (high: a row or an integrator's use can fail; medium: a margin
+(DR11-DR29), the review of the first repairs landing (DR30-DR35), and a datasheet finding (DR36). For each: the failing case, its severity (high: a row or an integrator's use can fail; medium: a margin
 or a claim is wrong; low: a comment or a figure), the fix or the reason for none, the test or run that covers it, and
-its standing. Severities of DR1-R4-3 are assigned here; those of DR11-DR35 are the review's. "Run" names the command
+its standing. Severities of DR1-R4-3 and DR36 are assigned here; those of DR11-DR35 are the review's. "Run" names the command
 that made a figure, and each figure says whether it comes from the schematic or the extracted core (the ramp core is
 drawn and extracted; the ladder, comparators and latch are schematics). Standings: handled (the test exists and
 passes), open (a figure or a part of the fix still misses), not built yet (a later step).
@@ -362,6 +362,12 @@ passes), open (a figure or a part of the fix still misses), not built yet (a lat
      - a compact floorplan with the drawing of the leaves (a later step)
      - none yet
      - not built yet
+   * - DR36
+     - the datasheet's start-up, pre-ramp DCHG and held-code rows lacked their conditions; nothing warned that a transient from the operating point never starts
+     - medium
+     - conditions named; three Known limits; design notes, Loops and start-up
+     - none
+     - handled (documents; no test)
 
 CI time (DR10, DR21)
 ====================

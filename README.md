@@ -60,7 +60,7 @@ stands open in signoff/pending.
 | range_low_end: f(code 2) | ≤ 2.00 MHz | ≤ 1.925 MHz | fast, sample 6 of 10 | met (extracted core) |
 | range_high_end: f(code 29) | ≥ 2.00 MHz | ≥ 2.097 MHz | slow, sample 3 of 10 | met (extracted core) |
 | supply_current at code 16 | ≤ 170 µA | 149.9 µA | typ | met (extracted core) |
-| start_up: end of the first discharge after 90% of the supply | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
+| start_up: end of the first discharge after 90% of the supply (rising in 0.2 µs with VREF, IREF from an ideal source, and the trim bits) | ≤ 3 µs | 1.44–1.66 µs | slow | met (extracted core) |
 | trimmed_freq: the trim logic's search against the model at 27 °C, 1.20 V, then one 64-period count on transistors (d_cosim) | ±1.0% | −0.62 to +0.76% | fast, sample 8 | met (extracted core; code from the model) |
 | model_agreement: the model's period against the count's, same corner, sample and code | ±1% | −0.038 to +0.013% | typ, sample 5 | met (model against extracted core) |
 | held_code_drift, the model-searched code held at 9 points of supply and temperature | ±3% | −1.22 to +1.22% | slow, 85 °C, 1.20 V | met (extracted core); the stretch row ±2% is met too |

@@ -69,14 +69,14 @@ Every figure below names its source:
 | frequency at code 2 | all corners, 10 samples each | | | 1.925 MHz | ≤ 2.00 MHz | CI, extracted core |
 | frequency at code 29 | all corners, 10 samples each | 2.097 MHz | | | ≥ 2.00 MHz | CI, extracted core |
 | trimmed frequency error (search at 27 °C, 1.20 V; one count on transistors) | 3 corners × 10 samples | −0.62% | | +0.76% | ±1.0% | CI, extracted core (count in d_cosim) |
-| frequency error, trimmed code held | 3 corners × 9 supply/temperature points | −1.22% | | +1.22% | ±3% (stretch ±2%) | CI, extracted core |
+| frequency error, trimmed code held | the nominal part of each corner at the code its own search found (so the figure includes where that search landed), 9 supply/temperature points each | −1.22% | | +1.22% | ±3% (stretch ±2%) | CI, extracted core |
 | discharge-on time, share of the period | codes 2 and 29, all corners | 9.95% | 10.43% (typ, 16) | 11.13% | 9–12% | CI, extracted core |
 | rising-ramp nonlinearity, 5–85% of the period | codes 2 and 29, all corners | | 0.31% (typ, 16) | 0.43% | ≤ 1% | CI, extracted core |
 | undershoot below VL | codes 2 and 29, all corners | | 14.4 mV (typ, 16) | 18.0 mV (22.3 mV under mismatch) | ≤ 30 mV | CI, extracted core |
 | overshoot above VH | codes 2 and 29, all corners | | 2.5 mV (typ, 16) | 3.7 mV (6.2 mV under mismatch) | ≤ 10 mV | CI, extracted core |
 | supply current | typ, code 16 | | 149.9 µA | | ≤ 170 µA | CI, extracted core |
-| start-up: supply at 90% to the end of the first discharge | code 16, all corners | 1.44 µs | 1.60 µs | 1.66 µs | ≤ 3 µs | CI, extracted core |
-| DCHG pulses before the first ramp | from power-up, all runs | | 0 | | 0 | CI, extracted core |
+| start-up: supply at 90% to the end of the first discharge | code 16, all corners; supply rising in 0.2 µs, VREF, IREF and the trim bits rising with it, IREF from an ideal current source | 1.44 µs | 1.60 µs | 1.66 µs | ≤ 3 µs | CI, extracted core |
+| DCHG pulses before the first ramp | from power-up, supply rising in 0.2 µs with VREF and IREF rising with it, all runs | | 0 | | 0 | CI, extracted core |
 | periods within 0.05% of the one before, from | typ, code 16 | | 3.7 µs | | | CI, extracted core |
 | trim DAC step, share of the code-16 current | 3 corners × 10 samples | | 1.47% (typ, nominal) | 1.511% | ≤ 1.6% | CI (ramp_core), extracted core, every unit its own device |
 | model's period against the transistors' | 3 corners × 10 samples, at the searched code | −0.038% | | +0.013% | ±1% | CI, model against extracted core |
@@ -162,8 +162,16 @@ The tester's procedure, the count window (3169–3232 tck for ±1%) and what an 
 
 - **Bias settling after power-up**: the DAC's gate line settles to 0.05% 2.4–3.3 µs after the supply (extracted core,
   core power-up bench; design notes 2 and 10), against a 1 µs plan; start-up (the end of the first discharge) is
-  still within 1.44–1.66 µs (CI), and the first periods run short: 0.7% at typ, code 16, settling to 0.05% by the
-  fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
+  still within 1.44–1.66 µs (the start-up row, CI), and the first periods run short: 0.7% at typ, code 16, settling
+  to 0.05% by the fifth (a scratch run of benches/char.sp on the previous CI run's typ sample-1 netlist, extracted core).
+- **Starting a simulation**: a simulation of the macro must start from a supply ramp (or with RAMP below VL): from
+  a DC operating point with the supply on, the latch sits unarmed with RAMP near VH and the ramp never starts (design
+  notes, "Loops and start-up").
+- **The order of supply and references**: a supply rising slower than the start-up row's 0.2 µs gives DCHG pulses
+  while it rises (ramp cycles between the partly risen taps, design note 11), and DCHG toggles fast while VREF is
+  absent. The converter should not take DCHG as its clock until VDD, VREF and IREF are up.
+- **Start-up time and IREF's capacitance**: a capacitance on IREF (an ordinary source and its wire) moves the start-up
+  time either way from the start-up row's figures, which are for an ideal current source.
 - **A code change that turns trim bits on** upsets the DAC for about 4 µs (design note 16). The trim logic waits
   9 whole periods after each code change; a system that changes TRIM while the converter runs sees some periods up to 7%
   short and 70% long for about 4 µs (design note 16, a scratch run); on the code-step bench the period stays within

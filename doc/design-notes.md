@@ -733,6 +733,10 @@ block:
   start_up row (the end of the first discharge within 3 us of the supply reaching 90%) at every corner, and the
   no_dchg_before_first_ramp rows.
 - The latch's cross-coupled NOR gates, and the arming pair (note 11), are positive-feedback loops by design.
+- With the comparators, the arming pair has a second state: unarmed with RAMP above VL. The pair holds Q low until
+  RST fires, RST needs RAMP below VL, and while unarmed the only discharge is SET's own, which ends as soon as RAMP
+  dips below VH, so the ramp never starts. A power-up does not enter it (RAMP starts at 0 and the first reset arms
+  the pair); a transient started from a DC operating point with the supply on does (datasheet, Known limits).
 - The cascoded reference diodes (MNR under MNRC, N0 under N0C) are local loops of two devices with one dominant node
   each; no amplifier. Their step response, and the bias lines', is held by the loop-step rows (note 40).
 - The slew assist (trim_dac.sch) is a one-way loop: its sensor sees PG and switches a current onto PG once, as PG
