@@ -380,7 +380,8 @@ cuts of design note 33; exit 0 in 19 min 8 s, 7,530 CPU-s), d26a9a0 (with the co
 (2026-12-24, with the headroom and loop-step benches and the code-step segments scaled by the corner's supply, on
 another host: exit 0 in 52 min 30 s, 22,895 CPU-s) and a9deaef (2026-12-24, documents and comments changed only,
 the same host, `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` without CI=true: exit 0 in 50 min 8 s, 21,473
-CPU-s). Times by bench
+CPU-s) and e7ec006 (2026-12-25, documents changed only, the same command as a9deaef's on a faster host: exit 0 in
+25 min 21 s, 10,878 CPU-s). Times by bench
 are the sums over each bench's run folders of the time from a run's first file to its last (one ngspice thread a
 run, so at most the run's CPU plus what the shared machine took from it); a drift run's span includes the time it
 waits for its corner's shared characterisation, so drift is given as the three shared characterisations plus the 27
@@ -388,7 +389,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 5 10 10 10 10 10 10 10
+   :widths: 28 5 10 10 10 10 10 10 10 10
 
    * - bench
      - runs
@@ -399,6 +400,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - db05016
      - 7c4c243
      - a9deaef
+     - e7ec006
    * - trim (characterisation; model search; the 64-period count in d_cosim)
      - 30
      - 8,591 s (286 s a run)
@@ -408,6 +410,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 5,217 s (174 s)
      - 12,822 s (427 s)
      - 11,244 s (375 s)
+     - 5,320 s (177 s)
    * - drift (characterisation, search, the held code, 6.5 us)
      - 27
      - 1,925 s (71 s a run)
@@ -417,6 +420,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 124 + 614 s
      - 220 + 1,091 s
      - 209 + 1,163 s
+     - 118 + 2,079 s
    * - ramp (3 corners; codes 2, 16, 29; 10 samples at codes 2 and 29)
      - 69
      - 1,512 s
@@ -426,6 +430,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 1,437 s
      - 3,876 s
      - 2,862 s
+     - 1,620 s
    * - step (code steps, 3 corners x 2 chains, 88-95 us each at slow; 9% and 18% shorter at typ and fast from 7c4c243)
      - 6
      - not built
@@ -435,6 +440,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 2,193 s
      - 3,470 s
      - 3,364 s
+     - 1,831 s
    * - dac (ramp_core: 3 corners x 10 samples and the nominal run)
      - 31
      - 835 s
@@ -444,6 +450,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 297 s
      - 720 s
      - 780 s
+     - 365 s
    * - model (3 corners)
      - 3
      - 169 s
@@ -453,6 +460,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 136 s
      - 216 s
      - 218 s
+     - 142 s
    * - cmp_vl_delay, cmp_vh_delay
      - 6
      - 187 s
@@ -462,6 +470,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 219 s
      - 294 s
      - 289 s
+     - 169 s
    * - logic (Icarus)
      - 1
      - 13 s
@@ -471,6 +480,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 14 s
      - 25 s
      - 25 s
+     - 18 s
    * - flow (2 threads; wall)
      - 1
      - 149 s
@@ -480,6 +490,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 192 s
      - 350 s
      - 317 s
+     - 180 s
    * - headroom (Vds - vdss of every rated device, 3 corners x codes 2 and 29)
      - 6
      - not built
@@ -489,6 +500,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - not built
      - 208 s
      - 262 s
+     - 114 s
    * - loop_step (IREF and VDD steps, 3 corners, 18.5 us each)
      - 3
      - not built
@@ -498,6 +510,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - not built
      - 397 s
      - 363 s
+     - 204 s
    * - the whole .ci/run (tests, builds, antenna, DRC, LVS, faults included)
      -
      - 13,570 CPU-s
@@ -507,6 +520,7 @@ held-code runs; the flow runs 2 threads (wall given). Earlier runs (9f314ff: 21,
      - 10,703 CPU-s
      - 22,895 CPU-s
      - 21,473 CPU-s
+     - 10,878 CPU-s
 
 What moved it (design note 33): the count deck at the other decks' truncation tolerance (ngspice-45 cut trtol to 1
 in any circuit with an XSPICE instance: 224 against 148 CPU-s for one count alone at typ), DC sweeps in 32nds of a
@@ -528,3 +542,9 @@ bench (6 runs) and the loop-step bench (3 runs), and the code-step bench's segme
 fast (its figures unchanged). On a 2-core machine of this speed the whole CI would take about three hours: the budget
 stands open, and the count (30 runs of about 40 us on transistors with the logic co-simulated, 10,012 s of the
 12,822 here) is where it goes.
+
+The run of e7ec006 (documents changed only) was on a faster host: the typ, code 16 ramp deck of that run alone
+afterwards took 17.6 CPU-s (18.7 on the host of 3df9b51, 35.4 on that of 7c4c243). Each figure that the README
+gives came out the same in it. Its 10,878 CPU-s are 878 over the 10,000 (about 90 minutes on 2 cores), so the budget
+stays open. Its bench spans add up to more than the whole because the drift runs waited longer for their shared
+characterisations (2,079 s for 27 runs, each about 22 s of its own).
